@@ -1,0 +1,20 @@
+// Single-vector wrapper of kosvel_ctrl for ngspice d_cosim.
+
+`timescale 1ns/1ps
+
+module kosvel_ctrl_cosim (
+  input  logic [3:0] din,   // {flag, en, rst_n, clk}
+  output logic [4:0] dout   // {fail, done, tail[2:0]}
+);
+
+  kosvel_ctrl ctrl (
+    .clk  (din[0]),
+    .rst_n(din[1]),
+    .en   (din[2]),
+    .flag (din[3]),
+    .tail (dout[2:0]),
+    .done (dout[3]),
+    .fail (dout[4])
+  );
+
+endmodule

@@ -1,0 +1,21 @@
+.subckt kosvel vdd vss iref vthr en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 outp outn lo_p lo_n flag
+
+* OSCILLATOR
+XOSC vdd vss outp outn itail en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 kosvel_oscillator
+
+* SUPPORT BLOCKS
+XBIAS vdd vss iref en itail ibuf idet icmp kosvel_bias
+XBUF vdd vss outp outn ibuf lo_p lo_n kosvel_buffer
+XDET vdd vss en outp outn vthr idet pk rep kosvel_detector
+XCMP vdd vss pk rep icmp flag kosvel_comparator
+
+* DECOUPLING
+* 10 pF holds the 2f ripple of the tail under 5 mV
+XDEC vdd vss cap_cmim w=81u l=81u
+
+* WIRE LOADS
+* estimates for the routing between blocks
+XWLP lo_p vss cparasitic c=10f
+XWLN lo_n vss cparasitic c=10f
+XWI itail vss cparasitic c=20f
+.ends kosvel

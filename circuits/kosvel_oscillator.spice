@@ -1,0 +1,9 @@
+.subckt kosvel_oscillator vdd vss outp outn itail en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0
+XCORE vdd vss outp outn gp gn itail en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 kosvel_core
+
+* COILS
+* Each gate coil comes from the opposite drain, so the pair is cross-coupled through it.
+XLT outp outn vdd kosvel_tank_coil
+XLGP outn gp kosvel_gate_coil
+XLGN outp gn kosvel_gate_coil
+.ends kosvel_oscillator

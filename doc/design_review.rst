@@ -1,0 +1,174 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the
+specification and the plan in hand. Each finding below is a case that fails,
+worked through with the plan's own numbers. The table gives our fix and the
+test or run that covers it, and whether that test or run has been made.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 1
+     - Start-up margin at slow_cold process and supply at 85 C, all caps on,
+       near 2.1 GHz, coil Q about 7. The first budget gave 1.9 to 2.1.
+     - serious
+     - Tail mirror reworked so that ss keeps its current (switches under the
+       mirror devices), gate coils raised to 17 nH for more gate gain.
+     - gneg at all nine corner and temperature cases
+     - run
+   * - 2
+     - A two-flop synchroniser with a decision every 2 clocks decides on the
+       previous code's flag and ends one code late.
+     - serious
+     - Decide every 3 clocks. Both synchronisers sample on the falling edge,
+       so a new code's flag has 1.5 clocks to arrive.
+     - tests/logic (Icarus): first flag at codes 0, 3 and 7 and never, flag
+       delayed by 0, 0.5, 1 and 1.4 clocks. The trim bench prints
+       tail_code and first_flag_code.
+     - run
+   * - 3
+     - At fast_hot the old tail range gave too little amplitude at code 7 to
+       reach a hot threshold, so the search failed.
+     - serious
+     - I = Iu (7 + code) with Iu = 0.21 mA.
+     - trim done and fail at every corner
+     - run at typical
+   * - 4
+     - The bank is picked at tail code 4, and the searched code moves the
+       frequency by 3 to 10 MHz through the pair's capacitance.
+     - serious
+     - After the search the bank is measured at the searched code and moved
+       by one code where that lands nearer.
+     - trim prints f_tail4_ghz and f_searched_ghz at every corner and sample
+     - run at typical
+   * - 5
+     - One pair capacitance in the model cannot follow the gate path's
+       dispersion, and the coil's resistance moves f by 0.5 to 0.8%.
+     - serious
+     - The model keeps the gate path as its own series resonator and the coil
+       resistance at the corner's temperature.
+     - solver tests with known answers, model bench
+     - not yet run (the model is not built)
+   * - 6
+     - With the tank coil removed the drains have no DC path and the pair is
+       off, so gneg reads about 0.
+     - serious
+     - gneg keeps the coil and takes the difference between tail code 4 and
+       the tail reference off, in two copies of the circuit.
+     - gneg prints drain_v, pair_ma and pair_off_ma. The planted fault
+       gate_coil_own_drain must fail startup_margin.
+     - run
+   * - 7
+     - Function rows taken from the verify run pass after a failed search.
+     - serious
+     - lo_vpp is measured in the search run after done, and is 0 when done is
+       low or fail is high.
+     - trim prints done, fail and lo_vpp. A run with the detector always
+       low (no flag) gave fail = 1 and lo_vpp = 0.
+     - run
+   * - 8
+     - The 1 mV seed decays while the bias settles, so start-up becomes
+       numerical.
+     - serious
+     - The tail reference and gate line stay biased while en is low, and en
+       switches only the legs (switches under the mirror devices).
+     - trim prints min_envelope_mv, the smallest envelope in the verify run's
+       first 20 ns
+     - run
+   * - 9
+     - No row showed single-mode operation; the tank has a second root near
+       3.7 GHz that may be regenerative in common mode.
+     - serious
+     - Locked row single_mode on the differential and common-mode spectra.
+     - trim prints spur_dbc and spur_in_common at every corner
+     - run at typical
+   * - 10
+     - Both hold nodes near 0.58 V at slow_cold leave no room for an NMOS
+       comparator pair.
+     - minor
+     - PMOS input pair.
+     - detector bench at slow_cold
+     - see kosvel_detector
+   * - 11
+     - A valley detector whose hold node starts at 0 V flags at once, so the
+       search stops at code 0.
+     - serious
+     - The hold node is pulled to vdd while en is low.
+     - trim prints flag_before_first_decision. tests/logic has a case with
+       the flag high at the start.
+     - run
+   * - 12
+     - A trim run at 2 ps throughout would take 50 to 150 CPU-minutes.
+     - minor
+     - The search run uses trap at reltol 1e-3 with a 10 ps step. The
+       frequency and verify windows keep gear, reltol 1e-4 and 2 ps.
+     - trim prints cpu_s
+     - run
+   * - 13
+     - With the gate path's dispersion the typical span ends move inwards and
+       the corner margins shrink.
+     - minor
+     - The fixed capacitance was set with the gate path simulated as a
+       resonator.
+     - span at every corner
+     - run
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - R1
+     - Every enable restarted the search from code 0, so the macro in use
+       would take over 200 ns to reach its amplitude.
+     - serious
+     - kosvel_ctrl has a search reset (rst_n) apart from en. en low holds
+       the code, done and fail.
+     - Project row restart_time: the search run drops en after the search,
+       raises it again with a 1 mV seed and the controller driving tail.
+       tests/logic cases for en toggled after done and mid-search.
+     - run
+   * - R2
+     - The drawn core had no enable, so its tail legs could not be switched
+       while the gate line stays biased.
+     - serious
+     - kosvel_core has an en port. Every leg, the fixed units included, has
+       an enable switch under its mirror device. itail and the diode stay on.
+     - gneg and trim use it. pair_off_ma with en low is not yet a printed
+       figure.
+     - partly run
+   * - R3
+     - Undefined coupling between the tank coil's halves could let
+       single_mode pass while a real coil oscillates in common mode.
+     - serious
+     - The tank coil model has k = 0.6 between its halves.
+     - single_mode at k = 0.6 in every trim run. The sweep from k = 0.4 to
+       0.8 is not yet run.
+     - partly run
+   * - R4
+     - The start-up margin read at the switched-off pair's resonance
+       overstates it by about 10%.
+     - serious
+     - gneg reads both conductances where the tail-on susceptance crosses
+       zero, and adds the gate-coil loss with the pair biased.
+     - gneg prints gc_on and gc_off beside the margin
+     - run

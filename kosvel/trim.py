@@ -1,0 +1,252 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kosvel.measure import (MeasureError, amplitude_vpp, crossings, frequency, nearest_code,
+                            pick_bank_code, read_wrdata, settle_time, smallest_envelope, spur_dbc)
+
+TARGET_HZ = 2.44e9
+CLOCK_PERIOD = 31.25e-9
+VTHR = 0.12
+
+# Search run: the search ends within 33 clocks of en, the enable then drops
+# for 60 ns and rises again with the controller holding the code.
+SEARCH_END = 1.10e-6
+REENABLE = 1.16e-6
+SEARCH_STOP = 1.40e-6
+
+# Frequency and verify runs
+FIXED_STOP = 32e-9
+FIXED_WINDOW = (12e-9, 32e-9)
+VERIFY_STOP = 200e-9
+VERIFY_WINDOW = (120e-9, 200e-9)
+
+ROOT = Path.cwd()
+COSIM = ROOT / "build" / "cosim" / "kosvel_ctrl_cosim.vvp"
+
+
+class SimulationError(Exception):
+    pass
+
+
+# DECKS
+
+def deck_head(title, bank):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    coupling = os.environ.get("SIGNOFF_TANK_K")
+    sweep = f".param tank_k={float(coupling)}\n" if coupling else ""
+    return f"""{title}
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/circuits/kosvel_core.spice"
+.include "{ROOT}/circuits/kosvel_oscillator.spice"
+.include "{ROOT}/circuits/kosvel.spice"
+.param bank={bank} vthr={VTHR}
+{sweep}.include "{ROOT}/benches/fixture.spice"
+"""
+
+
+def fixed_deck(bank, tail, stop, step, seed_mv, wave):
+    bits = [(tail >> index) & 1 for index in (2, 1, 0)]
+    half = seed_mv / 2000
+    return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
+* enable rises at t = 0; the clock is idle
+Ven enx 0 pwl(0 0 100p {{vdd}})
+Vck clkx 0 0
+Vt2 tail2x 0 {{vdd*{bits[0]}}}
+Vt1 tail1x 0 {{vdd*{bits[1]}}}
+Vt0 tail0x 0 {{vdd*{bits[2]}}}
+.ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}
+
+.control
+option method=gear reltol=1e-4
+save v(outp) v(outn) i(Vsup)
+tran {step} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata {wave} v(outp) v(outn) i(Vsup)
+.endc
+.end
+"""
+
+
+def search_deck(bank, wave):
+    # 17 uA for 100 ps puts about 1 mV on the tank at the second enable,
+    # standing in for the noise that starts a real oscillator.
+    kick = REENABLE
+    return deck_head(f"Kosvel tail search, bank {bank}", bank) + f"""
+* enable at t = 0, off at {SEARCH_END * 1e9:.0f} ns and on again at {REENABLE * 1e9:.0f} ns
+Ven enx 0 pwl(0 0 100p {{vdd}} {SEARCH_END} {{vdd}} {SEARCH_END + 100e-12} 0 {REENABLE} 0 {REENABLE + 100e-12} {{vdd}})
+Vck clkx 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})
+Iseed outn outp pwl(0 0 {kick} 0 {kick + 10e-12} 17u {kick + 110e-12} 17u {kick + 120e-12} 0)
+.ic v(outp)={{vdd+0.0005}} v(outn)={{vdd-0.0005}}
+
+* LOGIC
+* The search reset is held low through the operating point and released at t = 0.
+Vrstn rst_n 0 pwl(0 0 100p {{vdd}})
+.model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p)
+.model ctrl d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=10p
+ain [clk rst_n en flag] [clk_d rst_d en_d flag_d] bridge_in
+actrl [flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
+aout [fail_d done_d t2_d t1_d t0_d] [fail done tail2x tail1x tail0x] bridge_out
+Cdone done 0 2f
+Cfail fail 0 2f
+
+.control
+* The search needs amplitude only, so it runs with a looser tolerance.
+option method=trap reltol=1e-3
+save v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v(tail1) v(tail0) v(en)
+tran 10p {SEARCH_STOP} 0 10p
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata {wave} v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v(tail1) v(tail0) v(en)
+.endc
+.end
+"""
+
+
+def simulate(name, text, folder):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
+        raise SimulationError(f"{name}: ngspice failed, see {log}")
+    return read_wrdata(folder / f"{name}.txt")
+
+
+# STEPS
+
+def differential(wave):
+    return wave["v(outp)"] - wave["v(outn)"]
+
+
+def measure_frequency(folder, bank, tail):
+    wave = simulate(f"freq_b{bank}_t{tail}", fixed_deck(bank, tail, FIXED_STOP, "2p", 200,
+                                                        f"freq_b{bank}_t{tail}.txt"), folder)
+    return frequency(wave["time"], differential(wave), *FIXED_WINDOW)
+
+
+def code_at(wave, index, vdd):
+    bits = [wave[f"v(tail{bit})"][index] > vdd / 2 for bit in (2, 1, 0)]
+    return 4 * bits[0] + 2 * bits[1] + bits[2]
+
+
+def level_at(wave, name, time, vdd):
+    return float(np.interp(time, wave["time"], wave[name])) > vdd / 2
+
+
+def run_search(folder, bank, vdd):
+    wave = simulate("search", search_deck(bank, "search.txt"), folder)
+    t = wave["time"]
+    done = level_at(wave, "v(done)", SEARCH_END, vdd)
+    failed = level_at(wave, "v(fail)", SEARCH_END, vdd)
+    tail = code_at(wave, int(np.searchsorted(t, SEARCH_END)), vdd)
+
+    # first code that saw the flag, after the detector's start-up
+    flagged = np.flatnonzero((wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < SEARCH_END))
+    first_flag = code_at(wave, flagged[0], vdd) if flagged.size else -1
+
+    # flag before the first decision
+    early = (wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < 7 * CLOCK_PERIOD)
+    results = {"done": int(done), "fail": int(failed), "tail_code": tail, "first_flag_code": first_flag,
+               "flag_before_first_decision": int(early.any())}
+
+    lo = wave["v(lo_p)"] - wave["v(lo_n)"]
+    if done and not failed:
+        rise = crossings(t, wave["v(done)"] - vdd / 2, 0.0, "rising")
+        start = rise[0] + 5e-9
+        results["lo_vpp"] = amplitude_vpp(t, lo, start, start + 20e-9)
+        results["search_ns"] = rise[0] * 1e9
+    else:
+        results["lo_vpp"] = 0.0
+
+    # second enable with the held code
+    held = code_at(wave, len(t) - 1, vdd)
+    results["restart_code"] = held
+    results["restart_settle_ns"] = settle_time(t, differential(wave), REENABLE) * 1e9
+    return results
+
+
+def run_verify(folder, bank, tail, vdd, name="verify"):
+    wave = simulate(name, fixed_deck(bank, tail, VERIFY_STOP, "2p", 1, f"{name}.txt"), folder)
+    t = wave["time"]
+    vd = differential(wave)
+    common = (wave["v(outp)"] + wave["v(outn)"]) / 2
+    start, stop = VERIFY_WINDOW
+    f0 = frequency(t, vd, start, stop)
+    inside = (t >= start) & (t <= stop)
+    supply_ma = -np.trapezoid(wave["i(Vsup)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]) * 1e3
+    spur, where, f_spur = spur_dbc(t, {"differential": vd, "common": common}, f0, start, stop, "differential")
+    return {
+        "freq_ghz": f0 / 1e9,
+        "freq_error_mhz": (f0 - TARGET_HZ) / 1e6,
+        "amp_vpp": amplitude_vpp(t, vd, start, stop),
+        "settle_ns": settle_time(t, vd, 0.0) * 1e9,
+        "power_mw": supply_ma * vdd,
+        "spur_dbc": spur,
+        "spur_in_common": int(where == "common"),
+        "spur_ghz": f_spur / 1e9,
+        "min_envelope_mv": smallest_envelope(t, vd, 0.0, 20e-9) * 1e3,
+    }
+
+
+def trim(folder, vdd):
+    figures = {}
+
+    # bank at tail code 4
+    bank, freqs = pick_bank_code(lambda code: measure_frequency(folder, code, 4), TARGET_HZ)
+    figures["bank_code_at_tail4"] = bank
+    figures["f_tail4_ghz"] = freqs[bank] / 1e9
+
+    # tail search with the logic in the loop
+    search = run_search(folder, bank, vdd)
+    figures.update(search)
+    tail = search["tail_code"]
+
+    # bank again at the searched tail code
+    if search["done"] and not search["fail"] and tail != 4:
+        searched = {bank: measure_frequency(folder, bank, tail)}
+        step = 1 if searched[bank] > TARGET_HZ else -1
+        if 0 <= bank + step <= 31:
+            searched[bank + step] = measure_frequency(folder, bank + step, tail)
+        bank = nearest_code(searched, TARGET_HZ)
+        figures["f_searched_ghz"] = searched[bank] / 1e9
+    figures["bank_code"] = bank
+
+    figures.update(run_verify(folder, bank, tail, vdd))
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not COSIM.is_file():
+        print(f"trim: {COSIM} is missing; run make first", file=sys.stderr)
+        return 1
+    try:
+        figures = trim(folder, vdd)
+    except (SimulationError, MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,38 @@
+# Design failures
+
+Each entry is a failure met while building the first transistor cut, with its cause and fix. Figures come from schematic runs (PDK corner models, estimated wire loads).
+
+## Tail current 20% low in ss
+
+gneg at slow_cold and 85 C gave a pair current of 1.84 mA at tail code 4, where 2.31 mA was planned, and a start-up margin of 1.94.
+
+- Cause: the leg switches sat between the tail node and the mirror devices. With only 0.7 V of gate drive above a source near 0.35 V they dropped 180 mV, so the legs ran at half the diode's VDS. A longer mirror (L = 2 um) made it worse, because its diode VGS rose to 0.83 V and left the bias PMOS with 0.24 V.
+- Fix: the switches moved under the mirror devices, where their gates see the full supply, and the diode got always-on copies of them. The mirror devices are 16 um / 1 um per unit, so VGS is near 0.58 V in ss and close to the legs' VDS. The pair current at slow_cold and 85 C is now 2.11 mA.
+
+## Start-up margin under 2 at slow_cold and 85 C
+
+With the tail fixed the margin was 2.14 there (gneg, schematic).
+
+- Cause: the tank coil alone is 4.4 mS of the 4.9 mS loss at 2.06 GHz and 85 C, and the gate gain was about 1.6.
+- Fix: gate coils of 17 nH instead of 15 nH move the gate resonance down and raise the gate gain. The margin is 2.23 (gneg, slow_cold, 85 C, schematic). The gate-coil loss with the pair biased is in the tank loss.
+
+## Bank off-state Q of 0.5
+
+The first bank unit biased each switch node through 5 kohm of rppd to the inverted bit.
+
+- Cause: 5 kohm is far above the 1.2 kohm reactance of a 55 fF plate at 2.4 GHz, so the plate current flowed through the resistor. The unit's off-state Q was 0.5.
+- Fix: 109 kohm of rhigh per side, shared by the units of a bit. The off-state Q of one unit is 34 in ss at 85 C (.ac on the unit).
+
+## Span centred too high
+
+The first span run at typical gave 2.94 GHz with every capacitor off and 2.41 GHz with all on.
+
+- Cause: the pair of 112 um has about 0.13 pF of gate capacitance, less than the 0.2 pF of the first budget, so the gate path adds less.
+- Fix: 0.92 pF of fixed cap_cmim. Span is now 2.65 and 2.22 GHz at typical (span, schematic).
+
+## Search run too slow
+
+The first tail-search run, gear at reltol 1e-4 with a 10 ps step limit, had used 13 CPU-minutes when it was stopped, well short of its 1.4 us.
+
+- Cause: the truncation-error control held the step near 2.8 ps whatever the limit (35,752 points in 100 ns).
+- Fix: the search run needs only the amplitude, so it runs trap at reltol 1e-3 with a 10 ps limit (10,101 points in 100 ns, 16 CPU-seconds). The frequency and verify windows keep gear, reltol 1e-4 and 2 ps.
