@@ -194,7 +194,13 @@ def settle_time(t, v, edge, tolerance=0.1, final_cycles=40):
     if not t[0] <= edge < t[-1]:
         raise MeasureError(f"edge {edge} lies outside the data [{t[0]}, {t[-1]}]")
 
-    _, end, vpp = _cycles(t, v, edge, t[-1])
+    # Cycles are counted once |v| first reaches a quarter of its largest value, because
+    # a start-up from a millivolt seed crosses zero on ripple long before it oscillates.
+    # Every cycle before that lies far below the band, so the answer is the same.
+    after = t >= edge
+    magnitude = np.abs(v[after])
+    begin = t[after][np.argmax(magnitude >= 0.25 * magnitude.max())]
+    _, end, vpp = _cycles(t, v, begin, t[-1])
     if vpp.size < final_cycles + 10:
         raise MeasureError(f"{vpp.size} cycles after the edge, need {final_cycles + 10}")
 

@@ -305,3 +305,11 @@ def test_read_wrdata_rejects(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt")
+
+
+def test_settle_time_ignores_ripple_before_start_up():
+    # a 1 mV seed with fast ripple around zero, then a clean rise to 0.8 Vpp
+    t = np.linspace(0, 300e-9, 300001)
+    envelope = 0.4 * (1 - np.exp(-np.clip(t - 50e-9, 0, None) / 10e-9))
+    v = envelope * np.sin(2 * math.pi * 2.44e9 * t) + 1e-3 * np.sin(2 * math.pi * 80e9 * t) * (t < 50e-9)
+    assert settle_time(t, v, 0.0) == pytest.approx(50e-9 + 10e-9 * math.log(10), abs=0.5e-9)
