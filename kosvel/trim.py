@@ -11,7 +11,7 @@ from kosvel.measure import (MeasureError, amplitude_vpp, crossings, frequency, n
 
 TARGET_HZ = 2.44e9
 CLOCK_PERIOD = 31.25e-9
-VTHR = 0.12
+VTHR = 0.127
 
 # Search run: the search ends within 33 clocks of en, the enable then drops
 # for 60 ns and rises again with the controller holding the code.
@@ -20,10 +20,10 @@ REENABLE = 1.16e-6
 SEARCH_STOP = 1.40e-6
 
 # Frequency and verify runs
-FIXED_STOP = 32e-9
-FIXED_WINDOW = (12e-9, 32e-9)
-VERIFY_STOP = 200e-9
-VERIFY_WINDOW = (120e-9, 200e-9)
+FIXED_STOP = 36e-9
+FIXED_WINDOW = (12e-9, 36e-9)
+VERIFY_STOP = 140e-9
+VERIFY_WINDOW = (60e-9, 140e-9)
 
 ROOT = Path.cwd()
 COSIM = ROOT / "build" / "cosim" / "kosvel_ctrl_cosim.vvp"
@@ -51,12 +51,15 @@ def deck_head(title, bank):
 """
 
 
-def fixed_deck(bank, tail, stop, step, seed_mv, wave):
+def fixed_deck(bank, tail, stop, step, seed_mv, wave, start_up=True):
     bits = [(tail >> index) & 1 for index in (2, 1, 0)]
     half = seed_mv / 2000
+    # A start-up run raises en at t = 0. A frequency run keeps en high through the
+    # operating point, because a kick given to an unbiased pair dies before the tail is up.
+    enable = "pwl(0 0 100p {vdd})" if start_up else "{vdd}"
     return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
-* enable rises at t = 0; the clock is idle
-Ven enx 0 pwl(0 0 100p {{vdd}})
+* the clock is idle
+Ven enx 0 {enable}
 Vck clkx 0 0
 Vt2 tail2x 0 {{vdd*{bits[0]}}}
 Vt1 tail1x 0 {{vdd*{bits[1]}}}
@@ -113,17 +116,30 @@ wrdata {wave} v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v
 """
 
 
-def simulate(name, text, folder):
+# CPU seconds and simulated seconds, by kind of run
+COST = {"search": [0.0, 0.0], "window": [0.0, 0.0]}
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(name, text, folder, kind="window"):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
+    before = child_cpu()
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
         raise SimulationError(f"{name}: ngspice failed, see {log}")
-    return read_wrdata(folder / f"{name}.txt")
+    wave = read_wrdata(folder / f"{name}.txt")
+    COST[kind][0] += child_cpu() - before
+    COST[kind][1] += wave["time"][-1]
+    return wave
 
 
 # STEPS
@@ -134,7 +150,7 @@ def differential(wave):
 
 def measure_frequency(folder, bank, tail):
     wave = simulate(f"freq_b{bank}_t{tail}", fixed_deck(bank, tail, FIXED_STOP, "2p", 200,
-                                                        f"freq_b{bank}_t{tail}.txt"), folder)
+                                                        f"freq_b{bank}_t{tail}.txt", start_up=False), folder)
     return frequency(wave["time"], differential(wave), *FIXED_WINDOW)
 
 
@@ -148,7 +164,7 @@ def level_at(wave, name, time, vdd):
 
 
 def run_search(folder, bank, vdd):
-    wave = simulate("search", search_deck(bank, "search.txt"), folder)
+    wave = simulate("search", search_deck(bank, "search.txt"), folder, kind="search")
     t = wave["time"]
     done = level_at(wave, "v(done)", SEARCH_END, vdd)
     failed = level_at(wave, "v(fail)", SEARCH_END, vdd)
@@ -199,6 +215,7 @@ def run_verify(folder, bank, tail, vdd, name="verify"):
         "spur_in_common": int(where == "common"),
         "spur_ghz": f_spur / 1e9,
         "min_envelope_mv": smallest_envelope(t, vd, 0.0, 20e-9) * 1e3,
+        "disabled_supply_ua": -wave["i(Vsup)"][0] * 1e6,
     }
 
 
@@ -216,8 +233,8 @@ def trim(folder, vdd):
     tail = search["tail_code"]
 
     # bank again at the searched tail code
-    if search["done"] and not search["fail"] and tail != 4:
-        searched = {bank: measure_frequency(folder, bank, tail)}
+    if search["done"] and not search["fail"]:
+        searched = {bank: freqs[bank] if tail == 4 else measure_frequency(folder, bank, tail)}
         step = 1 if searched[bank] > TARGET_HZ else -1
         if 0 <= bank + step <= 31:
             searched[bank + step] = measure_frequency(folder, bank + step, tail)
@@ -241,8 +258,10 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+        print(f"cpu_s = {child_cpu():.1f}")
+        for kind, (cpu, simulated) in COST.items():
+            if simulated > 0:
+                print(f"cpu_s_per_ns_{kind} = {cpu / (simulated * 1e9):.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

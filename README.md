@@ -30,7 +30,7 @@ RESULTS_TABLE
 
 ## Trim procedure
 
-1. The bank is picked at tail code 4: Python runs transients of 32 ns from a 0.2 V differential kick, measures the frequency by zero-crossing interpolation over more than 40 cycles and chooses the code nearest 2.44 GHz.
+1. The bank is picked at tail code 4: Python runs transients of 36 ns from a 0.2 V differential kick, measures the frequency by zero-crossing interpolation over more than 40 cycles and chooses the code nearest 2.44 GHz.
 2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus). The search reset is released and en rises at t = 0. kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The LO swing at the divider input is measured after done. The enable is then dropped for 60 ns and raised again, with the controller holding the code, and the restart time is measured.
 3. The frequency is measured again at the searched tail code, and the bank moves by one code where that lands nearer 2.44 GHz.
 4. A last run starts from 1 mV at t = 0 with both codes fixed and gives the settling time, amplitude, frequency, supply power and spectra.

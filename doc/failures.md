@@ -36,3 +36,14 @@ The first tail-search run, gear at reltol 1e-4 with a 10 ps step limit, had used
 
 - Cause: the truncation-error control held the step near 2.8 ps whatever the limit (35,752 points in 100 ns).
 - Fix: the search run needs only the amplitude, so it runs trap at reltol 1e-3 with a 10 ps limit (10,101 points in 100 ns, 16 CPU-seconds). The frequency and verify windows keep gear, reltol 1e-4 and 2 ps.
+
+## Frequency runs read the start-up, not the oscillation
+
+At slow_cold the trim picked bank 8 from frequency runs that gave 2.434 GHz, and the verify run at the same codes gave 2.476 GHz, an error of 35.6 MHz.
+
+- Cause: the frequency runs raised en at t = 0 like a start-up run, so the 0.2 V kick decayed while the tail came up and the oscillation regrew from a few millivolts. The window from 12 to 36 ns then held a growing amplitude of 0.2 to 0.8 Vpp, and the frequency rises by 3.5% from small to full swing.
+- Fix: frequency runs keep en high through the operating point, so the kick starts a biased pair and the window sees the settled amplitude. At slow_cold, bank 8 at tail code 0 from the start-up gave 2.476 GHz from 24 ns on and 2.4756 GHz over 120 to 200 ns.
+
+## Frequency window too short at the low end of the span
+
+At slow_cold with every bank capacitor on, a window of 20 ns held 39 cycles and the measurement refused it (40 are needed). The frequency runs now last 36 ns and measure from 12 to 36 ns.
