@@ -42,8 +42,9 @@ First review
        reach a hot threshold, so the search failed.
      - serious
      - I = Iu (7 + code) with Iu = 0.21 mA.
-     - trim done and fail at every corner
-     - run at typical
+     - trim done and fail at every corner. In the CI run every corner and
+       sample ended done, at tail code 0, or 1 at fast_hot.
+     - run
    * - 4
      - The bank is picked at tail code 4, and the searched code moves the
        frequency by 3 to 10 MHz through the pair's capacitance.
@@ -51,7 +52,7 @@ First review
      - After the search the bank is measured at the searched code and moved
        by one code where that lands nearer.
      - trim prints f_tail4_ghz and f_searched_ghz at every corner and sample
-     - run at typical
+     - run
    * - 5
      - One pair capacitance in the model cannot follow the gate path's
        dispersion, and the coil's resistance moves f by 0.5 to 0.8%.
@@ -74,9 +75,10 @@ First review
      - serious
      - lo_vpp is measured in the search run after done, and is 0 when done is
        low or fail is high.
-     - trim prints done, fail and lo_vpp. A run with the detector always
-       low (no flag) gave fail = 1 and lo_vpp = 0.
-     - run
+     - trim prints done, fail and lo_vpp. A development run at typical
+       with the comparator's flag tied low gave done = 0, fail = 1 and
+       lo_vpp = 0, so function_typical missed. It is not kept as a test.
+     - run once
    * - 8
      - The 1 mV seed decays while the bias settles, so start-up becomes
        numerical.
@@ -91,22 +93,23 @@ First review
        3.7 GHz that may be regenerative in common mode.
      - serious
      - Locked row single_mode on the differential and common-mode spectra.
-     - trim prints spur_dbc and spur_in_common at every corner
-     - run at typical
+     - trim prints spur_dbc and spur_in_common at every corner and sample
+     - run
    * - 10
      - Both hold nodes near 0.58 V at slow_cold leave no room for an NMOS
        comparator pair.
      - minor
-     - PMOS input pair.
-     - detector bench at slow_cold
-     - see kosvel_detector
+     - PMOS input pair in kosvel_comparator.
+     - The trim at slow_cold flags and ends done. benches/detector.sp
+       reports the headroom but is not run by CI, because no row reads it.
+     - run in the trim
    * - 11
      - A valley detector whose hold node starts at 0 V flags at once, so the
        search stops at code 0.
      - serious
      - The hold node is pulled to vdd while en is low.
-     - trim prints flag_before_first_decision. tests/logic has a case with
-       the flag high at the start.
+     - trim prints flag_while_disabled, the flag while en is low after
+       the search. tests/logic has a case with the flag high at the start.
      - run
    * - 12
      - A trim run at 2 ps throughout would take 50 to 150 CPU-minutes.
@@ -153,17 +156,20 @@ Second review
      - serious
      - kosvel_core has an en port. Every leg, the fixed units included, has
        an enable switch under its mirror device. itail and the diode stay on.
-     - gneg and trim use it. pair_off_ma with en low is not yet a printed
-       figure.
+     - gneg and trim use it. The verify run prints the supply current with
+       en low (disabled_supply_ua, 252 to 620 uA with the bias and the
+       divider-input model). The tail current alone with en low is not yet
+       a printed figure.
      - partly run
    * - R3
      - Undefined coupling between the tank coil's halves could let
        single_mode pass while a real coil oscillates in common mode.
      - serious
      - The tank coil model has k = 0.6 between its halves.
-     - single_mode at k = 0.6 in every trim run. The sweep from k = 0.4 to
-       0.8 is not yet run.
-     - partly run
+     - single_mode at k = 0.6 in every trim run. make mode-sweep ran k =
+       0.4, 0.6 and 0.8 at the three corners (doc/mode_sweep.md): no
+       common-mode mode, so no damping was added.
+     - run
    * - R4
      - The start-up margin read at the switched-off pair's resonance
        overstates it by about 10%.

@@ -174,10 +174,11 @@ def run_search(folder, bank, vdd):
     flagged = np.flatnonzero((wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < SEARCH_END))
     first_flag = code_at(wave, flagged[0], vdd) if flagged.size else -1
 
-    # flag before the first decision
+    # flag in the wait before the first decision, and while en is low
     early = (wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < 7 * CLOCK_PERIOD)
+    disabled = (wave["v(flag)"] > vdd / 2) & (t > SEARCH_END + 10e-9) & (t < REENABLE)
     results = {"done": int(done), "fail": int(failed), "tail_code": tail, "first_flag_code": first_flag,
-               "flag_before_first_decision": int(early.any())}
+               "flag_in_wait": int(early.any()), "flag_while_disabled": int(disabled.any())}
 
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
     if done and not failed:
