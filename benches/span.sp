@@ -18,7 +18,7 @@ Vt0 tail0x 0 0
 .ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}
 
 .control
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 save v(outp) v(outn)
 foreach code 0 31
   alterparam bank=$code

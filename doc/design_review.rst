@@ -115,7 +115,7 @@ First review
      - A trim run at 2 ps throughout would take 50 to 150 CPU-minutes.
      - minor
      - The search run uses trap at reltol 1e-3 with a 10 ps step. The
-       frequency and verify windows keep gear, reltol 1e-4 and 2 ps.
+       frequency and verify windows use trap, reltol 1e-4 and 2 ps.
      - trim prints cpu_s
      - run
    * - 13
@@ -156,11 +156,11 @@ Second review
      - serious
      - kosvel_core has an en port. Every leg, the fixed units included, has
        an enable switch under its mirror device. itail and the diode stay on.
-     - gneg and trim use it. The verify run prints the supply current with
-       en low (disabled_supply_ua, 252 to 620 uA with the bias and the
-       divider-input model). The tail current alone with en low is not yet
-       a printed figure.
-     - partly run
+     - Project row disabled_current: the verify run's supply current with
+       en low, at most 1 mA, where the seven fixed units alone would add
+       1.47 mA. The CI run gave 252 to 620 uA, bias and divider-input model
+       included.
+     - run
    * - R3
      - Undefined coupling between the tank coil's halves could let
        single_mode pass while a real coil oscillates in common mode.

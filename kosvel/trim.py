@@ -67,7 +67,7 @@ Vt0 tail0x 0 {{vdd*{bits[2]}}}
 .ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}
 
 .control
-option method=gear reltol=1e-4
+option method=trap reltol=1e-4
 save v(outp) v(outn) i(Vsup)
 tran {step} {stop} 0 {step}
 set wr_singlescale

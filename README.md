@@ -91,7 +91,7 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Icarus Verilog, Yosys and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 14.5 minutes of wall time on 8 cores and 96 CPU-minutes, of which the eight trim runs (three corners and five mismatch samples) took 650 to 740 CPU-seconds each. ngspice needs 0.98 to 1.04 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (gear, reltol 1e-4, 2 ps step) and 0.22 to 0.24 in the search run (trap, reltol 1e-3, 10 ps step). An earlier CI run of the same circuits, with other jobs sharing the machine, took 17 minutes and 113 CPU-minutes. On a machine with 2 cores the same run will take about 50 minutes, over the 30 minutes that CI aims at.
+The CI run above took 14.5 minutes of wall time on 8 cores and 96 CPU-minutes, of which the eight trim runs (three corners and five mismatch samples) took 650 to 740 CPU-seconds each. ngspice needs 0.98 to 1.04 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (reltol 1e-4, 2 ps step) and 0.22 to 0.24 in the search run (trap, reltol 1e-3, 10 ps step). An earlier CI run of the same circuits, with other jobs sharing the machine, took 17 minutes and 113 CPU-minutes. On a machine with 2 cores the same run will take about 50 minutes, over the 30 minutes that CI aims at.
 
 ## Files
 

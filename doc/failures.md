@@ -35,7 +35,7 @@ The first span run at typical gave 2.94 GHz with every capacitor off and 2.41 GH
 The first tail-search run, gear at reltol 1e-4 with a 10 ps step limit, had used 13 CPU-minutes when it was stopped, well short of its 1.4 us.
 
 - Cause: the truncation-error control held the step near 2.8 ps whatever the limit (35,752 points in 100 ns).
-- Fix: the search run needs only the amplitude, so it runs trap at reltol 1e-3 with a 10 ps limit (10,101 points in 100 ns, 16 CPU-seconds). The frequency and verify windows keep gear, reltol 1e-4 and 2 ps.
+- Fix: the search run needs only the amplitude, so it runs trap at reltol 1e-3 with a 10 ps limit (10,101 points in 100 ns, 16 CPU-seconds). The frequency and verify windows keep reltol 1e-4 and 2 ps.
 
 ## Frequency runs read the start-up, not the oscillation
 
@@ -47,3 +47,10 @@ At slow_cold the trim picked bank 8 from frequency runs that gave 2.434 GHz, and
 ## Frequency window too short at the low end of the span
 
 At slow_cold with every bank capacitor on, a window of 20 ns held 39 cycles and the measurement refused it (40 are needed). The frequency runs now last 36 ns and measure from 12 to 36 ns.
+
+## Frequency moved by more than 0.5 MHz at half the step
+
+With gear at reltol 1e-4 the frequency at typical, bank 15 and tail code 0 was 2436.76 MHz at a 2 ps step and 2437.30 MHz at 1 ps, a move of 0.54 MHz against the 0.5 MHz that a frequency window may move at half its step.
+
+- Cause: gear's truncation error shifts the phase of a lightly damped tank. The runs converge on 2437.47 to 2437.49 MHz (gear and trap at 0.5 ps).
+- Fix: the frequency, span and verify runs use trap at reltol 1e-4 and 2 ps. Trap gave 2437.30 MHz at 2 ps and 2437.44 MHz at 1 ps, a move of 0.14 MHz (runs from kosvel.trim's frequency deck at typical, outside CI).
