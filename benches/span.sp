@@ -17,8 +17,10 @@ Vt0 tail0x 0 0
 * 0.2 V differential kick
 .ic v(outp)={vdd+0.1} v(outn)={vdd-0.1}
 
+* A netlist line, because reset in the loop below drops options set in control.
+.options method=trap reltol=1e-4
+
 .control
-option method=trap reltol=1e-4
 save v(outp) v(outn)
 foreach code 0 31
   alterparam bank=$code
@@ -34,6 +36,5 @@ foreach code 0 31
     echo "f_all_on_ghz = $&f_ghz"
   end
 end
-rusage totiter traniter tranpoints cputime
 .endc
 .end

@@ -54,3 +54,9 @@ With gear at reltol 1e-4 the frequency at typical, bank 15 and tail code 0 was 2
 
 - Cause: gear's truncation error shifts the phase of a lightly damped tank. The runs converge on 2437.47 to 2437.49 MHz (gear and trap at 0.5 ps).
 - Fix: the frequency, span and verify runs use trap at reltol 1e-4 and 2 ps. Trap gave 2437.30 MHz at 2 ps and 2437.44 MHz at 1 ps, a move of 0.14 MHz (runs from kosvel.trim's frequency deck at typical, outside CI).
+
+## Span options lost at reset
+
+The span deck set its integration options in the control block and then looped over the bank codes with alterparam and reset. Its frequencies did not move when the method changed, because reset re-reads the netlist and drops options set in control, so the runs used ngspice's default reltol of 1e-3.
+
+- Fix: the options are a netlist line in benches/span.sp. At typical the span moved from 2.6486 and 2.2162 GHz to 2.6439 and 2.2123 GHz (span, schematic).
