@@ -101,7 +101,10 @@ First review
      - minor
      - PMOS input pair in kosvel_comparator.
      - The trim at slow_cold flags and ends done. benches/detector.sp
-       reports the headroom but is not run by CI, because no row reads it.
+       prints the comparator's headroom. It is not run by CI, because no
+       row reads it. At typical it gave a trip at 0.70 Vpp, 0.35 V across
+       the comparator's tail source and 0.52 V from its tail to its output
+       node. It was not run here at slow_cold.
      - run in the trim
    * - 11
      - A valley detector whose hold node starts at 0 V flags at once, so the

@@ -31,15 +31,15 @@ The table is signoff's spec/table.md from `signoff run signoff/kosvel.toml` in t
 | Pair negative conductance over tank loss at tail code 4, all bank capacitors on, before trim (transistors, .ac) | at least 2 | 2.2139 |  | slow_cold temp=85 | 2.2139 | 4.9582 | met on the schematic |
 | Frequency with every bank capacitor on, tail code 4, before trim (transistors) | at most 2.38 | 2.2873 | GHz | fast_hot | 2.1305 | 2.2873 | met on the schematic |
 | Frequency with every bank capacitor off, tail code 4, before trim (transistors) | at least 2.5 | 2.5963 | GHz | slow_cold | 2.5963 | 2.6883 | met on the schematic |
-| Frequency error from 2.44 GHz, trimmed and measured at the same corner (transistors) | at least -15, at most 15 | 6.6415 | MHz | fast_hot | -3.265 | 6.6415 | met on the schematic |
-| Frequency error from 2.44 GHz after trim, mismatch samples at typical (transistors) | at least -15, at most 15 | -3.1121 | MHz | typical sample 4 | -3.1121 | -2.4388 | met on the schematic |
-| Differential tank amplitude at the searched tail code (transistors) | at least 0.6, at most 0.9 | 0.81205 | Vpp | slow_cold | 0.75045 | 0.81205 | met on the schematic |
-| Differential tank amplitude at the searched tail code, mismatch samples at typical (transistors) | at least 0.6, at most 0.9 | 0.79571 | Vpp | typical sample 2 | 0.77094 | 0.79571 | met on the schematic |
-| Time from the enable edge until the amplitude stays within 10% of its final value, at the trimmed codes (transistors) | at most 150 | 21.108 | ns | slow_cold | 9.8394 | 21.108 | met on the schematic |
-| Supply power at the trimmed codes (transistors) | at most 12 | 3.2559 | mW | typical | 3.2559 | 3.2559 | met on the schematic |
+| Frequency error from 2.44 GHz, trimmed and measured at the same corner (transistors) | at least -15, at most 15 | 7.2043 | MHz | fast_hot | -2.7228 | 7.2043 | met on the schematic |
+| Frequency error from 2.44 GHz after trim, mismatch samples at typical (transistors) | at least -15, at most 15 | -2.5706 | MHz | typical sample 4 | -2.5706 | -1.8957 | met on the schematic |
+| Differential tank amplitude at the searched tail code (transistors) | at least 0.6, at most 0.9 | 0.81207 | Vpp | slow_cold | 0.75045 | 0.81207 | met on the schematic |
+| Differential tank amplitude at the searched tail code, mismatch samples at typical (transistors) | at least 0.6, at most 0.9 | 0.79572 | Vpp | typical sample 2 | 0.77095 | 0.79572 | met on the schematic |
+| Time from the enable edge until the amplitude stays within 10% of its final value, at the trimmed codes (transistors) | at most 150 | 21.104 | ns | slow_cold | 9.8371 | 21.104 | met on the schematic |
+| Supply power at the trimmed codes (transistors) | at most 12 | 3.2562 | mW | typical | 3.2562 | 3.2562 | met on the schematic |
 | Differential LO swing at the divider input after the whole trim, logic in the loop (transistors) | at least 0.3 | 0.64432 | Vpp | typical | 0.64432 | 0.64432 | met on the schematic |
 | Differential LO swing at the divider input after the whole trim, logic in the loop (transistors) | at least 0.3 | 0.61672 | Vpp | fast_hot | 0.61672 | 0.663 | met on the schematic |
-| Largest tone that is no harmonic of the carrier, in the differential and the common-mode tank voltage, relative to the carrier (transistors) | at most -30 | -89.484 | dBc | slow_cold | -101.24 | -89.484 | met on the schematic |
+| Largest tone that is no harmonic of the carrier, in the differential and the common-mode tank voltage, relative to the carrier (transistors) | at most -30 | -88.224 | dBc | slow_cold | -106.65 | -88.224 | met on the schematic |
 | Largest frequency difference between the Verilog-A model and the transistors, codes 0 8 16 24 31 at typical and 0 16 31 elsewhere | at most 0.5 |  | % |  |  |  | not measured |
 | Phase noise at 1 MHz offset, estimated from .noise through Leeson's formula (model) | at most -110 |  | dBc/Hz |  |  |  | not measured (stretch) |
 | Failed checks of the self-checking bench of the tail search around the oscillator model | at most 0 |  |  |  |  |  | not measured |
@@ -49,6 +49,7 @@ The table is signoff's spec/table.md from `signoff run signoff/kosvel.toml` in t
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |
 | Time from a later enable edge until the amplitude stays within 10% of its final value, with the controller holding the searched code (transistors) | at most 150 | 19.603 | ns | slow_cold | 10.865 | 19.603 | met on the schematic |
+| Bench supply current with en low, bias and divider-input model included; the tail's seven fixed units left on would add 1.47 mA (transistors) | at most 1000 | 620.21 | uA | fast_hot | 252.63 | 620.21 | met on the schematic |
 
 Other figures that the trim bench printed in the same run:
 
@@ -57,8 +58,8 @@ Other figures that the trim bench printed in the same run:
 | Bank code at tail code 4 | 14 | 9 | 18 |
 | Searched tail code (first flagged code) | 0 (0) | 0 (0) | 1 (1) |
 | Final bank code | 15 | 10 | 19 |
-| Frequency at tail code 4, GHz | 2.4346 | 2.4464 | 2.4443 |
-| Frequency at the searched tail code, GHz | 2.4368 | 2.4421 | 2.4466 |
+| Frequency at tail code 4, GHz | 2.4351 | 2.4470 | 2.4449 |
+| Frequency at the searched tail code, GHz | 2.4373 | 2.4426 | 2.4472 |
 | Smallest envelope in the first 20 ns, mV | 6.67 | 4.29 | 5.55 |
 
 The start-up margin in gneg comes from a pair current of 2.11 mA at tail code 4 at slow_cold and 85 C, with the drains at 1.076 V and a tank loss of 4.92 mS, gate coils included.
@@ -91,7 +92,7 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Icarus Verilog, Yosys and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 14.5 minutes of wall time on 8 cores and 96 CPU-minutes, of which the eight trim runs (three corners and five mismatch samples) took 650 to 740 CPU-seconds each. ngspice needs 0.98 to 1.04 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (reltol 1e-4, 2 ps step) and 0.22 to 0.24 in the search run (trap, reltol 1e-3, 10 ps step). An earlier CI run of the same circuits, with other jobs sharing the machine, took 17 minutes and 113 CPU-minutes. On a machine with 2 cores the same run will take about 50 minutes, over the 30 minutes that CI aims at.
+The CI run above took 14.5 minutes of wall time on 8 cores and 92 CPU-minutes, with one detector bench running beside it. The eight trim runs (three corners and five mismatch samples) took 640 to 720 CPU-seconds each. ngspice needs 0.94 to 0.98 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (trap, reltol 1e-4, 2 ps step) and 0.22 to 0.24 in the search run (trap, reltol 1e-3, 10 ps step). On a machine with 2 cores the same run will take about 50 minutes, over the 30 minutes that CI aims at.
 
 ## Files
 
