@@ -1,6 +1,5 @@
 Kosvel tuning span: frequency with every bank capacitor on and off, tail code 4
 
-.include circuits/kosvel_core.spice
 .include circuits/kosvel_oscillator.spice
 .include circuits/kosvel.spice
 .param bank=0 vthr=0.127

@@ -1,4 +1,10 @@
 .subckt kosvel vdd vss iref vthr en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 outp outn lo_p lo_n flag
+XIN vdd vss iref vthr en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 outp outn lo_p lo_n flag itail kosvel_inner
+.ends kosvel
+
+* The macro with the tail reference line as a port, so that a bench can turn
+* the core's tail off while the other blocks stay biased.
+.subckt kosvel_inner vdd vss iref vthr en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 outp outn lo_p lo_n flag itail
 
 * OSCILLATOR
 XOSC vdd vss outp outn itail en bank4 bank3 bank2 bank1 bank0 tail2 tail1 tail0 kosvel_oscillator
@@ -18,4 +24,4 @@ XDEC vdd vss cap_cmim w=81u l=81u
 XWLP lo_p vss cparasitic c=10f
 XWLN lo_n vss cparasitic c=10f
 XWI itail vss cparasitic c=20f
-.ends kosvel
+.ends kosvel_inner

@@ -2,12 +2,4 @@
 XP outp outn gp gn src vss kosvel_pair
 XT vdd vss src itail en tail2 tail1 tail0 kosvel_tail
 XB vdd vss outp outn bank4 bank3 bank2 bank1 bank0 kosvel_bank
-
-* WIRE LOADS
-* estimates for the undrawn core, dropped once the layout is extracted
-XWP outp vss cparasitic c=20f
-XWN outn vss cparasitic c=20f
-XWGP gp vss cparasitic c=8f
-XWGN gn vss cparasitic c=8f
-XWS src vss cparasitic c=15f
 .ends kosvel_core

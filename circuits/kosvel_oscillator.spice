@@ -6,4 +6,11 @@ XCORE vdd vss outp outn gp gn itail en bank4 bank3 bank2 bank1 bank0 tail2 tail1
 XLT outp outn vdd kosvel_tank_coil
 XLGP outn gp kosvel_gate_coil
 XLGN outp gn kosvel_gate_coil
+
+* WIRE LOADS
+* estimates for the routing from the drawn core to the coils
+XWP outp vss cparasitic c=20f
+XWN outn vss cparasitic c=20f
+XWGP gp vss cparasitic c=8f
+XWGN gn vss cparasitic c=8f
 .ends kosvel_oscillator

@@ -43,7 +43,6 @@ def deck_head(title, bank):
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/circuits/kosvel_core.spice"
 .include "{ROOT}/circuits/kosvel_oscillator.spice"
 .include "{ROOT}/circuits/kosvel.spice"
 .param bank={bank} vthr={VTHR}
