@@ -1,8 +1,8 @@
 .subckt kosvel_bank vdd vss outp outn bank4 bank3 bank2 bank1 bank0
 
 * FIXED CAPACITANCE
-* centres the span on 2.44 GHz at typical, with the gate path as a resonator
-XCF outp outn cap_cmim w=24.7u l=24.7u
+* centres the span on 2.44 GHz at typical on the extracted core, with the gate path as a resonator
+XCF outp outn cap_cmim w=23.2u l=23.2u
 
 * BIT DRIVERS
 XI0 bitb0 bank0 vdd vss sg13g2_inv_1
