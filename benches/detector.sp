@@ -2,7 +2,7 @@ Kosvel amplitude detector and comparator bench
 
 .param vthr=0.127
 .param fosc=2.44e9
-.param a0=0.55 t1=200n r1=1200n a1=0.85 t2=1400n r2=1200n a2=0.55
+.param a0=0.58 t1=200n r1=960n a1=0.82 t2=1160n r2=960n a2=0.58
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -46,8 +46,8 @@ Cflag flag 0 2f
 .control
 set num_threads=1
 
-* RAMPS FROM 0.55 TO 0.85 VPP AND BACK AT 0.25 MV/NS
-tran 10p 2600n 0 10p
+* RAMPS FROM 0.58 TO 0.82 VPP AND BACK AT 0.25 MV/NS
+tran 20p 2120n 0 20p
 let vhalf = 0.5*v(vdd)[0]
 let vsupply = v(vdd)[0]
 set vhalf = "$&vhalf"
@@ -55,7 +55,7 @@ meas tran ramp_off max v(flag) from=1n to=19n
 meas tran ramp_early max v(flag) from=20n to=170n
 meas tran ramp_t when v(flag)=$vhalf rise=1 from=200n
 meas tran ramp_vpp find v(vpp) when v(flag)=$vhalf rise=1 from=200n
-meas tran ramp_fall_vpp find v(vpp) when v(flag)=$vhalf fall=1 from=1400n
+meas tran ramp_fall_vpp find v(vpp) when v(flag)=$vhalf fall=1 from=1160n
 let ramp_mid = 0.5*(ramp_vpp + ramp_fall_vpp)
 let tbefore = ramp_t - 2n
 meas tran ramp_pk avg v(pk) from=$&tbefore to=$&ramp_t
@@ -97,7 +97,7 @@ alterparam t2 = 350n
 alterparam r2 = 0.1n
 alterparam a2 = $vpp_lo
 reset
-tran 10p 450n 0 10p
+tran 20p 450n 0 20p
 meas tran step_off max v(flag) from=1n to=19n
 meas tran step_early max v(flag) from=20n to=170n
 meas tran step_up when v(flag)=$vhalf rise=1 from=250n
@@ -118,7 +118,7 @@ alterparam a0 = $vpp_hi
 alterparam a1 = $vpp_hi
 alterparam a2 = $vpp_hi
 reset
-tran 10p 200n 0 10p
+tran 20p 200n 0 20p
 meas tran start_off max v(flag) from=1n to=19n
 meas tran start_t when v(flag)=$vhalf rise=1 from=20n
 meas tran start_flag find v(flag) at=170n

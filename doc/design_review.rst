@@ -181,3 +181,114 @@ Second review
        zero, and adds the gate-coil loss with the pair biased.
      - gneg prints gc_on and gc_off beside the margin
      - run
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 14
+     - Magic extracts each of the core's 485 fingers as a device, so the
+       trim deck grows about fourfold and CI would take 265 to 360
+       CPU-minutes.
+     - serious
+     - CPU seconds per simulated ns measured on the extracted deck first.
+       The project's own extracted netlist (layout/merge.py) merges each
+       device's fingers back and keeps Magic's capacitance.
+     - trim prints cpu_s and cpu_s_per_ns; the README records CI's wall
+       time and CPU-minutes with the extracted core
+     - TBD
+   * - 15
+     - The bank moves by at most one code after the search, but the pull
+       from tail code 4 to the searched code can pass one bank step.
+     - serious
+     - The bank steps code by code while the next code lands nearer
+       2.44 GHz, at the searched tail code.
+     - trim prints the errors of both neighbours of the final bank code;
+       the crossing ff, 1.32 V, 0 C
+     - TBD
+   * - 16
+     - The search ends at code 0 with the flag high in the wait, so code
+       0's amplitude is the top of the trimmed range, near 0.85 Vpp at
+       the cold crossings.
+     - serious
+     - TBD
+     - trim prints amp_code0_vpp and first_flag_code; the crossings run
+       at every point (doc/crossings.md)
+     - TBD
+   * - 17
+     - The held code drifts with temperature after a search at the other
+       end, up to about 0.95 Vpp.
+     - serious
+     - Recorded drift after a search at 27 C and at each end, and the
+       span that one search holds, in the datasheet.
+     - make drift
+     - not yet run (waits for the drift run and the datasheet)
+   * - 18
+     - The model's frequency has no amplitude term, so it misses 0.5%
+       between tail codes.
+     - serious
+     - The pair's capacitances are fitted at two amplitudes and taken at
+       each code's own amplitude.
+     - the model bench's error at each code and corner
+     - not yet run (waits for the model)
+   * - 19
+     - kosvel_core was no listed cell, held ideal wire capacitors that LVS
+       refuses, and the trim named pair, tail and bank.
+     - minor
+     - kosvel_core is the drawn leaf in every cell list. Its wire loads
+       moved to kosvel_oscillator, between the core and the coils.
+     - signoff's lvs on kosvel_core (signoff/kosvel_core.toml)
+     - TBD
+   * - 20
+     - Extraction is capacitance only, so series resistance in the drain
+       and source feeds would lower the margin unseen.
+     - minor
+     - Drain and source feeds on the top metals, under 0.1 ohm per side.
+     - hand check in doc/layout.md
+     - TBD
+   * - 21
+     - An instantaneous flag in the logic's bench lets a search that
+       decides every two clocks pass.
+     - minor
+     - The model's amplitude follows the tail code with a lag of 10 to
+       20 ns.
+     - the planted logic fault
+     - not yet run (waits for the model and the logic's bench)
+   * - 22
+     - disabled_current includes the divider-input model, which is not
+       part of the macro.
+     - minor
+     - TBD
+     - trim prints the macro's own supply current with en low
+     - TBD
+   * - 23
+     - No bench printed the gate gain, the technique's own figure.
+     - minor
+     - gneg prints gate_gain at f_on and f_gate_ghz, the peak of the gate
+       gain, from the biased copy.
+     - gneg at every corner and temperature
+     - TBD
+   * - 24
+     - No row read the detector bench, so CI never ran it.
+     - minor
+     - TBD
+     - TBD
+     - TBD
+   * - 25
+     - gneg wired the bias, buffer, detector, comparator and load twice
+       beside circuits/kosvel.spice.
+     - minor
+     - kosvel_inner in circuits/kosvel.spice has itail as a port. The top
+       level and both copies in gneg use it, and gneg's measurement is
+       shared with the core's own bench (benches/margin.control).
+     - duplicates on the change
+     - TBD

@@ -184,6 +184,21 @@ def amplitude_vpp(t, v, start, stop, min_cycles=20):
     return float(vpp.mean())
 
 
+def settled_amplitude_vpp(t, v, start, stop, tolerance=0.01, min_cycles=40):
+    """Mean cycle vpp over [start, stop], refused while its two halves differ by more than tolerance."""
+    mid, vpp = cycle_vpp(t, v, start, stop)
+    if vpp.size < min_cycles:
+        raise MeasureError(f"{vpp.size} whole cycles in [{start}, {stop}], need {min_cycles}")
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"tolerance {tolerance} is not between 0 and 1")
+    half = (start + stop) / 2
+    early = vpp[mid < half].mean()
+    late = vpp[mid >= half].mean()
+    if abs(late - early) > tolerance * late:
+        raise MeasureError(f"amplitude moves from {early:.4g} to {late:.4g} Vpp within [{start}, {stop}]")
+    return float(vpp.mean())
+
+
 def settle_time(t, v, edge, tolerance=0.1, final_cycles=40):
     """Time after edge until the cycle vpp stays within tolerance of its final value."""
     t, v = _waveform(t, v)
@@ -381,6 +396,39 @@ def pick_bank_code(measure, target, lowest=0, highest=31, max_runs=6):
             slow = code
 
     return nearest_code({fast: freqs[fast], slow: freqs[slow]}, target), freqs
+
+
+def walk_bank_code(measure, start, target, known=None, lowest=0, highest=31):
+    """Step the bank code from start while the next code lands nearer target.
+
+    Frequency falls as the code rises. measure(code) returns Hz and is called only for
+    codes missing from known. Returns (code, freqs), where freqs holds every measured
+    code and both neighbours of the final code inside [lowest, highest].
+    """
+    if not lowest <= start <= highest:
+        raise MeasureError(f"start code {start} lies outside [{lowest}, {highest}]")
+    freqs = dict(known or {})
+
+    def at(code):
+        if code not in freqs:
+            value = float(measure(code))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"code {code} measured {value} Hz")
+            freqs[code] = value
+        return freqs[code]
+
+    code = start
+    step = 1 if at(code) > target else -1
+    while lowest <= code + step <= highest and abs(at(code + step) - target) < abs(at(code) - target):
+        code += step
+
+    for neighbour in (code - 1, code + 1):
+        if lowest <= neighbour <= highest:
+            at(neighbour)
+    ordered = [freqs[key] for key in sorted(freqs)]
+    if any(earlier <= later for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasureError(f"frequency does not fall as the code rises ({dict(sorted(freqs.items()))})")
+    return code, freqs
 
 
 def worst(values):

@@ -6,24 +6,31 @@ from pathlib import Path
 
 import numpy as np
 
-from kosvel.measure import (MeasureError, amplitude_vpp, crossings, frequency, nearest_code,
-                            pick_bank_code, read_wrdata, settle_time, smallest_envelope, spur_dbc)
+from kosvel.measure import (MeasureError, amplitude_vpp, crossings, frequency, pick_bank_code,
+                            read_wrdata, settle_time, settled_amplitude_vpp, smallest_envelope,
+                            spur_dbc, walk_bank_code)
 
 TARGET_HZ = 2.44e9
 CLOCK_PERIOD = 31.25e-9
 VTHR = 0.127
 
-# Search run: the search ends within 33 clocks of en, the enable then drops
+# Search run: the decision on code 7 comes about 940 ns after en, so the LO
+# window after done closes before the enable drops. The enable then stays low
 # for 60 ns and rises again with the controller holding the code.
-SEARCH_END = 1.10e-6
-REENABLE = 1.16e-6
-SEARCH_STOP = 1.40e-6
+SEARCH_END = 1.02e-6
+REENABLE = 1.08e-6
+SEARCH_STOP = 1.20e-6
+
+# Code 0 holds from t = 0 until the first decision, about 290 ns after en.
+CODE0_WINDOW = (150e-9, 270e-9)
 
 # Frequency and verify runs
-FIXED_STOP = 36e-9
-FIXED_WINDOW = (12e-9, 36e-9)
+FIXED_STOP = 28e-9
+FIXED_WINDOW = (8e-9, 28e-9)
 VERIFY_STOP = 140e-9
 VERIFY_WINDOW = (60e-9, 140e-9)
+DISABLED_STOP = 5e-9
+DISABLED_WINDOW = (2e-9, 5e-9)
 
 ROOT = Path.cwd()
 COSIM = ROOT / "build" / "cosim" / "kosvel_ctrl_cosim.vvp"
@@ -50,12 +57,15 @@ def deck_head(title, bank):
 """
 
 
-def fixed_deck(bank, tail, stop, step, seed_mv, wave, start_up=True):
+def fixed_deck(bank, tail, stop, step, seed_mv, wave, start_up=True, enabled=True):
     bits = [(tail >> index) & 1 for index in (2, 1, 0)]
     half = seed_mv / 2000
     # A start-up run raises en at t = 0. A frequency run keeps en high through the
     # operating point, because a kick given to an unbiased pair dies before the tail is up.
     enable = "pwl(0 0 100p {vdd})" if start_up else "{vdd}"
+    if not enabled:
+        enable = "0"
+    seed = f".ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}" if seed_mv else "* no seed"
     return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
 * the clock is idle
 Ven enx 0 {enable}
@@ -63,16 +73,16 @@ Vck clkx 0 0
 Vt2 tail2x 0 {{vdd*{bits[0]}}}
 Vt1 tail1x 0 {{vdd*{bits[1]}}}
 Vt0 tail0x 0 {{vdd*{bits[2]}}}
-.ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}
+{seed}
 
 .control
 option method=trap reltol=1e-4
-save v(outp) v(outn) i(Vsup)
+save v(outp) v(outn) i(Vsup) i(Vbench)
 tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata {wave} v(outp) v(outn) i(Vsup)
+wrdata {wave} v(outp) v(outn) i(Vsup) i(Vbench)
 .endc
 .end
 """
@@ -116,7 +126,7 @@ wrdata {wave} v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v
 
 
 # CPU seconds and simulated seconds, by kind of run
-COST = {"search": [0.0, 0.0], "window": [0.0, 0.0]}
+COST = {"search": [0.0, 0.0], "window": [0.0, 0.0], "idle": [0.0, 0.0]}
 
 
 def child_cpu():
@@ -179,6 +189,14 @@ def run_search(folder, bank, vdd):
     results = {"done": int(done), "fail": int(failed), "tail_code": tail, "first_flag_code": first_flag,
                "flag_in_wait": int(early.any()), "flag_while_disabled": int(disabled.any())}
 
+    # amplitude at code 0, in the wait before the first decision
+    start, stop = CODE0_WINDOW
+    inside = (t >= start) & (t <= stop)
+    codes = {code_at(wave, index, vdd) for index in np.flatnonzero(inside)}
+    if codes != {0}:
+        raise MeasureError(f"tail codes {sorted(codes)} in the code-0 window [{start}, {stop}]")
+    results["amp_code0_vpp"] = settled_amplitude_vpp(t, differential(wave), start, stop)
+
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
     if done and not failed:
         rise = crossings(t, wave["v(done)"] - vdd / 2, 0.0, "rising")
@@ -202,8 +220,8 @@ def run_verify(folder, bank, tail, vdd, name="verify"):
     common = (wave["v(outp)"] + wave["v(outn)"]) / 2
     start, stop = VERIFY_WINDOW
     f0 = frequency(t, vd, start, stop)
-    inside = (t >= start) & (t <= stop)
-    supply_ma = -np.trapezoid(wave["i(Vsup)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]) * 1e3
+    supply_ma = drawn_current(wave, "i(Vsup)", start, stop) * 1e3
+    bench_ma = drawn_current(wave, "i(Vbench)", start, stop) * 1e3
     spur, where, f_spur = spur_dbc(t, {"differential": vd, "common": common}, f0, start, stop, "differential")
     return {
         "freq_ghz": f0 / 1e9,
@@ -211,12 +229,43 @@ def run_verify(folder, bank, tail, vdd, name="verify"):
         "amp_vpp": amplitude_vpp(t, vd, start, stop),
         "settle_ns": settle_time(t, vd, 0.0) * 1e9,
         "power_mw": supply_ma * vdd,
+        "bench_power_mw": (supply_ma + bench_ma) * vdd,
         "spur_dbc": spur,
         "spur_in_common": int(where == "common"),
         "spur_ghz": f_spur / 1e9,
         "min_envelope_mv": smallest_envelope(t, vd, 0.0, 20e-9) * 1e3,
-        "disabled_supply_ua": -wave["i(Vsup)"][0] * 1e6,
     }
+
+
+def neighbour_errors(freqs, bank):
+    errors = {}
+    for name, code in (("below", bank - 1), ("above", bank + 1)):
+        if code in freqs:
+            errors[f"freq_error_{name}_mhz"] = (freqs[code] - TARGET_HZ) / 1e6
+    return errors
+
+
+def drawn_current(wave, name, start, stop):
+    """Mean current drawn from a source over [start, stop], in A."""
+    if name not in wave:
+        raise MeasureError(f"no {name} in the waveform")
+    t = wave["time"]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 samples in [{start}, {stop}]")
+    span = t[inside][-1] - t[inside][0]
+    return float(-np.trapezoid(wave[name][inside], t[inside]) / span)
+
+
+def run_disabled(folder, bank, tail):
+    # The seed's .ic pins outp and outn at t = 0, and the tank coil then carries current
+    # between them and vdd that the supply never delivers. The idle current therefore
+    # comes from a short unseeded run with en low.
+    wave = simulate("disabled", fixed_deck(bank, tail, DISABLED_STOP, "10p", 0, "disabled.txt",
+                                           enabled=False), folder, kind="idle")
+    macro = drawn_current(wave, "i(Vsup)", *DISABLED_WINDOW)
+    bench = drawn_current(wave, "i(Vbench)", *DISABLED_WINDOW)
+    return {"disabled_supply_ua": (macro + bench) * 1e6, "macro_disabled_ua": macro * 1e6}
 
 
 def trim(folder, vdd):
@@ -234,15 +283,16 @@ def trim(folder, vdd):
 
     # bank again at the searched tail code
     if search["done"] and not search["fail"]:
-        searched = {bank: freqs[bank] if tail == 4 else measure_frequency(folder, bank, tail)}
-        step = 1 if searched[bank] > TARGET_HZ else -1
-        if 0 <= bank + step <= 31:
-            searched[bank + step] = measure_frequency(folder, bank + step, tail)
-        bank = nearest_code(searched, TARGET_HZ)
+        known = freqs if tail == 4 else {}
+        bank, searched = walk_bank_code(lambda code: measure_frequency(folder, code, tail), bank,
+                                        TARGET_HZ, known)
         figures["f_searched_ghz"] = searched[bank] / 1e9
+        figures.update(neighbour_errors(searched, bank))
+        figures["bank_steps"] = bank - figures["bank_code_at_tail4"]
     figures["bank_code"] = bank
 
     figures.update(run_verify(folder, bank, tail, vdd))
+    figures.update(run_disabled(folder, bank, tail))
     return figures
 
 

@@ -2,7 +2,7 @@ import os
 import pya
 
 # SIZES FROM THE SCHEMATIC
-FIXED_UNITS = 7                      # fixed tail units, 16 um of mirror each
+FIXED_UNITS = 5                      # fixed tail units, 16 um of mirror each
 TRIM_UNITS = {"t0": 1, "t1": 2, "t2": 4}
 TAIL_FINGER = 4.0
 TAIL_LENGTH = 1.0

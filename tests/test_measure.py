@@ -14,8 +14,10 @@ from kosvel.measure import (
     pick_bank_code,
     read_wrdata,
     settle_time,
+    settled_amplitude_vpp,
     smallest_envelope,
     spur_dbc,
+    walk_bank_code,
     worst,
 )
 
@@ -313,3 +315,59 @@ def test_settle_time_ignores_ripple_before_start_up():
     envelope = 0.4 * (1 - np.exp(-np.clip(t - 50e-9, 0, None) / 10e-9))
     v = envelope * np.sin(2 * math.pi * 2.44e9 * t) + 1e-3 * np.sin(2 * math.pi * 80e9 * t) * (t < 50e-9)
     assert settle_time(t, v, 0.0) == pytest.approx(50e-9 + 10e-9 * math.log(10), abs=0.5e-9)
+
+
+# SETTLED AMPLITUDE
+
+def test_settled_amplitude_known_answer():
+    t = uneven_grid(300e-9, seed=11)
+    v = 0.39 * np.sin(OMEGA * t)
+    assert settled_amplitude_vpp(t, v, 150e-9, 270e-9) == pytest.approx(0.78, rel=2e-3)
+
+
+def test_settled_amplitude_refuses_growth_or_short_window(start_up):
+    t, v = start_up
+    with pytest.raises(MeasureError):
+        settled_amplitude_vpp(t, v, EDGE, EDGE + 40e-9)
+    t = uneven_grid(300e-9, seed=11)
+    v = 0.39 * np.sin(OMEGA * t)
+    with pytest.raises(MeasureError):
+        settled_amplitude_vpp(t, v, 150e-9, 160e-9)
+    with pytest.raises(MeasureError):
+        settled_amplitude_vpp(t, v, 250e-9, 310e-9)
+
+
+def test_settled_amplitude_drift_in_both_directions():
+    t = uneven_grid(300e-9, seed=12)
+    for slope in (0.2e6, -0.2e6):
+        v = (0.39 + slope * (t - 150e-9)) * np.sin(OMEGA * t)
+        with pytest.raises(MeasureError):
+            settled_amplitude_vpp(t, v, 150e-9, 270e-9)
+        # the mean sits at the middle of the window, 60 ns into the slope
+        expected = 2 * (0.39 + slope * 60e-9)
+        assert settled_amplitude_vpp(t, v, 150e-9, 270e-9, tolerance=0.1) == pytest.approx(expected, rel=2e-3)
+
+
+# BANK WALK
+
+def test_walk_bank_code_on_bank(bank):
+    target = 2.44e9
+    expected = int(np.argmin(np.abs(bank - target)))
+    for start in (expected - 3, expected, expected + 2):
+        calls = []
+
+        def measure(code):
+            calls.append(code)
+            return bank[code]
+
+        code, freqs = walk_bank_code(measure, start, target)
+        assert code == expected
+        assert {expected - 1, expected + 1} <= set(freqs)
+        assert len(calls) == len(set(calls))
+
+
+def test_walk_bank_code_fails_when_not_monotonic(bank):
+    with pytest.raises(MeasureError):
+        walk_bank_code(lambda code: bank[31 - code], 15, 2.44e9)
+    with pytest.raises(MeasureError):
+        walk_bank_code(lambda code: -1.0, 15, 2.44e9)

@@ -60,3 +60,42 @@ With gear at reltol 1e-4 the frequency at typical, bank 15 and tail code 0 was 2
 The span deck set its integration options in the control block and then looped over the bank codes with alterparam and reset. Its frequencies did not move when the method changed, because reset re-reads the netlist and drops options set in control, so the runs used ngspice's default reltol of 1e-3.
 
 - Fix: the options are a netlist line in benches/span.sp. At typical the span moved from 2.6486 and 2.2162 GHz to 2.6439 and 2.2123 GHz (span, schematic).
+
+## Drawn core: overlapping devices
+
+The first layout/core.py placed neighbouring transistors on top of each other, and DRC reported many errors.
+
+- Cause: the device width was computed with a gate pitch of l + 0.21 um, where the kit's PCell draws l + 0.38 um.
+- Fix: the width formula uses the PCell's pitch.
+
+## Drawn core: rule errors on vias and top metals
+
+DRC failed on the bit drivers' pin vias (off the 5 nm grid, then Metal2 area and spacing), on TopMetal1 and TopMetal2 spacing between separate via-stack pads, on Via2 to Via4 arrays larger than 3 by 3 (V2.b1), and on TopVia1 and TopVia2 enclosure at the gap between the top metals.
+
+- Fix: pins on the grid with a 0.29 by 0.52 um Metal2 pad, neighbouring pads merged under one bar, 0.29 um cut spacing in large arrays, and the top-metal gap redrawn.
+
+## Drawn core: src shorted to vss
+
+LVS found the pair's common source shorted to vss.
+
+- Cause: the mirror's source via tower crossed the vss and vdd Metal3 spines.
+- Fix: the tower stays inside the middle column.
+
+## Drawn core: drain feeds far over 0.1 ohm
+
+The first drain feeds (single vias, 0.16 um Metal1 drain strips and long Metal2 runs) were well over 0.1 ohm per side.
+
+- Fix: outp is taken above the pair and outn below it as mirror images, on 1.3 um Metal1 drain strips with 15 vias each, full via arrays up to the top metals and 7 um TopMetal2 bars to the coil ports. The top-metal part is now 0.073 and 0.049 ohm. The whole path from the drain metal to the port is about 0.2 ohm per side, because of the via stacks (doc/layout.md).
+
+## Stale layout after a failed build
+
+`make layout` kept the old GDS when layout/core.py failed, so a later check ran on the previous layout.
+
+- Fix: the rule deletes the GDS before it runs the script.
+
+## Span too low on the extracted core
+
+With the first drawn core, span on the merged extraction gave 2.535 and 2.168 GHz at typical, against 2.644 and 2.212 GHz on the schematic, which left slow_cold's all-off end near 2.49 GHz, under the 2.50 GHz limit.
+
+- Cause: the drawn core puts about 185 fF of wiring on each drain, where the schematic level carried 20 fF (the capacitor arrays' dummy ring, the drain via towers and the risers over the bank).
+- Fix: the fixed capacitor went from 24.7 um to 23.2 um square (0.92 to 0.81 pF). Span on the extracted core is 2.601 and 2.220 GHz at typical, with 2.559 GHz at slow_cold's all-off end and 2.288 GHz at fast_hot's all-on end (span, merged extraction, seven fixed tail units).

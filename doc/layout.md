@@ -17,11 +17,11 @@ Signals between rows run on Metal2 tracks in the channels and on vertical Metal3
 ## Matching
 
 - Pair: 14 units per side in ABBA order (ABBA repeated 7 times), a 2-finger dummy at each end with gate, drain and source on vss, and ptap ties at both ends and between every 7 units. Drains leave upwards for outp and downwards for outn, so the two sides see the same drain wiring mirrored about the row.
-- Tail mirror: the 14 units of 4 fingers (16 um by 1 um) and the diode are in one row, in an order made from the leg counts: half of each leg on either side of the diode and the odd units next to it. With 7 fixed units the row reads f t1 t2 f t2 f t0 diode f f t2 f t2 t1 f. A dummy sits at each end and a tie after every 4 units. The leg and enable switches are one multi-finger device per leg.
+- Tail mirror: the 12 units of 4 fingers (16 um by 1 um) and the diode are in one row, in an order made from the leg counts: half of each leg on either side of the diode and the odd units next to it. With 5 fixed units the row reads f t1 t2 f t2 t0 diode f t2 f t2 t1 f. A dummy sits at each end and a tie after every 4 units. The leg and enable switches are one multi-finger device per leg.
 - Bank capacitors: each side has 31 units of 6 um in a 4 by 8 core where every bit except bit 0 sits in point-symmetric pairs. Bit 0 and one dummy share the central pair. A ring of 28 dummies surrounds the core. Every dummy has both plates on the side's plate net (outp or outn), so LVS drops it as a shorted device. The right array is the left one mirrored.
 - Bank switches: grouped per bit in 4 rows of 8 units (bit 4 twice, bit 3, then bits 2, 1 and 0 in a symmetric order), with dummies and ties at the row ends and a tie in the middle of the full rows. They are not interleaved across bits.
 
-The number of fixed tail units is the constant FIXED_UNITS. We built the script with 6 instead of 7 in a scratch copy. DRC stayed clean and LVS reported only the expected size difference (XT/XMF 112 um in the schematic, 96 um in the layout).
+The number of fixed tail units is the constant FIXED_UNITS, now 5 (it was 7 when the core was first drawn). The script gave a DRC-clean and LVS-matched core with 7 and with 5, each against the schematic of its time.
 
 ## Feeds
 
@@ -53,7 +53,7 @@ For a bar that collects current evenly over the tower (from a to b) and delivers
 | Drain Metal1 outside the device | 0.013 ohm | 0.013 ohm |
 | From the drain metal to the port | 0.22 ohm | 0.20 ohm |
 
-The top-metal feed of each side is under 0.1 ohm. The via stacks roughly double it, so the whole path from the drain metal to the coil port is about 0.2 ohm per side. Taking the margin as linear in the drain resistance (0.41 ohm per side moves the slow_cold margin from 2.21 to 2.0), this costs about 0.1 of margin, which the extracted netlist does not show.
+The top-metal feed of each side is under 0.1 ohm. The via stacks roughly double it, so the whole path from the drain metal to the coil port is about 0.2 ohm per side. Taking the margin as linear in the drain resistance (0.41 ohm per side moves the slow_cold margin from 2.21 to 2.0), this costs about 0.1 of margin, which the extracted netlist does not show. A gneg run at slow_cold with 0.22 ohm and 0.20 ohm put in series at the outp and outn ports of the merged extraction, so that the bank's current also crosses them, gave a worst margin of 2.13 at 85 C against 2.27 without them. The feed is therefore under 0.1 ohm per side on the top metals only, and about 0.2 ohm per side from the drain metal to the port.
 
 The common source is lifted the same way into a 1.7 um TopMetal1 bar over the pair, which meets a 5.6 um TopMetal1 run to the mirror row. The bar gives 0.067 ohm (76 um fed from its middle), the run 0.048 ohm and the vias 0.085 ohm. This resistance is in series with the tail's output, and the pair's differential current closes locally between neighbouring A and B units. The risers from the pair to the capacitor arrays are 6 um of TopMetal2, about 0.14 ohm from the pair to the middle of an array.
 

@@ -1,0 +1,121 @@
+# Crossings
+
+The three sign-off corners pair slow transistors with low supply and cold junctions, and fast transistors with high supply and heat, with the passives following the transistors. The crossings below are the other combinations that the specification's ranges allow. They run outside CI from crossings/kosvel_crossings.toml, which includes signoff/kosvel.toml and adds five corners, so every row of the macro is judged there as well. `make crossings` runs each block's shortest bench once at each point: gneg (pair and tank), span (bank), detector (detector and comparator alone) and trim (the whole macro with the logic in the loop, where the amplitude and frequency rows are at stake).
+
+Every figure below is from the schematic (PDK corner models, lumped coils, estimated wire loads). No figure is from an extracted layout or from the model.
+
+## Points
+
+| Corner | Transistors | Supply | Junctions | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_1v32_0c | ss | 1.32 V | 0 C | wcs |
+| ff_1v08_85c | ff | 1.08 V | 85 C | bcs |
+| ff_1v32_0c | ff | 1.32 V | 0 C | bcs |
+| ss_bcs_1v32_0c | ss | 1.32 V | 0 C | bcs |
+| ff_wcs_1v08_85c | ff | 1.08 V | 85 C | wcs |
+
+The first three keep the passives with their own process, as the sign-off corners do. For the last two we chose supply and temperature where the passives hurt most:
+
+- With ss transistors the MOS capacitances are small, and bcs takes 10% off every cap_cmim, so the whole span sits highest. We put it at 1.32 V, where the junctions have the most reverse bias, and at 0 C, where the coil's series resistance pulls the frequency least. The same point gives the largest tail current and the coldest coil, so it is also the worst case for the top of the amplitude window.
+- With ff transistors and wcs capacitors the span sits lowest. We put it at 1.08 V and 85 C, the opposite choices, which also give the lowest coil Q and the smallest amplitude per unit of tail current, so the search must climb furthest.
+
+## Results
+
+The runs were made on the working tree after the floor change below (five fixed tail units, fixed bank capacitor 23.2 um), one `signoff sim crossings/kosvel_crossings.toml BENCH --corner CORNER --samples 0 -j 1` each. The three sign-off corners were run the same way for comparison.
+
+### gneg
+
+Start-up margin at tail code 4 with every bank capacitor on (limit at least 2), and the pair current, gate gain and gate resonance at 85 C. gneg sweeps 0, 27 and 85 C at every corner, so ff_1v32_0c repeats fast_hot.
+
+| Corner | Margin 0 C | Margin 27 C | Margin 85 C | Pair current, mA | Gate gain | Gate resonance, GHz |
+|---|---|---|---|---|---|---|
+| typical | 4.322 | 3.712 | 2.757 | 2.341 | 1.994 | 3.243 |
+| slow_cold | 3.668 | 3.151 | 2.334 | 2.063 | 1.866 | 3.278 |
+| fast_hot | 5.169 | 4.429 | 3.281 | 2.587 | 2.154 | 3.194 |
+| ss_1v32_0c | 4.045 | 3.457 | 2.545 | 2.372 | 1.867 | 3.266 |
+| ff_1v08_85c | 4.794 | 4.126 | 3.075 | 2.301 | 2.158 | 3.203 |
+| ff_1v32_0c | 5.169 | 4.429 | 3.281 | 2.587 | 2.154 | 3.194 |
+| ss_bcs_1v32_0c | 5.006 | 4.280 | 3.152 | 2.372 | 2.085 | 3.285 |
+| ff_wcs_1v08_85c | 3.892 | 3.349 | 2.493 | 2.301 | 1.927 | 3.186 |
+
+Every margin holds. The lowest is 2.33 at slow_cold and 85 C.
+
+### span
+
+Frequency at tail code 4 with every bank capacitor on (limit at most 2.38 GHz) and off (limit at least 2.50 GHz).
+
+| Corner | All on, GHz | All off, GHz |
+|---|---|---|
+| ss_1v32_0c | 2.1917 | 2.6785 |
+| ff_1v08_85c | 2.3446 | 2.7584 |
+| ff_1v32_0c | 2.3487 | 2.7429 |
+| ss_bcs_1v32_0c | 2.3765 | 2.8049 |
+| ff_wcs_1v08_85c | 2.1651 | 2.6376 |
+
+Both ends hold. Note that ss_bcs_1v32_0c keeps only 3.5 MHz against span_low. The fixed capacitor was re-centred for the extracted core, whose added capacitance lowers this end, so the schematic reads it high. The same point gave 2.3186 GHz with the former 24.7 um fixed capacitor.
+
+### detector
+
+Trip amplitude as the mean of a rising and a falling ramp (limits 0.62 to 0.80 Vpp), with the comparator's tail and pair headroom at the trip. These runs used the ramp of 0.55 to 0.85 Vpp, before the ramp was narrowed to 0.58 to 0.82 Vpp at the same slope (see the detector choice below).
+
+| Corner | Rising, Vpp | Falling, Vpp | Trip, Vpp | Tail headroom, V | Pair headroom, V | CPU, s |
+|---|---|---|---|---|---|---|
+| ss_1v32_0c | 0.6974 | 0.6864 | 0.6919 | 0.347 | 0.610 | 230 |
+| ff_1v08_85c | 0.7025 | 0.6915 | 0.6970 | 0.395 | 0.387 | 202 |
+| ff_1v32_0c | 0.7189 | 0.7086 | 0.7138 | 0.503 | 0.492 | 221 |
+| ss_bcs_1v32_0c | 0.7166 | 0.7062 | 0.7114 | 0.347 | 0.676 | 235 |
+| ff_wcs_1v08_85c | 0.6834 | 0.6718 | 0.6776 | 0.395 | 0.320 | 209 |
+
+The trip stays inside its limits at every point, from 0.678 to 0.714 Vpp.
+
+### trim
+
+The whole trim at each point, including the three sign-off corners (`signoff sim ... trim --corner CORNER --samples 0`). The searched code is the tail code where the search ended, with the first code that saw the flag in brackets. The code-0 amplitude is read in the search run, from 150 to 270 ns after the enable, while the controller still waits at code 0 (its first decision comes at 286 ns). The measurement refuses a window whose two halves differ by more than 1%, and at typical the same run read 0.779 Vpp in every 20 ns window from 20 to 300 ns. The search run uses reltol 1e-3 and 10 ps, and reads 0.6 to 0.8% above the verify run at the same code (typical 0.779 against 0.774 Vpp, ss_1v32_0c 0.915 against 0.908 Vpp, both with seven fixed units). The errors of both neighbours are those of the final bank code plus and minus one, at the searched tail code. Power is the macro's own supply, and the idle currents are with en low, from a 5 ns run without the start-up seed.
+
+| Corner | Bank at code 4 | Searched code (first flag) | Code-0 amplitude, Vpp | Amplitude, Vpp | Bank steps | Final bank | Error, MHz | Error one code below, MHz | Error one code above, MHz | Start-up, ns | LO swing, Vpp | Spur, dBc | Power, mW | Idle, macro / bench, uA | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 18 | 1 (1) | 0.675 | 0.777 | +1 | 19 | 6.07 | 20.62 | -9.47 | 8.2 | 0.640 | -90.6 | 3.14 | 117 / 637 | 682 |
+| slow_cold | 14 | 1 (1) | 0.695 | 0.799 | +1 | 15 | -1.72 | 14.59 | -20.31 | 9.4 | 0.652 | -99.7 | 2.43 | 107 / 344 | 712 |
+| fast_hot | 23 | 2 (2) | 0.575 | 0.755 | +1 | 24 | -0.17 | 14.35 | -12.81 | 9.0 | 0.623 | -94.2 | 4.23 | 126 / 896 | 712 |
+| ss_1v32_0c | 14 | 0 (0) | 0.793 | 0.787 | +1 | 15 | 1.33 | 17.94 | -17.56 | 8.2 | 0.659 | -90.0 | 3.15 | 118 / 641 | 674 |
+| ff_1v08_85c | 23 | 3 (3) | 0.513 | 0.757 | +1 | 24 | -4.27 | 9.97 | -16.72 | 10.3 | 0.613 | -96.2 | 3.34 | 116 / 622 | 663 |
+| ff_1v32_0c | 23 | 0 (0) | 0.785 | 0.777 | +2 | 25 | 3.83 | 16.44 | -9.16 | 6.9 | 0.653 | -88.7 | 3.49 | 126 / 882 | 723 |
+| ss_bcs_1v32_0c | 26 | 0 (0) | 0.790 | 0.785 | +1 | 27 | 1.90 | 15.18 | -12.36 | 29.8 | 0.659 | -89.2 | 3.15 | 118 / 712 | 640 |
+| ff_wcs_1v08_85c | 12 | 3 (2) | 0.512 | 0.762 | +0 | 12 | 3.05 | 20.03 | -12.59 | 10.2 | 0.609 | -88.8 | 3.34 | 116 / 563 | 638 |
+
+Every row of the macro holds at every point: trimmed frequency within 6.1 MHz, amplitude from 0.755 to 0.799 Vpp, start-up within 30 ns, LO swing at least 0.609 Vpp, no spur above -88.7 dBc. The code-0 amplitude is 0.793 Vpp at most, under the 0.85 Vpp that keeps 0.05 Vpp below the window's top.
+
+Some points need a note:
+
+- At ff_1v32_0c the search pulls the frequency by two bank codes, and the bank walk moves from 23 to 25. A single step would have stopped at 24, which lies 16.4 MHz above 2.44 GHz.
+- At ff_wcs_1v08_85c the search ended at code 3, although the flag first rose at code 2. Code 2 took effect at 380 ns and the flag rose at 435 ns, after the sample that fed the decision at 474 ns, so the search stepped once more. The amplitude at code 3 is 0.762 Vpp, inside the window.
+- The bench's idle current (divider-input model and kit drivers included) reaches 896 uA at fast_hot against the 1000 uA of the project row. With en low the buffer's sinks are off and lo_p and lo_n are held only by the followers' leakage, so the divider pair's current there is set by floating nodes. At slow_cold the operating point of the seeded run gave 303 uA and the unseeded run 238 uA for the bench's part alone. The macro's own idle current is 107 to 126 uA everywhere.
+- The mismatch samples were not run after the floor change. At typical the code-0 amplitude fell from 0.779 to 0.675 Vpp, below the trip, so the search now ends at code 1 at typical and slow_cold.
+
+## Misses and mends
+
+The first pass, with seven fixed tail units and the former 24.7 um fixed capacitor (tree at commit c132276), missed the amplitude row at both ss points at 1.32 V:
+
+| Corner | Searched code | Code-0 amplitude, Vpp | Amplitude, Vpp | Frequency error, MHz |
+|---|---|---|---|---|
+| ss_1v32_0c | 0 | 0.915 | 0.908 (missed) | 4.11 |
+| ss_bcs_1v32_0c | 0 | 0.909 | 0.903 (missed) | 2.65 |
+
+The tail current rises by about 15% from 1.08 V to 1.32 V, so code 0 alone overshoots at the cold, high-supply points and the search has nothing lower to offer. We lowered the trim's floor (doc/attempts/amplitude_ss_1v32_0c_1.md): the tail's fixed leg has five units instead of seven, and the bias raises the unit from 0.21 mA to 0.257 mA so that code 4 stays at 2.31 mA. Code 0 drops from 1.47 to 1.28 mA and code 7 rises from 2.94 to 3.08 mA. The code-0 amplitude at the ss points is now 0.79 Vpp, and the margin in gneg stays at 2.33 or more.
+
+This case lives on the trim bench only, which costs about 12 CPU-minutes a run, so it is kept by `make crossings` and not as a row of signoff/kosvel.toml.
+
+The first pass did not reach the three other points before the change, so they have no figures with seven fixed units.
+
+## Detector choice
+
+The committed detector (followers of 8 um, comparator pair of 32 um, vthr 0.127 V) was compared on the detector bench with a variant with followers of 12 um, a comparator pair of 48 um and vthr 0.120 V, at the three corners and five mismatch samples at typical (`signoff sim` with the detector's rows, schematic, ramp of 0.55 to 0.85 Vpp).
+
+| Detector | typical | slow_cold | fast_hot | Samples | Whole range |
+|---|---|---|---|---|---|
+| committed, vthr 0.127 V | 0.6976 | 0.6917 | 0.6960 | 0.6909 to 0.7256 (sigma 13.1 mV) | 34.6 mV |
+| variant, vthr 0.120 V | 0.6934 | 0.6836 | 0.6962 | 0.6876 to 0.7181 (sigma 11.6 mV) | 34.5 mV |
+
+The two spreads are equal within what five samples can resolve. The variant trades a smaller mismatch spread for twice the corner spread, so we kept the committed detector and vthr stays at 0.127 V.
+
+The detector bench then got a narrower ramp (0.58 to 0.82 Vpp at the same 0.25 mV/ns), because the rows read only the trip. At typical, slow_cold and fast_hot it gave the same trips as before (0.6976, 0.6917 and 0.6960 Vpp) in 162 to 164 CPU-seconds a run instead of 191 to 204. The two detector rows take eight runs, about 22 CPU-minutes in CI.
