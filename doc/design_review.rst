@@ -205,7 +205,9 @@ Review of the first transistor cut
        device's fingers back and keeps Magic's capacitance.
      - trim prints cpu_s and cpu_s_per_ns; the README records CI's wall
        time and CPU-minutes with the extracted core
-     - TBD
+     - run: Magic's netlist took 4.6 times the CPU of the schematic on a
+       36 ns frequency run. The trim at typical took 740 CPU-seconds on the
+       merged netlist against 682 on the schematic. CI figures in the README
    * - 15
      - The bank moves by at most one code after the search, but the pull
        from tail code 4 to the searched code can pass one bank step.
@@ -214,16 +216,18 @@ Review of the first transistor cut
        2.44 GHz, at the searched tail code.
      - trim prints the errors of both neighbours of the final bank code;
        the crossing ff, 1.32 V, 0 C
-     - TBD
+     - run: at ff, 1.32 V, 0 C the walk moved two codes (doc/crossings.md)
    * - 16
      - The search ends at code 0 with the flag high in the wait, so code
        0's amplitude is the top of the trimmed range, near 0.85 Vpp at
        the cold crossings.
      - serious
-     - TBD
+     - Five fixed tail units with a unit of 0.257 mA: code 0 is 1.28 mA,
+       code 4 stays at 2.31 mA and code 7 is 3.08 mA.
      - trim prints amp_code0_vpp and first_flag_code; the crossings run
        at every point (doc/crossings.md)
-     - TBD
+     - run: code-0 amplitude at most 0.793 Vpp over the crossings; the
+       lowest code-4 margin is 2.27 on the extracted core
    * - 17
      - The held code drifts with temperature after a search at the other
        end, up to about 0.95 Vpp.
@@ -247,14 +251,15 @@ Review of the first transistor cut
      - kosvel_core is the drawn leaf in every cell list. Its wire loads
        moved to kosvel_oscillator, between the core and the coils.
      - signoff's lvs on kosvel_core (signoff/kosvel_core.toml)
-     - TBD
+     - run
    * - 20
      - Extraction is capacitance only, so series resistance in the drain
        and source feeds would lower the margin unseen.
      - minor
      - Drain and source feeds on the top metals, under 0.1 ohm per side.
      - hand check in doc/layout.md
-     - TBD
+     - run: 0.073 and 0.049 ohm on the top metals, about 0.2 ohm per
+       side with the via stacks; gneg with that resistance gave 2.13
    * - 21
      - An instantaneous flag in the logic's bench lets a search that
        decides every two clocks pass.
@@ -267,22 +272,26 @@ Review of the first transistor cut
      - disabled_current includes the divider-input model, which is not
        part of the macro.
      - minor
-     - TBD
+     - The divider-input model, the kit drivers and iref sit on a bench
+       supply of their own, and power_mw is the macro's own supply.
      - trim prints the macro's own supply current with en low
-     - TBD
+     - run
    * - 23
      - No bench printed the gate gain, the technique's own figure.
      - minor
      - gneg prints gate_gain at f_on and f_gate_ghz, the peak of the gate
        gain, from the biased copy.
      - gneg at every corner and temperature
-     - TBD
+     - run
    * - 24
      - No row read the detector bench, so CI never ran it.
      - minor
-     - TBD
-     - TBD
-     - TBD
+     - Project rows detector_trip and detector_trip_mismatch (0.62 to
+       0.80 Vpp). The committed detector (vthr 0.127 V) was kept against a
+       variant with 12 um followers, whose spread was no smaller.
+     - detector_trip at every corner, detector_trip_mismatch over five
+       samples
+     - run
    * - 25
      - gneg wired the bias, buffer, detector, comparator and load twice
        beside circuits/kosvel.spice.
@@ -291,4 +300,4 @@ Review of the first transistor cut
        level and both copies in gneg use it, and gneg's measurement is
        shared with the core's own bench (benches/margin.control).
      - duplicates on the change
-     - TBD
+     - run

@@ -90,7 +90,7 @@ Some points need a note:
 - At ff_1v32_0c the search pulls the frequency by two bank codes, and the bank walk moves from 23 to 25. A single step would have stopped at 24, which lies 16.4 MHz above 2.44 GHz.
 - At ff_wcs_1v08_85c the search ended at code 3, although the flag first rose at code 2. Code 2 took effect at 380 ns and the flag rose at 435 ns, after the sample that fed the decision at 474 ns, so the search stepped once more. The amplitude at code 3 is 0.762 Vpp, inside the window.
 - The bench's idle current (divider-input model and kit drivers included) reaches 896 uA at fast_hot against the 1000 uA of the project row. With en low the buffer's sinks are off and lo_p and lo_n are held only by the followers' leakage, so the divider pair's current there is set by floating nodes. At slow_cold the operating point of the seeded run gave 303 uA and the unseeded run 238 uA for the bench's part alone. The macro's own idle current is 107 to 126 uA everywhere.
-- The mismatch samples were not run after the floor change. At typical the code-0 amplitude fell from 0.779 to 0.675 Vpp, below the trip, so the search now ends at code 1 at typical and slow_cold.
+- At typical the code-0 amplitude fell from 0.779 to 0.675 Vpp after the floor change, below the trip, so the search now ends at code 1 at typical and slow_cold. The mismatch samples ran after the change only in CI, on the extracted core (README).
 
 ## Misses and mends
 
@@ -118,4 +118,4 @@ The committed detector (followers of 8 um, comparator pair of 32 um, vthr 0.127 
 
 The two spreads are equal within what five samples can resolve. The variant trades a smaller mismatch spread for twice the corner spread, so we kept the committed detector and vthr stays at 0.127 V.
 
-The detector bench then got a narrower ramp (0.58 to 0.82 Vpp at the same 0.25 mV/ns), because the rows read only the trip. At typical, slow_cold and fast_hot it gave the same trips as before (0.6976, 0.6917 and 0.6960 Vpp) in 162 to 164 CPU-seconds a run instead of 191 to 204. The two detector rows take eight runs, about 22 CPU-minutes in CI.
+The detector bench then got a narrower ramp (0.58 to 0.82 Vpp at the same 0.25 mV/ns), because the rows read only the trip. At typical, slow_cold and fast_hot it gave the same trips as before (0.6976, 0.6917 and 0.6960 Vpp) in 162 to 164 CPU-seconds a run instead of 191 to 204. A step limit of 20 ps in place of 10 ps then gave the same trip at typical to 0.01 mV (0.69759 against 0.69760 Vpp) and every other figure of the bench within 0.6%, in 84 CPU-seconds, so the bench runs at 20 ps. The two detector rows take eight runs, about 11 CPU-minutes in CI.

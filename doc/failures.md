@@ -99,3 +99,24 @@ With the first drawn core, span on the merged extraction gave 2.535 and 2.168 GH
 
 - Cause: the drawn core puts about 185 fF of wiring on each drain, where the schematic level carried 20 fF (the capacitor arrays' dummy ring, the drain via towers and the risers over the bank).
 - Fix: the fixed capacitor went from 24.7 um to 23.2 um square (0.92 to 0.81 pF). Span on the extracted core is 2.601 and 2.220 GHz at typical, with 2.559 GHz at slow_cold's all-off end and 2.288 GHz at fast_hot's all-on end (span, merged extraction, seven fixed tail units).
+
+## Amplitude over 0.9 Vpp at the cold, high-supply crossings
+
+The first crossing runs gave 0.908 Vpp at ss, 1.32 V and 0 C and 0.903 Vpp at the same point with small capacitors, both at tail code 0 (trim, schematic, seven fixed tail units).
+
+- Cause: the tail current rises about 15% from 1.08 V to 1.32 V, so code 0 alone already overshoots the window and the search has no lower code.
+- Fix: five fixed tail units instead of seven, with the bias raising the unit to 0.257 mA so that code 4 keeps 2.31 mA. Code 0 is 1.28 mA, and the two points now give 0.787 and 0.785 Vpp (doc/crossings.md).
+
+## Idle current read from the seeded run
+
+Taking the macro's idle current at t = 0 of the verify run gave 69 uA at typical, where an unseeded run gave 106 uA.
+
+- Cause: the seed's .ic pins outp and outn, and the tank coil then carries current between them and vdd that the supply never delivers.
+- Fix: the idle currents come from a separate 5 ns run with en low and no seed.
+
+## One code too far at ff, large capacitors, 1.08 V and 85 C
+
+The search ended at tail code 3 although code 2 already tripped the flag (trim at the crossing ff_wcs_1v08_85c, schematic).
+
+- Cause: the flag rose 55 ns after code 2 took effect, after the sample that fed the next decision.
+- Fix: none in the logic, because the amplitude at code 3 is 0.762 Vpp, inside the window. The case is recorded in doc/crossings.md.

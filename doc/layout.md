@@ -59,14 +59,14 @@ The common source is lifted the same way into a 1.7 um TopMetal1 bar over the pa
 
 ## Checks
 
-All runs were made from /work/main on the GDS of the current script, with `-j 1`.
+The results below come from the clean-clone CI run of commit a41ac5c (five fixed tail units, fixed capacitor of 23.2 um), in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault. The commands in the first column run the same checks one at a time. The feed figures above were read from the same script.
 
 | Command | Result |
 |---|---|
 | `signoff run signoff/kosvel_core.toml --only drc` | PASS, zero errors in the kit's KLayout deck |
 | `signoff run signoff/kosvel_core.toml --only lvs` | PASS, 105 devices and 16 ports match; kosvel_core.area_um2 = 29148 |
-| `signoff run signoff/kosvel_core.toml --only pex` | PASS, 1551 fF of wiring (kosvel_core.wiring_fF) |
-| `signoff extract signoff/kosvel_core.toml kosvel_core` | build/extracted/kosvel_core.spice: 646 devices (510 nmos of which 30 are dummies, 5 pmos, 121 cap_cmim of which 58 are dummies, 10 rhigh) and 444 wiring capacitors |
+| `signoff run signoff/kosvel_core.toml --only pex` | PASS, 1521 fF of wiring (kosvel_core.wiring_fF) |
+| `signoff extract signoff/kosvel_core.toml kosvel_core` | build/extracted/kosvel_core.spice: 622 devices (486 nmos of which 30 are dummies, 5 pmos, 121 cap_cmim of which 58 are dummies, 10 rhigh) and 439 wiring capacitors |
 | `signoff run signoff/kosvel_core.toml --only faults` | PASS, tests/faults/bias_resistors_one_side.patch fails LVS |
 
 Of the wiring in the extracted layout, outp carries 187 fF and outn 183 fF: 69 fF of it to vss, 37 fF to src, 22 fF to gp and 35 fF to the bottom plates of bits 3 and 4. The ring alone accounts for about 36 fF per side and the drain via towers for about 20 fF (scratch builds without them). The oscillator level budgets 20 fF of wire per drain outside the core, so the drawn core adds about 165 fF per side that the schematic never had.
