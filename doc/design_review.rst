@@ -226,8 +226,9 @@ Review of the first transistor cut
        code 4 stays at 2.31 mA and code 7 is 3.08 mA.
      - trim prints amp_code0_vpp and first_flag_code; the crossings run
        at every point (doc/crossings.md)
-     - run: code-0 amplitude at most 0.793 Vpp over the crossings; the
-       lowest code-4 margin is 2.27 on the extracted core
+     - run: code-0 amplitude at most 0.822 Vpp over the crossings on the
+       extracted core (0.793 on the schematic); the lowest code-4 margin
+       is 2.24 on the extracted core (CI run)
    * - 17
      - The held code drifts with temperature after a search at the other
        end, up to about 0.95 Vpp.
@@ -259,7 +260,7 @@ Review of the first transistor cut
      - Drain and source feeds on the top metals, under 0.1 ohm per side.
      - hand check in doc/layout.md
      - run: 0.073 and 0.049 ohm on the top metals, about 0.2 ohm per
-       side with the via stacks; gneg with that resistance gave 2.13
+       side with the via stacks; gneg with that resistance gave 2.10
    * - 21
      - An instantaneous flag in the logic's bench lets a search that
        decides every two clocks pass.

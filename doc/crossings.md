@@ -2,7 +2,7 @@
 
 The three sign-off corners pair slow transistors with low supply and cold junctions, and fast transistors with high supply and heat, with the passives following the transistors. The crossings below are the other combinations that the specification's ranges allow. They run outside CI from crossings/kosvel_crossings.toml, which includes signoff/kosvel.toml and adds five corners, so every row of the macro is judged there as well. `make crossings` runs each block's shortest bench once at each point: gneg (pair and tank), span (bank), detector (detector and comparator alone) and trim (the whole macro with the logic in the loop, where the amplitude and frequency rows are at stake).
 
-Every figure below is from the schematic (PDK corner models, lumped coils, estimated wire loads). No figure is from an extracted layout or from the model.
+The crossings were run twice. The first runs, below under Results, are from the schematic (PDK corner models, lumped coils, estimated wire loads). Once the core was drawn, every point was run again with the merged extraction of the core in place of its schematic (section On the extracted core). No figure is from the model.
 
 ## Points
 
@@ -91,6 +91,28 @@ Some points need a note:
 - At ff_wcs_1v08_85c the search ended at code 3, although the flag first rose at code 2. Code 2 took effect at 380 ns and the flag rose at 435 ns, after the sample that fed the decision at 474 ns, so the search stepped once more. The amplitude at code 3 is 0.762 Vpp, inside the window.
 - The bench's idle current (divider-input model and kit drivers included) reaches 896 uA at fast_hot against the 1000 uA of the project row. With en low the buffer's sinks are off and lo_p and lo_n are held only by the followers' leakage, so the divider pair's current there is set by floating nodes. At slow_cold the operating point of the seeded run gave 303 uA and the unseeded run 238 uA for the bench's part alone. The macro's own idle current is 107 to 126 uA everywhere.
 - At typical the code-0 amplitude fell from 0.779 to 0.675 Vpp after the floor change, below the trip, so the search now ends at code 1 at typical and slow_cold. The mismatch samples ran after the change only in CI, on the extracted core (README).
+
+## On the extracted core
+
+The same benches at the same points, with the core as the merged extraction of the drawn layout (five fixed tail units, fixed capacitor of 23.2 um) and the other blocks as schematics. Each was one `signoff sim crossings/kosvel_crossings.toml BENCH --corner CORNER --samples 0 -j 1`, made on commit bfce17f, the five points side by side.
+
+| Corner | Margin 0 / 27 / 85 C | Span all on / all off, GHz | Trip, Vpp |
+|---|---|---|---|
+| ss_1v32_0c | 3.861 / 3.303 / 2.435 | 2.1498 / 2.5581 | 0.6919 |
+| ff_1v08_85c | 4.552 / 3.917 / 2.920 | 2.2915 / 2.6474 | 0.6970 |
+| ff_1v32_0c | 4.912 / 4.209 / 3.117 | 2.2905 / 2.6318 | 0.7137 |
+| ss_bcs_1v32_0c | 4.749 / 4.060 / 2.991 | 2.3140 / 2.6718 | 0.7114 |
+| ff_wcs_1v08_85c | 3.707 / 3.193 / 2.381 | 2.1257 / 2.5357 | 0.6776 |
+
+| Corner | Bank at code 4 | Searched code (first flag) | Code-0 amplitude, Vpp | Amplitude, Vpp | Bank steps | Final bank | Error, MHz | Error one code below / above, MHz | Start-up, ns | Restart, ns | LO swing, Vpp | Spur, dBc | Power, mW | Idle, macro / bench, uA | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1v32_0c | 7 | 0 (0) | 0.822 | 0.809 | +2 | 9 | -7.89 | 9.73 / -27.74 | 7.8 | 8.4 | 0.684 | -88.2 | 3.16 | 118 / 573 | 644 |
+| ff_1v08_85c | 17 | 2 (2) | 0.526 | 0.709 | 0 | 17 | 5.43 | 18.52 / -9.47 | 9.5 | 10.2 | 0.569 | -89.5 | 3.07 | 116 / 622 | 636 |
+| ff_1v32_0c | 16 | 0 (0) | 0.807 | 0.805 | +2 | 18 | 2.16 | 16.92 / -5.67 | 6.9 | 7.5 | 0.671 | -89.4 | 3.50 | 126 / 882 | 650 |
+| ss_bcs_1v32_0c | 18 | 0 (0) | 0.816 | 0.807 | +2 | 20 | -3.54 | 14.02 / -15.86 | 7.8 | 8.4 | 0.681 | -95.1 | 3.16 | 118 / 634 | 646 |
+| ff_wcs_1v08_85c | 6 | 2 (2) | 0.532 | 0.711 | +1 | 7 | -2.03 | 9.09 / -21.61 | 9.5 | 10.2 | 0.570 | -105.2 | 3.07 | 116 / 563 | 637 |
+
+Every row of the macro holds at every point on the extracted core, and the trip stays between 0.678 and 0.714 Vpp. The code-0 amplitude reaches 0.822 Vpp at ss_1v32_0c, which is under the 0.85 Vpp bound but 29 mV above the schematic's figure at the same point, where the extracted core lands on bank 9 instead of 15. At the three points at 1.32 V and 0 C the search ends at code 0 with the flag already high in the wait, so the floor alone sets the amplitude there. The bank walk took two codes at three of the five points, where a single step would have left up to 16.9 MHz (ff_1v32_0c).
 
 ## Misses and mends
 

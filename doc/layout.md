@@ -53,7 +53,7 @@ For a bar that collects current evenly over the tower (from a to b) and delivers
 | Drain Metal1 outside the device | 0.013 ohm | 0.013 ohm |
 | From the drain metal to the port | 0.22 ohm | 0.20 ohm |
 
-The top-metal feed of each side is under 0.1 ohm. The via stacks roughly double it, so the whole path from the drain metal to the coil port is about 0.2 ohm per side. Taking the margin as linear in the drain resistance (0.41 ohm per side moves the slow_cold margin from 2.21 to 2.0), this costs about 0.1 of margin, which the extracted netlist does not show. A gneg run at slow_cold with 0.22 ohm and 0.20 ohm put in series at the outp and outn ports of the merged extraction, so that the bank's current also crosses them, gave a worst margin of 2.13 at 85 C against 2.27 without them. The feed is therefore under 0.1 ohm per side on the top metals only, and about 0.2 ohm per side from the drain metal to the port.
+The top-metal feed of each side is under 0.1 ohm. The via stacks roughly double it, so the whole path from the drain metal to the coil port is about 0.2 ohm per side. Taking the margin as linear in the drain resistance (0.41 ohm per side moves the slow_cold margin from 2.21 to 2.0), this costs about 0.1 of margin, which the extracted netlist does not show. A gneg run at slow_cold with 0.22 ohm and 0.20 ohm put in series at the outp and outn ports of the merged extraction, so that the bank's current also crosses them, gave a worst margin of 2.10 at 85 C against 2.24 without them (five fixed tail units). The feed is therefore under 0.1 ohm per side on the top metals only, and about 0.2 ohm per side from the drain metal to the port.
 
 The common source is lifted the same way into a 1.7 um TopMetal1 bar over the pair, which meets a 5.6 um TopMetal1 run to the mirror row. The bar gives 0.067 ohm (76 um fed from its middle), the run 0.048 ohm and the vias 0.085 ohm. This resistance is in series with the tail's output, and the pair's differential current closes locally between neighbouring A and B units. The risers from the pair to the capacitor arrays are 6 um of TopMetal2, about 0.14 ohm from the pair to the middle of an array.
 
@@ -69,18 +69,18 @@ The results below come from the clean-clone CI run of commit a41ac5c (five fixed
 | `signoff extract signoff/kosvel_core.toml kosvel_core` | build/extracted/kosvel_core.spice: 622 devices (486 nmos of which 30 are dummies, 5 pmos, 121 cap_cmim of which 58 are dummies, 10 rhigh) and 439 wiring capacitors |
 | `signoff run signoff/kosvel_core.toml --only faults` | PASS, tests/faults/bias_resistors_one_side.patch fails LVS |
 
-Of the wiring in the extracted layout, outp carries 187 fF and outn 183 fF: 69 fF of it to vss, 37 fF to src, 22 fF to gp and 35 fF to the bottom plates of bits 3 and 4. The ring alone accounts for about 36 fF per side and the drain via towers for about 20 fF (scratch builds without them). The oscillator level budgets 20 fF of wire per drain outside the core, so the drawn core adds about 165 fF per side that the schematic never had.
+Of the wiring in the first drawn core (seven fixed tail units), outp carries 187 fF and outn 183 fF: 69 fF of it to vss, 37 fF to src, 22 fF to gp and 35 fF to the bottom plates of bits 3 and 4. The ring alone accounts for about 36 fF per side and the drain via towers for about 20 fF (scratch builds without them). The oscillator level budgets 20 fF of wire per drain outside the core, so the drawn core adds about 165 fF per side that the schematic never had.
 
-With the first fixed capacitor (24.7 um square) the merged extraction moved the span at typical from 2.644 and 2.212 GHz (schematic) to 2.535 and 2.168 GHz, which would have left slow_cold's all-off end under 2.50 GHz. The fixed capacitor is now 23.2 um square (about 0.81 pF instead of 0.92 pF), which re-centres the span on the extracted core. Runs on the merged extraction (`signoff sim` with the layout and `extracted` keys of signoff/kosvel.toml):
+With the first fixed capacitor (24.7 um square) the merged extraction moved the span at typical from 2.644 and 2.212 GHz (schematic) to 2.535 and 2.168 GHz, which would have left slow_cold's all-off end under 2.50 GHz. The fixed capacitor is now 23.2 um square (about 0.81 pF instead of 0.92 pF), which re-centres the span on the extracted core. Figures from the clean-clone CI run of commit a41ac5c (merged extraction, five fixed tail units):
 
 | Corner | Span, all off | Span, all on | Start-up margin, worst temperature (gneg) | Gate gain at f_on, 85 C |
 |---|---|---|---|---|
-| typical | 2.601 GHz | 2.220 GHz | 2.67 (85 C) | 1.97 |
-| slow_cold | 2.559 GHz | 2.151 GHz | 2.27 (85 C) | 1.86 |
-| fast_hot | 2.642 GHz | 2.288 GHz | 3.17 (85 C) | 2.11 |
+| typical | 2.604 GHz | 2.221 GHz | 2.63 (85 C) | 1.97 |
+| slow_cold | 2.562 GHz | 2.152 GHz | 2.24 (85 C) | 1.86 |
+| fast_hot | 2.646 GHz | 2.289 GHz | 3.12 (85 C) | 2.11 |
 
-The core's own row in signoff/kosvel_core.toml is judged on Magic's netlist, finger by finger, as signoff extracts it. Its bench gave a worst margin of 2.43 at slow_cold and 85 C (`signoff sim signoff/kosvel_core.toml core`, three corners).
+The core's own row in signoff/kosvel_core.toml is judged on Magic's netlist, finger by finger, as signoff extracts it. Its bench gave a worst margin of 2.41 at slow_cold and 85 C in the same CI run.
 
-Magic's netlist and the merged one differ in more than run time. The kit's PSP wrapper gives a device drawn as 28 separate fingers about 45% more gate capacitance than the same width with ng = 28 (134 fF against 91 fF for one side of the pair, at typical), with the same drain current. In gneg at typical and 85 C the gate resonance then falls from 3.22 GHz (merged) to 2.82 GHz (finger by finger) and f_on from 2.117 to 1.974 GHz, while the margin stays near 2.5 in both. The trim, span and gneg simulate the merged netlist, which models each device as the schematic and the kit's own multi-finger devices do.
+Magic's netlist and the merged one differ in more than run time. The kit's PSP wrapper gives a device drawn as 28 separate fingers about 45% more gate capacitance than the same width with ng = 28 (134 fF against 91 fF for one side of the pair, at typical), with the same drain current. In gneg at typical and 85 C on the first drawn core (seven fixed tail units, 24.7 um fixed capacitor) the gate resonance then falls from 3.22 GHz (merged) to 2.82 GHz (finger by finger) and f_on from 2.117 to 1.974 GHz, while the margin stays near 2.5 in both. The trim, span and gneg simulate the merged netlist, which models each device as the schematic and the kit's own multi-finger devices do.
 
 Not checked here: antenna rules and the density rules, which signoff runs only for cells with density = true.
