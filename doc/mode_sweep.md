@@ -1,8 +1,8 @@
 # Common-mode sweep of the tank coil's coupling
 
-The tank coil's halves couple with k = 0.6 in models/coils.spice. A weaker coupling leaves more common-mode inductance at each drain, which damps a common-mode Colpitts mode through the gate coils, while a stronger one leaves less. `make mode-sweep` runs the bench `modes` (kosvel/modes.py) at k = 0.4, 0.6 and 0.8 at each corner. Each run starts from a 1 mV seed at tail code 7, the strongest pair, with the bank at code 0 and at code 31, and reads the largest tone that is no harmonic of the carrier in the differential and common-mode tank voltages. The runs below read 120 to 200 ns. The runs below used gear integration and read 120 to 200 ns. The verify run, which the bench shares with the trim, has since moved to trap and been shortened to read 60 to 140 ns, and the sweep has not been rerun since.
+The tank coil's halves couple with k = 0.6 in models/coils.spice. A weaker coupling leaves more common-mode inductance at each drain, which damps a common-mode Colpitts mode through the gate coils, while a stronger one leaves less. `make mode-sweep` runs the bench `modes` (kosvel/modes.py) at k = 0.4, 0.6 and 0.8 at each corner. Each run starts from a 1 mV seed at tail code 7, the strongest pair, with the bank at code 0 and at code 31, and reads the largest tone that is no harmonic of the carrier in the differential and common-mode tank voltages. The runs below used gear integration and read 120 to 200 ns. The verify run, which the bench shares with the trim, has since moved to trap and been shortened to read 60 to 140 ns, and the sweep has not been rerun since.
 
-Results of the runs of 2026-12-22, on the schematic (PDK corner models, lumped coils, estimated wire loads), in dBc:
+Results of the runs of 2026-12-22, on the schematic of the first transistor cut (seven fixed tail units, PDK corner models, lumped coils, estimated wire loads), in dBc. The sweep has not been rerun on the drawn core.
 
 | Corner | k | Bank 0 | Bank 31 |
 |---|---|---|---|
