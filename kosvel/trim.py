@@ -57,18 +57,18 @@ def deck_head(title, bank):
 """
 
 
-def fixed_deck(bank, tail, stop, step, seed_mv, wave, start_up=True, enabled=True):
+# A start-up run raises en at t = 0. A frequency run keeps en high through the
+# operating point, because a kick given to an unbiased pair dies before the tail is up.
+ENABLE = {"start": "pwl(0 0 100p {vdd})", "high": "{vdd}", "low": "0"}
+
+
+def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start"):
     bits = [(tail >> index) & 1 for index in (2, 1, 0)]
     half = seed_mv / 2000
-    # A start-up run raises en at t = 0. A frequency run keeps en high through the
-    # operating point, because a kick given to an unbiased pair dies before the tail is up.
-    enable = "pwl(0 0 100p {vdd})" if start_up else "{vdd}"
-    if not enabled:
-        enable = "0"
     seed = f".ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}" if seed_mv else "* no seed"
     return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
 * the clock is idle
-Ven enx 0 {enable}
+Ven enx 0 {ENABLE[enable]}
 Vck clkx 0 0
 Vt2 tail2x 0 {{vdd*{bits[0]}}}
 Vt1 tail1x 0 {{vdd*{bits[1]}}}
@@ -159,7 +159,7 @@ def differential(wave):
 
 def measure_frequency(folder, bank, tail):
     wave = simulate(f"freq_b{bank}_t{tail}", fixed_deck(bank, tail, FIXED_STOP, "2p", 200,
-                                                        f"freq_b{bank}_t{tail}.txt", start_up=False), folder)
+                                                        f"freq_b{bank}_t{tail}.txt", enable="high"), folder)
     return frequency(wave["time"], differential(wave), *FIXED_WINDOW)
 
 
@@ -262,7 +262,7 @@ def run_disabled(folder, bank, tail):
     # between them and vdd that the supply never delivers. The idle current therefore
     # comes from a short unseeded run with en low.
     wave = simulate("disabled", fixed_deck(bank, tail, DISABLED_STOP, "10p", 0, "disabled.txt",
-                                           enabled=False), folder, kind="idle")
+                                           enable="low"), folder, kind="idle")
     macro = drawn_current(wave, "i(Vsup)", *DISABLED_WINDOW)
     bench = drawn_current(wave, "i(Vbench)", *DISABLED_WINDOW)
     return {"disabled_supply_ua": (macro + bench) * 1e6, "macro_disabled_ua": macro * 1e6}

@@ -23,7 +23,7 @@ def test_fixed_deck_seed_and_enable():
     start_up = trim.fixed_deck(0, 4, 140e-9, "2p", 1, "w.txt")
     assert "{vdd+0.0005}" in start_up and "{vdd-0.0005}" in start_up
     assert "Ven enx 0 pwl(0 0 100p {vdd})" in start_up
-    frequency_run = trim.fixed_deck(0, 4, 36e-9, "2p", 200, "w.txt", start_up=False)
+    frequency_run = trim.fixed_deck(0, 4, 36e-9, "2p", 200, "w.txt", enable="high")
     assert "{vdd+0.1}" in frequency_run
     assert "Ven enx 0 {vdd}" in frequency_run
 
@@ -128,7 +128,7 @@ def test_walk_fails_on_bad_frequency():
 
 
 def test_disabled_deck_holds_en_low_without_seed():
-    deck = trim.fixed_deck(15, 0, 5e-9, "10p", 0, "w.txt", enabled=False)
+    deck = trim.fixed_deck(15, 0, 5e-9, "10p", 0, "w.txt", enable="low")
     assert "Ven enx 0 0\n" in deck
     assert ".ic" not in deck
     assert ".ic v(outp)={vdd+0.0005}" in trim.fixed_deck(15, 0, 140e-9, "2p", 1, "w.txt")
