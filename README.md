@@ -34,7 +34,7 @@ Magic extracts every finger as its own device (491 transistor fingers), which ma
 
 ## Results
 
-The tables are signoff's spec/table.md from the two `signoff run` commands of `.ci/run`, run on a clean clone of commit a41ac5c on 2026-12-22 at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. The Netlist column is added here. In gneg, span and trim the core is the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py), while the bias, buffer, detector and comparator are schematics with estimated wire loads, and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. The rows that are not measured are not built yet and stand in signoff/pending. Verdicts: `SIGNOFF OPEN kosvel` (only pending items fail) and `SIGNOFF PASS kosvel_core`.
+The tables are signoff's spec/table.md from the two `signoff run` commands of `.ci/run`, run on a clean clone of commit 1a91a3e on 2026-12-22 at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. The Netlist column is added here. In gneg, span and trim the core is the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py), while the bias, buffer, detector and comparator are schematics with estimated wire loads, and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. The rows that are not measured are not built yet and stand in signoff/pending. Verdicts: `SIGNOFF OPEN kosvel` (only pending items fail) and `SIGNOFF PASS kosvel_core`.
 
 Macro (signoff/kosvel.toml):
 
@@ -117,7 +117,7 @@ make test
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, KLayout, Magic and Netgen, Icarus Verilog, Yosys and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 13.9 minutes of wall time on 8 cores and 101 CPU-minutes. The eight trim runs (three corners and five mismatch samples) took 582 to 634 CPU-seconds each. ngspice needs 0.98 to 1.04 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (trap, reltol 1e-4, 2 ps step) and 0.21 to 0.22 in the search run (trap, reltol 1e-3, 10 ps step), with the merged extraction of the core. On a machine with 2 cores the same run needs about 51 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+The CI run above took 13.7 minutes of wall time on 8 cores and 99 CPU-minutes. The eight trim runs (three corners and five mismatch samples) took 564 to 628 CPU-seconds each. ngspice needs 0.98 to 1.04 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (trap, reltol 1e-4, 2 ps step) and 0.21 to 0.22 in the search run (trap, reltol 1e-3, 10 ps step), with the merged extraction of the core. On a machine with 2 cores the same run needs about 50 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 
