@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all extracted cosim test test-python test-logic cosim-smoke trim signoff clean mode-sweep crossings layout layout-png
+.PHONY: all extracted model cosim test test-python test-logic cosim-smoke trim signoff clean mode-sweep crossings layout layout-png
 
-all: cosim extracted
+all: cosim extracted model
 
 # LOGIC FOR D_COSIM
 cosim: build/cosim/kosvel_ctrl_cosim.vvp
@@ -12,6 +12,13 @@ cosim: build/cosim/kosvel_ctrl_cosim.vvp
 build/cosim/kosvel_ctrl_cosim.vvp: benches/cosim/kosvel_ctrl_cosim.sv rtl/kosvel_ctrl.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -Wall -s kosvel_ctrl_cosim -o $@ benches/cosim/kosvel_ctrl_cosim.sv rtl/kosvel_ctrl.sv
+
+# VERILOG-A MODEL
+model: build/model/kosvel.osdi
+
+build/model/kosvel.osdi: model/kosvel.va
+	mkdir -p build/model
+	openvaf model/kosvel.va -o $@
 
 # TESTS
 test: test-python test-logic cosim-smoke
@@ -42,6 +49,20 @@ mode-sweep: cosim
 	  signoff sim signoff/kosvel.toml modes --corner $$corner --samples 0 --at tank_k=0.4,0.6,0.8 || exit 1; \
 	done
 
+# Model frequency at every bank code and amplitude at every tail code, fitted at each corner,
+# with the bench's codes beside the transistors. CSV files in build/model_sweep.
+.PHONY: model-sweep
+model-sweep:
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim signoff/kosvel.toml model_sweep --corner $$corner --samples 0 --out build/model_sweep/$$corner || exit 1; \
+	done
+
+# Datasheet curves (doc/curve_*.png) from make model-sweep and the typical trim run of
+# signoff run. Needs requirements-doc.txt.
+.PHONY: curves
+curves:
+	$(PYTHON) -m kosvel.curves --sweep build/model_sweep --startup build/signoff/kosvel/spec/trim/typical/verify.txt --out doc
+
 # Each block's shortest bench once at every crossing point of crossings/kosvel_crossings.toml.
 # doc/crossings.md keeps the figures. A failed bench does not stop the others.
 CROSSINGS = ss_1v32_0c ff_1v08_85c ff_1v32_0c ss_bcs_1v32_0c ff_wcs_1v08_85c
@@ -56,6 +77,20 @@ crossings: cosim
 	done; \
 	exit $$status
 
+# Codes trimmed at 27 C, 0 C and 85 C, held and read at the other temperatures and at
+# both supply ends, two simulations at a time. doc/drift.md keeps the figures.
+.PHONY: drift
+drift: cosim
+	signoff sim signoff/kosvel.toml drift --corner typical --samples 0 --out build/drift
+
+# Supply power by block at the codes held in kosvel/power.py, en high and en low,
+# at each corner. Figures in build/power/CORNER/spec.
+.PHONY: power
+power:
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim signoff/kosvel.toml power --corner $$corner --samples 0 --out build/power/$$corner || exit 1; \
+	done
+
 # DRAWN CORE
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -68,6 +103,14 @@ build/layout/kosvel_core.gds: layout/core.py
 
 layout-png: build/layout/kosvel_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
+
+# ROUTED LOGIC
+# Generates doc/kosvel_ctrl_routed.png, the OpenROAD flow's own picture of the routed block.
+.PHONY: flow-png
+flow-png:
+	rm -rf build/flow
+	SIGNOFF_DIR=$(CURDIR)/build/flow sh flow/run.sh
+	$(PYTHON) -c "from PIL import Image; image = Image.open('build/flow/orfs/reports/ihp-sg13g2/kosvel_ctrl/base/final_all.webp.png'); image.convert('RGB').resize((image.width // 2, image.height // 2)).quantize(64).save('doc/kosvel_ctrl_routed.png', optimize=True)"
 
 # EXTRACTED CORE
 # Magic's netlist holds every finger as a device. The trim simulates the merged one.
