@@ -59,8 +59,11 @@ First review
      - serious
      - The model keeps the gate path as its own series resonator and the coil
        resistance at the corner's temperature.
-     - solver tests with known answers, model bench
-     - not yet run (the model is not built)
+     - solver tests with known answers in tests/test_model.py (a Q 10 tank
+       0.50% below f0, the two-resonator case at 2.617 GHz), run through
+       OSDI. The model bench at every corner: largest error 0.072% on the
+       merged extracted core.
+     - run
    * - 6
      - With the tank coil removed the drains have no DC path and the pair is
        off, so gneg reads about 0.
@@ -235,16 +238,22 @@ Review of the first transistor cut
      - serious
      - Recorded drift after a search at 27 C and at each end, and the
        span that one search holds, in the datasheet.
-     - make drift
-     - not yet run (waits for the drift run and the datasheet)
+     - make drift (doc/drift.md) and the datasheet's drift table. A search
+       at 27 C holds both limits from 0 to 85 C. A search at 85 C read at
+       0 C gives 0.990 Vpp and one at 0 C read at 85 C 0.545 Vpp, both
+       recorded as misses. No fix in this mode.
+     - run
    * - 18
      - The model's frequency has no amplitude term, so it misses 0.5%
        between tail codes.
      - serious
      - The pair's capacitances are fitted at two amplitudes and taken at
        each code's own amplitude.
-     - the model bench's error at each code and corner
-     - not yet run (waits for the model)
+     - the model bench's error at each code and corner, at tail code 4.
+       The core's admittance is fitted at 0.8 and 1.2 Vpp and at tail
+       codes 0 and 4, and the frequency and amplitude are solved together.
+       Errors -0.072 to +0.012%.
+     - run
    * - 19
      - kosvel_core was no listed cell, held ideal wire capacitors that LVS
        refuses, and the trim named pair, tail and bank.
@@ -267,8 +276,10 @@ Review of the first transistor cut
      - minor
      - The model's amplitude follows the tail code with a lag of 10 to
        20 ns.
-     - the planted logic fault
-     - not yet run (waits for the model and the logic's bench)
+     - the planted logic fault decision_every_two_clocks, caught by the
+       logic bench's late-flag case with the model's 15 ns lag (the other
+       seven cases still pass under it)
+     - run
    * - 22
      - disabled_current includes the divider-input model, which is not
        part of the macro.

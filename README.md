@@ -34,60 +34,40 @@ Magic extracts every finger as its own device (491 transistor fingers), which ma
 
 ## Results
 
-The tables are signoff's spec/table.md from the two `signoff run` commands of `.ci/run`, run on a clean clone of commit 1a91a3e on 2026-12-22 at the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. The Netlist column is added here. In gneg, span and trim the core is the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py), while the bias, buffer, detector and comparator are schematics with estimated wire loads, and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. The rows that are not measured are not built yet and stand in signoff/pending. Verdicts: `SIGNOFF OPEN kosvel` (only pending items fail) and `SIGNOFF PASS kosvel_core`.
+Both configurations pass in the `.ci/run` of commit 84391f6 on a clean clone, 2026-12-23, with an empty HOME:
 
-Macro (signoff/kosvel.toml):
+```
+SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS kosvel_core: 6 passed; not applicable: lef, rebuilt, goals
+```
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Pair negative conductance over tank loss at tail code 4, all bank capacitors on, before trim (transistors, .ac) | at least 2 | 2.2355 |  | slow_cold temp=85 | 2.2355 | 4.9121 | met | extracted core, schematic periphery |
-| Frequency with every bank capacitor on, tail code 4, before trim (transistors) | at most 2.38 | 2.2895 | GHz | fast_hot | 2.1517 | 2.2895 | met | extracted core, schematic periphery |
-| Frequency with every bank capacitor off, tail code 4, before trim (transistors) | at least 2.5 | 2.5618 | GHz | slow_cold | 2.5618 | 2.6455 | met | extracted core, schematic periphery |
-| Frequency error from 2.44 GHz, trimmed and measured at the same corner (transistors) | at least -15, at most 15 | 6.8368 | MHz | slow_cold | -3.8566 | 6.8368 | met | extracted core, schematic periphery |
-| Frequency error from 2.44 GHz after trim, mismatch samples at typical (transistors) | at least -15, at most 15 | -4.1224 | MHz | typical sample 1 | -4.1224 | -1.3615 | met | extracted core, schematic periphery |
-| Differential tank amplitude at the searched tail code (transistors) | at least 0.6, at most 0.9 | 0.83083 | Vpp | slow_cold | 0.78618 | 0.83083 | met | extracted core, schematic periphery |
-| Differential tank amplitude at the searched tail code, mismatch samples at typical (transistors) | at least 0.6, at most 0.9 | 0.69014 | Vpp | typical sample 2 | 0.69014 | 0.80852 | met | extracted core, schematic periphery |
-| Time from the enable edge until the amplitude stays within 10% of its final value, at the trimmed codes (transistors) | at most 150 | 11.563 | ns | slow_cold | 8.211 | 11.563 | met | extracted core, schematic periphery |
-| Supply power at the trimmed codes (transistors) | at most 12 | 3.1469 | mW | typical | 3.1469 | 3.1469 | met | extracted core, schematic periphery |
-| Differential LO swing at the divider input after the whole trim, logic in the loop (transistors) | at least 0.3 | 0.66216 | Vpp | typical | 0.66216 | 0.66216 | met | extracted core, schematic periphery |
-| Differential LO swing at the divider input after the whole trim, logic in the loop (transistors) | at least 0.3 | 0.64467 | Vpp | fast_hot | 0.64467 | 0.67319 | met | extracted core, schematic periphery |
-| Largest tone that is no harmonic of the carrier, in the differential and the common-mode tank voltage, relative to the carrier (transistors) | at most -30 | -89.048 | dBc | fast_hot | -98.609 | -89.048 | met | extracted core, schematic periphery |
-| Largest frequency difference between the Verilog-A model and the transistors, codes 0 8 16 24 31 at typical and 0 16 31 elsewhere | at most 0.5 |  | % |  |  |  | not measured |  |
-| Phase noise at 1 MHz offset, estimated from .noise through Leeson's formula (model) | at most -110 |  | dBc/Hz |  |  |  | not measured (stretch) |  |
-| Failed checks of the self-checking bench of the tail search around the oscillator model | at most 0 |  |  |  |  |  | not measured |  |
-| Scenarios that the logic bench ran | at least 6 |  |  |  |  |  | not measured |  |
-| Outputs of the logic still unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Violations left after detailed routing of the logic | at most 0 |  |  |  |  |  | not measured |  |
-| Time from a later enable edge until the amplitude stays within 10% of its final value, with the controller holding the searched code (transistors) | at most 150 | 9.2558 | ns | slow_cold | 8.8682 | 9.2558 | met | extracted core, schematic periphery |
-| Bench supply current with en low, bias and divider-input model included; the tail's five fixed units left on would add 1.28 mA (transistors) | at most 1000 | 896.14 | uA | fast_hot | 344.17 | 896.14 | met | extracted core, schematic periphery |
-| Tank amplitude at which the flag trips, mean of a rising and a falling ramp, detector and comparator alone (transistors) | at least 0.62, at most 0.8 | 0.69168 | Vpp | slow_cold | 0.69168 | 0.69759 | met | schematic (detector and comparator alone) |
-| Tank amplitude at which the flag trips, mismatch samples at typical (transistors) | at least 0.62, at most 0.8 | 0.69088 | Vpp | typical sample 4 | 0.69088 | 0.72553 | met | schematic (detector and comparator alone) |
+signoff/pending is empty. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout, while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the curves, drift, power by block and the phase-noise estimate.
 
-Drawn core (signoff/kosvel_core.toml, zero DRC errors, LVS match, and the row below on Magic's own extraction, finger by finger):
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| startup_margin | at least 2 | 2.24 | slow_cold, 85 C | extracted core, .ac |
+| core_startup_margin | at least 2 | 2.41 | slow_cold, 85 C | extracted layout (Magic) |
+| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.290 / 2.562 GHz | fast_hot / slow_cold | extracted core |
+| trimmed_frequency (and mismatch) | within 15 MHz | +6.8 (-4.1) MHz | slow_cold (typical) | extracted core |
+| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.831 (0.690) Vpp | slow_cold (typical) | extracted core |
+| startup_time, restart_time | at most 150 ns | 11.6, 9.3 ns | slow_cold | extracted core |
+| power | at most 12 mW | 3.15 mW | typical | extracted core |
+| function_typical, function | at least 0.3 Vpp | 0.662, 0.645 Vpp | typical, fast_hot | extracted core, logic in the loop |
+| single_mode | at most -30 dBc | -89.0 dBc | fast_hot | extracted core |
+| disabled_current | at most 1000 uA | 896 uA | fast_hot | extracted core |
+| detector_trip (and mismatch) | 0.62 to 0.80 Vpp | 0.692 (0.691) Vpp | slow_cold (typical) | schematic |
+| model_agreement | at most 0.5% | 0.072% | typical | model beside extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -112.3 dBc/Hz | fast_hot | model (Leeson estimate) |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 8 cases | | RTL through d_cosim around the model |
+| logic_reset | 0 | 0 | | RTL in Icarus |
+| flow_setup, flow_hold | at least 0 ns | 13.55, 0.10 ns | slow, fast | routed logic |
+| flow_violations | 0 | 0 | | routed logic |
 
-| Row | Limit | Worst | Where | Least | Greatest | Status | Netlist |
-|---|---|---|---|---|---|---|---|
-| Negative conductance of the drawn core's pair over the tank loss at tail code 4, all bank capacitors on, with the lumped coils and the next stages as loads (extracted layout, .ac) | at least 2 | 2.4145 | slow_cold temp=85 | 2.4145 | 4.5262 | met | extracted layout (Magic) |
+Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin), wire_estimates_swapped (model_agreement, the model reads 1.17 to 1.35% off), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
 
-Other figures that the trim and gneg printed in the same run (extracted core, schematic periphery):
+## Model
 
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Bank code at tail code 4 | 11 | 8 | 16 |
-| Searched tail code (first flagged code) | 1 (1) | 1 (1) | 2 (2) |
-| Amplitude at tail code 0, Vpp | 0.698 | 0.683 | 0.597 |
-| Bank steps after the search, final bank code | 2, 13 | 0, 8 | 1, 17 |
-| Frequency error of the final code and of its neighbours below and above, MHz | -3.9 (10.8, -16.4) | 6.8 (27.1, -10.0) | 4.8 (17.8, -10.1) |
-| Supply power of the macro (with bench drivers and divider model), mW | 3.15 (3.32) | 2.44 (2.48) | 4.24 (4.74) |
-| Idle current with en low, macro (bench), uA | 117 (637) | 107 (344) | 126 (896) |
-| Smallest envelope in the first 20 ns of the start-up run, mV | 7.7 | 0.089 | 7.5 |
-| Gate gain at f_on, 85 C | 1.97 | 1.86 | 2.11 |
-| Gate resonance, 85 C, GHz | 3.22 | 3.24 | 3.19 |
-| Pair current at tail code 4, 85 C, mA | 2.34 | 2.06 | 2.59 |
-
-Over the five mismatch samples the search ended at tail code 0 or 1, the trimmed error was -4.1 to -1.4 MHz and the amplitude 0.690 to 0.809 Vpp. The crossing points of the specification's ranges are recorded in doc/crossings.md, and the drawn core's checks and feed resistance in doc/layout.md.
+model/kosvel.va (compiled by OpenVAF into build/model/kosvel.osdi) gives the frequency as the lower root of Im Y(f) = 0 for the tank coil with its series resistance, the bank with a term for each bit and each pair of bits, the loads, and the core with its gate paths as series resonators. The core's admittance is fitted from driven runs at 0.8 and 1.2 Vpp, three frequencies and tail codes 0 and 4, and the amplitude comes from the pair's in-phase current against the tank loss, solved together with the frequency. The bench model (kosvel/model.py) fits every parameter from block runs at the same corner and compares the model with the transistors at tail code 4. For the logic's bench the amplitude follows the tail code with a 15 ns first-order lag.
 
 ## Trim procedure
 
@@ -98,7 +78,7 @@ Over the five mismatch samples the search ended at tail code 0 or 1, the trimmed
 
 ## Commands
 
-Set up, build the logic, the drawn core and its merged netlist, and run the trim at the typical corner:
+Set up, build the logic, the model, the drawn core and its merged netlist, and run the trim at the typical corner:
 
 ```
 python3 -m pip install -r requirements.txt && make
@@ -111,13 +91,25 @@ Run the tests:
 make test
 ```
 
-`make layout-png` renders the layout picture, and `make crossings` runs each block's shortest bench at the crossing points of crossings/kosvel_crossings.toml (outside CI, figures in doc/crossings.md). The whole sign-off, as CI runs it, is `.ci/run`.
+Recorded runs outside CI:
+
+| Target | Result |
+|---|---|
+| make crossings | each block's shortest bench at the crossing points (doc/crossings.md) |
+| make model-sweep | the model at all 32 bank codes and 8 tail codes at the three corners (build/model_sweep) |
+| make drift | held trim codes over 0 to 85 C and 1.08 to 1.32 V (doc/drift.md) |
+| make power | supply power by block at the trimmed codes |
+| make curves | the datasheet's curves, with requirements-doc.txt |
+| make layout-png, make flow-png | the pictures of the drawn core and the routed logic |
+| make mode-sweep | coupling sweep of the tank coil (doc/mode_sweep.md) |
+
+The whole sign-off, as CI runs it, is `.ci/run`.
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, KLayout, Magic and Netgen, Icarus Verilog, Yosys and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
+The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 13.7 minutes of wall time on 8 cores and 99 CPU-minutes. The eight trim runs (three corners and five mismatch samples) took 564 to 628 CPU-seconds each. ngspice needs 0.98 to 1.04 CPU-seconds per simulated nanosecond of the whole circuit in the frequency and verify windows (trap, reltol 1e-4, 2 ps step) and 0.21 to 0.22 in the search run (trap, reltol 1e-3, 10 ps step), with the merged extraction of the core. On a machine with 2 cores the same run needs about 50 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+The CI run above took 15.9 minutes of wall time on 8 cores and 106 CPU-minutes. The eight trim runs (three corners and five mismatch samples) are most of it, at about 600 CPU-seconds each. The model bench takes 60 to 90 CPU-seconds a corner and runs again under its planted fault, the noise bench about 30 a corner, and the flow about 65. On a machine with 2 cores the same run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 
@@ -125,11 +117,13 @@ The CI run above took 13.7 minutes of wall time on 8 cores and 99 CPU-minutes. T
 |---|---|
 | circuits/ | hand-written SPICE, one block a file |
 | models/coils.spice | lumped tank coil, gate coil and divider-input models |
+| model/kosvel.va | Verilog-A model |
 | layout/core.py, layout/merge.py, layout/plot.py | drawn core, its merged extracted netlist, the layout picture |
 | rtl/kosvel_ctrl.sv | tail search |
-| benches/ | ngspice decks, the test fixture and the d_cosim wrapper |
-| kosvel/ | measurement and trim driver (Python) |
+| flow/ | OpenROAD flow script, configuration and constraints of kosvel_ctrl |
+| benches/ | ngspice decks, the test fixture, the d_cosim wrapper, the logic and reset benches |
+| kosvel/ | measurement, trim, model fit, noise, drift, power and curves (Python) |
 | tests/ | pytest and Icarus tests, planted faults |
 | signoff/ | configurations, locked limits and the pending list |
 | crossings/ | configuration of the crossing points, run by make crossings |
-| doc/ | design review, design failures, attempts, layout and crossings notes |
+| doc/ | datasheet, design review, design failures, attempts, layout, crossings, drift and noise notes |

@@ -120,3 +120,24 @@ The search ended at tail code 3 although code 2 already tripped the flag (trim a
 
 - Cause: the flag rose 55 ns after code 2 took effect, after the sample that fed the next decision.
 - Fix: none in the logic, because the amplitude at code 3 is 0.762 Vpp, inside the window. The case is recorded in doc/crossings.md.
+
+## Model bank off by 0.5% with one capacitance per bit
+
+The first model fit gave each bank bit its own capacitance. Against the bank's .ac at all 32 codes it missed by up to 17 fF, about 0.5% of frequency.
+
+- Cause: the bits interact through the shared switch nodes and bottom-plate wiring of the drawn bank, so a code's capacitance is not the sum of its bits.
+- Fix: the model has a coupling term for each pair of bits, fitted from the same 32 codes. The misfit is under 0.93 fF at every corner (model bench).
+
+## Model with no solution at fast_hot
+
+With the gate coil's own series resistance in the gate path, the model found no amplitude at fast_hot at 1.2 Vpp.
+
+- Cause: the biased pair's gate gives back part of the coil's loss, so the coil's resistance alone overstates the gate path's loss.
+- Fix: the gate path's resistance is fitted from the driven runs, at three drive frequencies instead of two. The model then meets the transistors within 0.07% at every corner.
+
+## Held tail code over 0.9 Vpp after a hot search
+
+make drift read the codes of a search at 85 C at 0 C and gave 0.990 Vpp, and at 27 C 0.906 Vpp. A search at 0 C read at 85 C gave 0.545 Vpp.
+
+- Cause: the tank loss falls by about a quarter from hot to cold with the coil's metal, and the controller holds the tail code while en toggles.
+- Fix: none in this mode. The datasheet asks for the search at room temperature, where one search holds both limits from 0 to 85 C. A search at every enable, or a tail current that follows the coil's loss, is a later mode.
