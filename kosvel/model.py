@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,8 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from kosvel.measure import MeasureError, amplitude_vpp, frequency, nearest_code, read_wrdata, worst
-from kosvel.trim import VTHR, fixed_deck
+from kosvel import trim
+from kosvel.trim import VTHR, child_cpu, fixed_deck, run_ngspice
 
 ROOT = Path.cwd()
 SOURCE = ROOT / "model" / "kosvel.va"
@@ -75,27 +75,19 @@ class FitError(Exception):
 CPU = {"block": 0.0, "model": 0.0, "transistor": 0.0}
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(name, text, folder, kind="block"):
     """Run a deck in folder and return its log. Any ngspice error raises SimulationError."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
     before = child_cpu()
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    CPU[kind] += child_cpu() - before
-    text = log.read_text(errors="replace")
+    try:
+        text = run_ngspice(name, text, folder)
+    except trim.SimulationError as error:
+        raise SimulationError(str(error)) from error
+    finally:
+        CPU[kind] += child_cpu() - before
     bad = re.search(r"(?im)^.*\b(error|fatal)\b.*$|simulation\(s\) aborted|timestep too small|"
                     r"unrecognized parameter.*$|out of bounds.*$", text)
-    if result.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit code {result.returncode}"
-        raise SimulationError(f"{name}: {reason} (see {log})")
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()} (see {folder / (name + '.log')})")
     return text
 
 

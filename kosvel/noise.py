@@ -1,13 +1,13 @@
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from kosvel.measure import MeasureError, frequency, settled_amplitude_vpp
-from kosvel.trim import ROOT, VTHR, SimulationError, child_cpu, differential, fixed_deck, simulate
+from kosvel.trim import (ROOT, VTHR, SimulationError, child_cpu, differential, fixed_deck, run_ngspice,
+                          simulate)
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
@@ -178,19 +178,6 @@ def estimate(sweep, noise, f0, vpp, temp_k, offset=OFFSET_HZ):
 
 # DECKS
 
-def run_deck(name, text, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
-        raise SimulationError(f"{name}: ngspice failed, see {log}")
-    return text
-
-
 def includes(title):
     return f"""{title}
 .include "{os.environ["SIGNOFF_HEADER"]}"
@@ -274,7 +261,7 @@ wrdata tank_noise.txt onoise_spectrum
 # STEPS
 
 def check_resistors(folder, temp_k):
-    run_deck("resistors", resistor_deck(), folder)
+    run_ngspice("resistors", resistor_deck(), folder)
     ac = read_sweep(folder / "resistors_ac.txt")
     ratios = {}
     for name in ("rppd", "rhigh"):
@@ -304,7 +291,7 @@ def phase_noise(folder, corner, temp_k):
     figures.update(check_resistors(folder, temp_k))
 
     f0, vpp = amplitude(folder, bank, tail)
-    run_deck("tank", tank_deck(bank, tail, f0 * (1 - SWEEP_SPAN), f0 * (1 + SWEEP_SPAN)), folder)
+    run_ngspice("tank", tank_deck(bank, tail, f0 * (1 - SWEEP_SPAN), f0 * (1 + SWEEP_SPAN)), folder)
     sweep = read_sweep(folder / "tank_ac.txt")
     noise = read_sweep(folder / "tank_noise.txt")
     figures.update(estimate(sweep, noise, f0, vpp, temp_k))

@@ -88,6 +88,17 @@ wrdata {wave} v(outp) v(outn) i(Vsup) i(Vbench)
 """
 
 
+def controller_lines(logic, tail_nets):
+    """kosvel_ctrl through d_cosim, with its bridges, driving done, fail and tail_nets."""
+    # Bridge delays are set here because XSPICE defaults them to 1 ns.
+    return f""".model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p)
+.model ctrl d_cosim simulation="ivlng" sim_args=["{logic}"] delay=10p
+ain [clk rst_n en flag] [clk_d rst_d en_d flag_d] bridge_in
+actrl [flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
+aout [fail_d done_d t2_d t1_d t0_d] [fail done {tail_nets}] bridge_out"""
+
+
 def search_deck(bank, wave):
     # 17 uA for 100 ps puts about 1 mV on the tank at the second enable,
     # standing in for the noise that starts a real oscillator.
@@ -102,12 +113,7 @@ Iseed outn outp pwl(0 0 {kick} 0 {kick + 10e-12} 17u {kick + 110e-12} 17u {kick 
 * LOGIC
 * The search reset is held low through the operating point and released at t = 0.
 Vrstn rst_n 0 pwl(0 0 100p {{vdd}})
-.model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
-.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p)
-.model ctrl d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=10p
-ain [clk rst_n en flag] [clk_d rst_d en_d flag_d] bridge_in
-actrl [flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
-aout [fail_d done_d t2_d t1_d t0_d] [fail done tail2x tail1x tail0x] bridge_out
+{controller_lines(COSIM, "tail2x tail1x tail0x")}
 Cdone done 0 2f
 Cfail fail 0 2f
 
@@ -134,17 +140,23 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(name, text, folder, kind="window"):
+def run_ngspice(name, text, folder):
+    """Write the deck, run it in folder and return the log's text."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    before = child_cpu()
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
         raise SimulationError(f"{name}: ngspice failed, see {log}")
+    return text
+
+
+def simulate(name, text, folder, kind="window"):
+    before = child_cpu()
+    run_ngspice(name, text, folder)
     wave = read_wrdata(folder / f"{name}.txt")
     COST[kind][0] += child_cpu() - before
     COST[kind][1] += wave["time"][-1]

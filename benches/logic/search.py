@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kosvel.measure import MeasureError, crossings, read_wrdata
+from kosvel.trim import controller_lines
 
 PERIOD = 31.25e-9
 VDD = 1.2
@@ -254,13 +255,7 @@ creset rst_n 0 10f
 cen en 0 10f
 
 * LOGIC
-* Bridge delays are set here because XSPICE defaults them to 1 ns.
-.model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
-.model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p)
-.model ctrl d_cosim simulation="ivlng" sim_args=["{logic}"] delay=10p
-ain [clk rst_n en flag] [clk_d rst_d en_d flag_d] bridge_in
-actrl [flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
-aout [fail_d done_d t2_d t1_d t0_d] [fail done tail2 tail1 tail0] bridge_out
+{controller_lines(logic, "tail2 tail1 tail0")}
 cfail fail 0 5f
 cdone done 0 5f
 ctail2 tail2 0 5f
