@@ -34,7 +34,7 @@ Magic extracts every finger as its own device (491 transistor fingers), which ma
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit 84391f6 on a clean clone, 2026-12-23, with an empty HOME:
+Both configurations pass in the `.ci/run` of commit 5c5cd17 on a clean clone, 2026-12-23, with an empty HOME:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -109,7 +109,7 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 15.9 minutes of wall time on 8 cores and 106 CPU-minutes. The eight trim runs (three corners and five mismatch samples) are most of it, at about 600 CPU-seconds each. The model bench takes 60 to 90 CPU-seconds a corner and runs again under its planted fault, the noise bench about 30 a corner, and the flow about 65. On a machine with 2 cores the same run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+The CI run above took 15.9 minutes of wall time on 8 cores and 106 CPU-minutes (6,332 CPU-seconds). The eight trim runs (three corners and five mismatch samples) are most of it, at about 600 CPU-seconds each. The model bench takes 60 to 90 CPU-seconds a corner and runs again under its planted fault, the noise bench about 30 a corner, and the flow about 65. On a machine with 2 cores the same run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 

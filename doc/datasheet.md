@@ -66,7 +66,7 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 84391f6 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
+Every figure below is from the `.ci/run` of commit 5c5cd17 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ With en low the macro draws 117, 107 and 126 uA at the three corners, nearly all
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The bench noise therefore takes the noise current that drives the tank from .noise at the operating point, the loaded Q from .ac and the tank power from a short transient at the trimmed codes, and puts them into Leeson's formula (doc/noise.md). The figures are estimates and the row phase_noise is a stretch row that gates nothing.
 
-Bench noise in the CI run of 84391f6, at the trimmed codes of the CI run of 1a91a3e (the same circuit):
+Bench noise in the CI run of 5c5cd17, at the trimmed codes of the CI run of 1a91a3e (the same circuit):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
