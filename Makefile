@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all extracted model cosim test test-python test-logic cosim-smoke trim signoff clean mode-sweep crossings layout layout-png
+.PHONY: all extracted model cosim test test-python test-logic cosim-smoke trim signoff clean mode-sweep layout layout-png
 
 all: cosim extracted model
 
@@ -63,17 +63,20 @@ model-sweep:
 curves:
 	$(PYTHON) -m kosvel.curves --sweep build/model_sweep --startup build/signoff/kosvel/spec/trim/typical/verify.txt --out doc
 
-# Each block's shortest bench once at every crossing point of crossings/kosvel_crossings.toml.
-# doc/crossings.md keeps the figures. A failed bench does not stop the others.
-CROSSINGS = ss_1v32_0c ff_1v08_85c ff_1v32_0c ss_bcs_1v32_0c ff_wcs_1v08_85c
+# Each block's shortest bench once at every crossing point of crossings/kosvel_crossings.toml,
+# one point a job (make -j6 crossings). doc/crossings.md keeps the figures. A failed bench
+# does not stop the others at its point.
+CROSSINGS = ss_1v32_0c ss_1v08_85c ff_1v08_85c ff_1v32_0c ss_bcs_1v32_0c ff_wcs_1v08_85c
 
-crossings: cosim
+.PHONY: crossings $(CROSSINGS:%=crossing-%)
+crossings: $(CROSSINGS:%=crossing-%)
+
+$(CROSSINGS:%=crossing-%): crossing-%: cosim
+	mkdir -p build/crossings
 	status=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in gneg span detector trim; do \
-	    signoff sim crossings/kosvel_crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
-	      --out build/crossings/$$corner.$$bench || status=1; \
-	  done; \
+	for bench in gneg span detector trim; do \
+	  signoff sim crossings/kosvel_crossings.toml $$bench --corner $* --samples 0 -j 1 \
+	    --out build/crossings/$*.$$bench > build/crossings/$*.$$bench.log 2>&1 || status=1; \
 	done; \
 	exit $$status
 

@@ -33,8 +33,8 @@ Vlow lowx 0 0
 Xlow low lowx vdd 0 sg13g2_buf_1
 
 * COPY A, TAIL CODE 4
-* 64.2 uA into the tail's diode, as from the bias block
-Ita vdd itaila 64.2u
+* 82.5 uA into the tail's diode, as from the bias block
+Ita vdd itaila 82.5u
 Rta vdd itaila 1meg
 Cta vdd itaila 0.2p
 XA vdd 0 vthr en bit low pa na lopa lona itaila core_loaded

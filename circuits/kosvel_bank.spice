@@ -2,7 +2,7 @@
 
 * FIXED CAPACITANCE
 * centres the span on 2.44 GHz at typical on the extracted core, with the gate path as a resonator
-XCF outp outn cap_cmim w=23.2u l=23.2u
+XCF outp outn cap_cmim w=21.9u l=21.9u
 
 * BIT DRIVERS
 XI0 bitb0 bank0 vdd vss sg13g2_inv_1
@@ -34,66 +34,66 @@ XS4 a4 bank4 b4 vss sg13_lv_nmos w=320u l=0.13u ng=128
 
 * UNITS
 * 43 fF per plate, about 25 fF of differential step, each unit its own instance for mismatch
-XCP0_0 outp a0 cap_cmim w=6u l=6u
-XCN0_0 outn b0 cap_cmim w=6u l=6u
-XCP1_0 outp a1 cap_cmim w=6u l=6u
-XCN1_0 outn b1 cap_cmim w=6u l=6u
-XCP1_1 outp a1 cap_cmim w=6u l=6u
-XCN1_1 outn b1 cap_cmim w=6u l=6u
-XCP2_0 outp a2 cap_cmim w=6u l=6u
-XCN2_0 outn b2 cap_cmim w=6u l=6u
-XCP2_1 outp a2 cap_cmim w=6u l=6u
-XCN2_1 outn b2 cap_cmim w=6u l=6u
-XCP2_2 outp a2 cap_cmim w=6u l=6u
-XCN2_2 outn b2 cap_cmim w=6u l=6u
-XCP2_3 outp a2 cap_cmim w=6u l=6u
-XCN2_3 outn b2 cap_cmim w=6u l=6u
-XCP3_0 outp a3 cap_cmim w=6u l=6u
-XCN3_0 outn b3 cap_cmim w=6u l=6u
-XCP3_1 outp a3 cap_cmim w=6u l=6u
-XCN3_1 outn b3 cap_cmim w=6u l=6u
-XCP3_2 outp a3 cap_cmim w=6u l=6u
-XCN3_2 outn b3 cap_cmim w=6u l=6u
-XCP3_3 outp a3 cap_cmim w=6u l=6u
-XCN3_3 outn b3 cap_cmim w=6u l=6u
-XCP3_4 outp a3 cap_cmim w=6u l=6u
-XCN3_4 outn b3 cap_cmim w=6u l=6u
-XCP3_5 outp a3 cap_cmim w=6u l=6u
-XCN3_5 outn b3 cap_cmim w=6u l=6u
-XCP3_6 outp a3 cap_cmim w=6u l=6u
-XCN3_6 outn b3 cap_cmim w=6u l=6u
-XCP3_7 outp a3 cap_cmim w=6u l=6u
-XCN3_7 outn b3 cap_cmim w=6u l=6u
-XCP4_0 outp a4 cap_cmim w=6u l=6u
-XCN4_0 outn b4 cap_cmim w=6u l=6u
-XCP4_1 outp a4 cap_cmim w=6u l=6u
-XCN4_1 outn b4 cap_cmim w=6u l=6u
-XCP4_2 outp a4 cap_cmim w=6u l=6u
-XCN4_2 outn b4 cap_cmim w=6u l=6u
-XCP4_3 outp a4 cap_cmim w=6u l=6u
-XCN4_3 outn b4 cap_cmim w=6u l=6u
-XCP4_4 outp a4 cap_cmim w=6u l=6u
-XCN4_4 outn b4 cap_cmim w=6u l=6u
-XCP4_5 outp a4 cap_cmim w=6u l=6u
-XCN4_5 outn b4 cap_cmim w=6u l=6u
-XCP4_6 outp a4 cap_cmim w=6u l=6u
-XCN4_6 outn b4 cap_cmim w=6u l=6u
-XCP4_7 outp a4 cap_cmim w=6u l=6u
-XCN4_7 outn b4 cap_cmim w=6u l=6u
-XCP4_8 outp a4 cap_cmim w=6u l=6u
-XCN4_8 outn b4 cap_cmim w=6u l=6u
-XCP4_9 outp a4 cap_cmim w=6u l=6u
-XCN4_9 outn b4 cap_cmim w=6u l=6u
-XCP4_10 outp a4 cap_cmim w=6u l=6u
-XCN4_10 outn b4 cap_cmim w=6u l=6u
-XCP4_11 outp a4 cap_cmim w=6u l=6u
-XCN4_11 outn b4 cap_cmim w=6u l=6u
-XCP4_12 outp a4 cap_cmim w=6u l=6u
-XCN4_12 outn b4 cap_cmim w=6u l=6u
-XCP4_13 outp a4 cap_cmim w=6u l=6u
-XCN4_13 outn b4 cap_cmim w=6u l=6u
-XCP4_14 outp a4 cap_cmim w=6u l=6u
-XCN4_14 outn b4 cap_cmim w=6u l=6u
-XCP4_15 outp a4 cap_cmim w=6u l=6u
-XCN4_15 outn b4 cap_cmim w=6u l=6u
+XCP0_0 outp a0 cap_cmim w=5.75u l=5.75u
+XCN0_0 outn b0 cap_cmim w=5.75u l=5.75u
+XCP1_0 outp a1 cap_cmim w=5.75u l=5.75u
+XCN1_0 outn b1 cap_cmim w=5.75u l=5.75u
+XCP1_1 outp a1 cap_cmim w=5.75u l=5.75u
+XCN1_1 outn b1 cap_cmim w=5.75u l=5.75u
+XCP2_0 outp a2 cap_cmim w=5.75u l=5.75u
+XCN2_0 outn b2 cap_cmim w=5.75u l=5.75u
+XCP2_1 outp a2 cap_cmim w=5.75u l=5.75u
+XCN2_1 outn b2 cap_cmim w=5.75u l=5.75u
+XCP2_2 outp a2 cap_cmim w=5.75u l=5.75u
+XCN2_2 outn b2 cap_cmim w=5.75u l=5.75u
+XCP2_3 outp a2 cap_cmim w=5.75u l=5.75u
+XCN2_3 outn b2 cap_cmim w=5.75u l=5.75u
+XCP3_0 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_0 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_1 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_1 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_2 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_2 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_3 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_3 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_4 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_4 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_5 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_5 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_6 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_6 outn b3 cap_cmim w=5.75u l=5.75u
+XCP3_7 outp a3 cap_cmim w=5.75u l=5.75u
+XCN3_7 outn b3 cap_cmim w=5.75u l=5.75u
+XCP4_0 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_0 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_1 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_1 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_2 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_2 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_3 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_3 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_4 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_4 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_5 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_5 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_6 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_6 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_7 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_7 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_8 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_8 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_9 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_9 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_10 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_10 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_11 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_11 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_12 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_12 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_13 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_13 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_14 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_14 outn b4 cap_cmim w=5.75u l=5.75u
+XCP4_15 outp a4 cap_cmim w=5.75u l=5.75u
+XCN4_15 outn b4 cap_cmim w=5.75u l=5.75u
 .ends kosvel_bank

@@ -11,8 +11,8 @@ XN1 pd iref vss vss sg13_lv_nmos w=8u l=1u ng=4
 XP0 pd pd vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * TAIL REFERENCE
-* 64 uA into the core's diode; always on, so the tail gate line is ready when en rises
-XP1 itail pd vdd vdd sg13_lv_pmos w=10.27u l=1u ng=4
+* 82.5 uA into the core's diode; always on, so the tail gate line is ready when en rises
+XP1 itail pd vdd vdd sg13_lv_pmos w=13.2u l=1u ng=4
 
 * BUFFER REFERENCE
 * 50 uA into the buffer's diode, switched by en

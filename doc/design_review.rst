@@ -313,3 +313,108 @@ Review of the first transistor cut
        shared with the core's own bench (benches/margin.control).
      - duplicates on the change
      - run
+
+Review of the complete design
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - 26
+     - The merged core wrote each device as ng fingers with pre_layout = 0.
+       The kit divides its fringe term by ng, so the pair's gate had about
+       a third less capacitance than in Magic's finger-by-finger netlist,
+       and on Magic's netlist span_high failed and the gate resonance sat
+       near 1.16 times the carrier.
+     - serious
+     - layout/merge.py writes N fingers as one finger with m = N. The gate
+       coils, fixed capacitor, bank unit and tail were re-sized on that
+       netlist and the core re-drawn.
+     - tests/test_merge_capacitance.py (merged pair side within 1% of the
+       finger-by-finger one); span at slow_cold on Magic's netlist and on
+       the merged one (doc/layout.md); every row in CI on the new merge
+     - run
+   * - 27
+     - At slow_cold the buffer's followers put the LO at 0.37 V, and the
+       divider-input pair barely conducts.
+     - serious
+     - An LO level that the divider input can take at every corner, and a
+       row on the divider-input pair's own swing.
+     - the divider-input pair's output swing beside lo_vpp
+     - not yet run
+   * - 28
+     - An en-low pulse shorter than a clock resets the detector but slips
+       past the controller's synchroniser, and the search ends one code
+       high.
+     - serious
+     - One enable for the macro and the controller.
+     - a logic-bench case and a transistor search with a short en pulse
+     - not yet run
+   * - 29
+     - The bank step was 14.8 MHz at typical and up to 20 MHz near the top
+       of the band, so a 27 C trim half a step off plus the drift to 85 C
+       could pass 15 MHz.
+     - serious
+     - Bank unit 5.75 um instead of 6 um. span prints the largest step of
+       the 32 codes at every corner. The held frequency of a part trimmed
+       half the largest step off is still to be stated by make drift.
+     - span (step_max_mhz at every corner); make drift
+     - step run; drift not yet run
+   * - 30
+     - The production trim sets tail code 4, but kosvel_ctrl has no way to
+       force a code.
+     - serious
+     - A test input of kosvel_ctrl that forces a tail code.
+     - a logic-bench case of the forced code
+     - not yet run
+   * - 31
+     - The 1 mV seed is an .ic with the tank coil's DC path connected, so
+       the coil starts with current and start-up reads short.
+     - minor
+     - Seed 1 mV of charge on the tank with no coil current.
+     - startup_time on the new seed
+     - not yet run
+   * - 32
+     - d_cosim lowercases its path, so from a path with capitals the
+       controller never loads and the bench goes on.
+     - minor
+     - Every bench with d_cosim fails when the controller did not load.
+     - a test with a missing controller
+     - not yet run
+   * - 33
+     - The crossings left out slow process at 1.08 V and 85 C for the trim
+       and the detector. single_mode ignores the band near DC, and the
+       voltages across the pair and switches at 1.32 V were not shown.
+     - minor
+     - crossings/kosvel_crossings.toml adds ss_1v08_85c, and make crossings
+       runs every bench there. The envelope ripple and the device voltages
+       are still to be printed.
+     - make crossings (doc/crossings.md); the verify run's figures
+     - crossing run; ripple and voltages not yet run
+   * - 34
+     - The gate coil model had 8 fF across and no substrate, so a real
+       17 nH spiral beside the core would resonate the gate near the
+       carrier. The leads were not modelled.
+     - serious
+     - models/coils.spice gives every coil a stated TopMetal2 geometry, its
+       oxide and substrate branches at both ends, the capacitance between
+       turns and its leads, with the series resistance set for the
+       specification's Q at 2.44 GHz. The gate coils are 10.8 nH.
+     - tests/test_coils.py (Q 10 and 8 at 2.44 GHz); gneg prints the gate
+       resonance over the carrier and the gate gain at every corner
+     - run
+   * - 41
+     - The model's amplitude is fitted at tail codes 0 and 4 and reads 3.5%
+       high at tail code 6.
+     - minor
+     - Fit the amplitude over the drives that codes 0 to 7 reach, in a
+       settled window.
+     - the model bench's amplitude beside the transistors
+     - not yet run

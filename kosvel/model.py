@@ -26,6 +26,9 @@ TARGET_GHZ = 2.44
 
 # BLOCK RUNS
 AC_HZ = (2.2e9, 2.425e9, 2.65e9)  # ac lin 3 between the ends
+COIL_HZ = (2.0e9, 2.2e9, 2.4e9, 2.6e9, 2.8e9)  # ac lin 5 between the ends
+# 2e-4 of a coil's admittance is 0.01% of the frequency.
+COIL_MISFIT = 2e-4
 BANK_HZ = AC_HZ[1]
 BANK_MISFIT_FF = 3.0
 DRIVE_HZ = (2.15e9, 2.4e9, 2.65e9)
@@ -50,7 +53,10 @@ RUN_CYCLES = 14
 RUN_SEED_MV = 50
 
 # Parameters that the fit sets. The rest keep the defaults of model/kosvel.va.
-FITTED = ("l_tank", "r_tank", "c_tank", "l_gate", "c_gate_coil",
+TANK_COIL = ("l_tank", "r_tank", "c_tank", "c_ox_tank", "r_sub_tank", "c_sub_tank")
+GATE_COIL = ("l_gate", "c_gate_coil", "c_ox_drain", "r_sub_drain", "c_sub_drain",
+             "c_ox_gate", "r_sub_gate", "c_sub_gate")
+FITTED = (*TANK_COIL, *GATE_COIL,
           "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_bit4",
           "g_bit0", "g_bit1", "g_bit2", "g_bit3", "g_bit4", "f_bank",
           "c_pair01", "c_pair02", "c_pair03", "c_pair04", "c_pair12",
@@ -158,16 +164,36 @@ def bits(code, width):
     return [(code >> index) & 1 for index in reversed(range(width))]
 
 
-def coils_deck():
-    lines = [head("Kosvel coil models, differential tank coil and one gate coil"), """
-Vct ct 0 {vdd}
-XT tp tn ct kosvel_tank_coil
-It tn tp dc 0 ac 1
-XG ga 0 kosvel_gate_coil
-Ig 0 ga dc 0 ac 1
+COIL_PARTS = ("tank", "tank_ends", "gate", "drain_end", "gate_end")
 
-.control""", AC_LINE, "let ytank = 1/(v(tp)-v(tn))", "let ygate = 1/v(ga)"]
-    lines += print_complex("ytank", "tank", len(AC_HZ)) + print_complex("ygate", "gate", len(AC_HZ))
+
+def coils_deck():
+    # Each coil is seen at its ports only. The gate coil is parted as a pi: the current
+    # into its grounded far end is the series arm, and with both ends driven alike each
+    # end's current is its branch to the substrate. The tank coil's ends are driven
+    # alike with the tap left open, so that no current flows through the turns.
+    lines = [head("Kosvel coil models, tank coil and one gate coil as pi sections"), """
+* TANK COIL
+Vct ct 0 {vdd}
+XT tp tn ct 0 kosvel_tank_coil
+It tn tp dc 0 ac 1
+XTE ea eb tap 0 kosvel_tank_coil
+Vea ea 0 dc 0 ac 1
+Veb eb 0 dc 0 ac 1
+
+* GATE COIL
+XG ga gb 0 kosvel_gate_coil
+Vga ga 0 dc 0 ac 1
+Vgb gb 0 dc 0
+XGE da db 0 kosvel_gate_coil
+Vda da 0 dc 0 ac 1
+Vdb db 0 dc 0 ac 1
+
+.control""", f"ac lin {len(COIL_HZ)} {COIL_HZ[0]} {COIL_HZ[-1]}",
+             "let y_tank = 1/(v(tp)-v(tn))", "let y_tank_ends = -(i(vea)+i(veb))/2",
+             "let y_gate = i(vgb)", "let y_drain_end = -i(vda)", "let y_gate_end = -i(vdb)"]
+    for part in COIL_PARTS:
+        lines += print_complex(f"y_{part}", part, len(COIL_HZ))
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -175,8 +201,8 @@ def core_lines(bank_source, tail_code):
     tail = bits(tail_code, 3)
     return f"""
 * CORE AND GATE PATHS
-XLGP outn gp kosvel_gate_coil
-XLGN outp gn kosvel_gate_coil
+XLGP outn gp 0 kosvel_gate_coil
+XLGN outp gn 0 kosvel_gate_coil
 XWGP gp 0 cparasitic c={GATE_WIRE}
 XWGN gn 0 cparasitic c={GATE_WIRE}
 XC vdd 0 outp outn gp gn itail en b4 b3 b2 b1 b0 t2 t1 t0 kosvel_core
@@ -204,7 +230,7 @@ def bank_deck(vdd):
     # The tank coil gives the drains their DC path. It and the pair cancel in the
     # difference between two codes.
     lines = [head("Kosvel bank admittance per code, small signal at tail code 4"), SUPPLY,
-             core_lines(BANK_SOURCES, TAIL_CODE), "XT outp outn vdd kosvel_tank_coil",
+             core_lines(BANK_SOURCES, TAIL_CODE), "XT outp outn vdd 0 kosvel_tank_coil",
              "Iac outn outp dc 0 ac 1", "", ".control"]
     for code in range(32):
         for bit, level in zip((4, 3, 2, 1, 0), bits(code, 5)):
@@ -222,7 +248,7 @@ Vthr thrx 0 {VTHR}
 Rthr thrx vthr 10k
 
 * COPY A
-XTA pa na vdd kosvel_tank_coil
+XTA pa na vdd 0 kosvel_tank_coil
 XBUF vdd 0 pa na ibuf lo_p lo_n kosvel_buffer
 XDET vdd 0 en pa na vthr idet pk rep kosvel_detector
 XCMP vdd 0 pk rep icmp flag kosvel_comparator
@@ -235,7 +261,7 @@ Cflag flag 0 2f
 Iaca na pa dc 0 ac 1
 
 * COPY B
-XTB pb nb vdd kosvel_tank_coil
+XTB pb nb vdd 0 kosvel_tank_coil
 Iacb nb pb dc 0 ac 1
 
 .control""", AC_LINE, "let yload = 1/(v(pa)-v(na)) - 1/(v(pb)-v(nb))"]
@@ -315,23 +341,55 @@ def coil_admittance(hz, inductance, resistance, capacitance):
     return 1 / (resistance + 1j * w * inductance) + 1j * w * capacitance
 
 
-def gate_path_admittance(hz, inductance, resistance, coil_capacitance, gate_capacitance):
-    """Both gate paths in series across the tank: two gate coils and two gate capacitances."""
+def substrate_admittance(hz, oxide, resistance, capacitance):
+    """A coil end: the oxide capacitance, then the substrate's R and C in parallel."""
+    s = 2j * np.pi * np.asarray(hz, dtype=float)
+    if oxide == 0:
+        return 0 * s
+    return 1 / (1 / (s * oxide) + resistance / (1 + s * resistance * capacitance))
+
+
+def end_admittance(hz, parameters, end):
+    """The tank coil's end ("tank") or the gate coil's end at the drain or at the gate."""
+    return substrate_admittance(hz, parameters[f"c_ox_{end}"], parameters[f"r_sub_{end}"],
+                                parameters[f"c_sub_{end}"])
+
+
+def tank_coil_admittance(hz, parameters):
+    """Differential tank coil: the turns, and its two ends in series across them."""
+    turns = coil_admittance(hz, parameters["l_tank"], parameters["r_tank"], parameters["c_tank"])
+    return turns + end_admittance(hz, parameters, "tank") / 2
+
+
+def drain_ends(hz, coil):
+    """The ends of both gate coils at the drains, in series across the tank."""
+    return end_admittance(hz, coil, "drain") / 2
+
+
+def gate_path_admittance(hz, coil, resistance, gate_capacitance):
+    """Both gate paths in series across the tank. Each is the gate coil's series arm with
+    resistance in it, then the gate node with the coil's end and the gate capacitance."""
     w = 2 * np.pi * np.asarray(hz, dtype=float)
-    impedance = 2 / coil_admittance(hz, inductance, resistance, coil_capacitance) + 2 / (1j * w * gate_capacitance)
-    return 1 / impedance
+    arm = coil_admittance(hz, coil["l_gate"], resistance, coil["c_gate_coil"])
+    gate = end_admittance(hz, coil, "gate") + 1j * w * gate_capacitance
+    return 0.5 / (1 / arm + 1 / gate)
 
 
 # FITS
 
-def fit_coil(hz, admittance):
-    """Series L and R with C across, from the admittance at three or more frequencies."""
+def coil_points(hz, admittance):
     hz = np.asarray(hz, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if hz.size < 3 or admittance.shape != hz.shape:
         raise FitError("a coil needs its admittance at three frequencies or more")
     if not np.all(np.isfinite(admittance)) or np.any(admittance == 0):
         raise FitError("coil admittance holds zero, NaN or inf")
+    return hz, admittance
+
+
+def fit_coil(hz, admittance):
+    """Series L and R with C across, from the admittance at three or more frequencies."""
+    hz, admittance = coil_points(hz, admittance)
     middle = hz.size // 2
     impedance = 1 / admittance[middle]
     guess = np.array([impedance.imag / (2 * np.pi * hz[middle]), impedance.real, 0.0])
@@ -347,11 +405,59 @@ def fit_coil(hz, admittance):
     result = least_squares(residual, guess / scale, x_scale=1.0, xtol=1e-14, ftol=1e-14, gtol=1e-14)
     inductance, resistance, capacitance = result.x * scale
     misfit = float(np.max(np.abs(residual(result.x))))
-    if misfit > 1e-4:
+    if misfit > COIL_MISFIT:
         raise FitError(f"the coil is no series RL with C across (misfit {misfit:.2g})")
     if not (inductance > 0 and resistance >= 0 and capacitance >= -1e-18):
         raise FitError(f"coil fit out of range: L {inductance}, R {resistance}, C {capacitance}")
     return float(inductance), float(resistance), float(max(capacitance, 0.0))
+
+
+def fit_substrate(hz, admittance):
+    """Oxide capacitance, substrate resistance and substrate capacitance of a coil end,
+    from its admittance at three or more frequencies."""
+    hz, admittance = coil_points(hz, admittance)
+    s = 2j * np.pi * hz
+
+    # Y (1 + b s) = a1 s + a2 s^2 is linear in a1, a2 and b, and gives the start
+    columns = np.column_stack((s, s ** 2, -s * admittance)) / np.abs(admittance)[:, None]
+    scale = np.max(np.abs(columns), axis=0)
+    target = admittance / np.abs(admittance)
+    solution, *_ = np.linalg.lstsq(np.vstack(((columns / scale).real, (columns / scale).imag)),
+                                   np.concatenate((target.real, target.imag)), rcond=None)
+    first, second, pole = solution / scale
+    oxide = first
+    delay = second / first
+    resistance = (pole - delay) / oxide
+    guess = np.array([oxide, resistance, delay / resistance])
+    if not np.all(guess > 0):
+        raise FitError(f"the coil end is no oxide capacitance over a lossy substrate ({guess})")
+
+    def residual(x):
+        error = (substrate_admittance(hz, *(x * guess)) - admittance) / np.abs(admittance)
+        return np.concatenate((error.real, error.imag))
+
+    result = least_squares(residual, np.ones(3), xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    oxide, resistance, capacitance = result.x * guess
+    misfit = float(np.max(np.abs(residual(result.x))))
+    if misfit > COIL_MISFIT:
+        raise FitError(f"the coil end is no oxide capacitance over a lossy substrate (misfit {misfit:.2g})")
+    if not (oxide > 0 and resistance > 0 and capacitance >= 0):
+        raise FitError(f"coil end fit out of range: C ox {oxide}, R sub {resistance}, C sub {capacitance}")
+    return float(oxide), float(resistance), float(capacitance)
+
+
+def fit_coils(hz, measured):
+    """Parameters of both coils, and the gate coil's series resistance, from the
+    admittances of coils_deck (measured maps each of COIL_PARTS to them)."""
+    parameters = {}
+    for end, part in (("tank", "tank_ends"), ("drain", "drain_end"), ("gate", "gate_end")):
+        found = fit_substrate(hz, measured[part])
+        parameters |= dict(zip((f"c_ox_{end}", f"r_sub_{end}", f"c_sub_{end}"), found))
+    turns = np.asarray(measured["tank"], dtype=complex) - end_admittance(hz, parameters, "tank") / 2
+    parameters |= dict(zip(("l_tank", "r_tank", "c_tank"), fit_coil(hz, turns)))
+    inductance, resistance, capacitance = fit_coil(hz, measured["gate"])
+    parameters |= {"l_gate": inductance, "c_gate_coil": capacitance}
+    return parameters, resistance
 
 
 def fit_tail(currents):
@@ -400,14 +506,15 @@ def fit_bank(admittances, hz):
     return parameters, misfit
 
 
-def fit_gate_path(hz, susceptance, coil):
+def fit_gate_path(hz, susceptance, coil, resistance):
     """Drain capacitance, gate capacitance and gate path resistance that meet the
-    susceptance at three frequencies, for the gate coil's L and C across (coil)."""
+    susceptance at three frequencies. coil holds the gate coil's parameters and
+    resistance its own series resistance."""
     hz = np.asarray(hz, dtype=float)
     w = 2 * np.pi * hz
-    inductance, resistance, across = coil
     # The gate path must stay below its series resonance at the highest frequency.
-    ceiling = 1 / (w[2] ** 2 * inductance) - across
+    ceiling = (1 / (w[2] ** 2 * coil["l_gate"]) - coil["c_gate_coil"]
+               - end_admittance(hz[2], coil, "gate").imag / w[2])
     if not ceiling > 0:
         raise FitError("the gate coil resonates below the drive frequency")
     trial_cg = np.linspace(0.0, ceiling, 401)[1:]
@@ -415,7 +522,7 @@ def fit_gate_path(hz, susceptance, coil):
     def ends(r):
         # cd and cg that meet the lowest and highest frequency, or None
         def mismatch(cg):
-            b = gate_path_admittance(hz[[0, 2]], inductance, r, across, cg).imag
+            b = gate_path_admittance(hz[[0, 2]], coil, r, cg).imag
             drain = (susceptance[[0, 2]] - b) / w[[0, 2]]
             return drain[0] - drain[1]
 
@@ -426,12 +533,12 @@ def fit_gate_path(hz, susceptance, coil):
             return None
         first = int(np.argmax(signs))
         cg = brentq(mismatch, trial_cg[first - 1], trial_cg[first], xtol=1e-22, rtol=1e-12)
-        cd = (susceptance[0] - gate_path_admittance(hz[0], inductance, r, across, cg).imag) / w[0]
+        cd = (susceptance[0] - gate_path_admittance(hz[0], coil, r, cg).imag) / w[0]
         return cd, cg
 
     def middle(r):
         cd, cg = ends(r)
-        model = w[1] * cd + gate_path_admittance(hz[1], inductance, r, across, cg).imag
+        model = w[1] * cd + gate_path_admittance(hz[1], coil, r, cg).imag
         return (model - susceptance[1]) / w[1]
 
     trial_r = [r for r in np.linspace(0.05, 2.0, 40) * resistance if ends(r) is not None]
@@ -448,15 +555,16 @@ def fit_gate_path(hz, susceptance, coil):
     return float(cd), float(cg), float(r)
 
 
-def fit_core(points, coil, i_code4):
+def fit_core(points, coil, resistance, i_code4):
     """Drain and gate capacitance, gate path resistance and the pair's in-phase current
     from driven runs.
 
     points maps (drive Vpp, Hz) to (measured Vpp, admittance) at two drives and three
-    frequencies. coil is the gate coil's (L, R, C). At each drive the gate path meets the
-    susceptance at the three frequencies, and the pair's current, taken as linear in the
-    gate path's conductance, is fitted to the conductance. Returns the model's parameters
-    and the largest misfit of that current, over the tail current.
+    frequencies. coil holds the gate coil's parameters and resistance its own series
+    resistance. The gate coils' ends at the drains come off first. At each drive the gate
+    path then meets the susceptance at the three frequencies, and the pair's current,
+    taken as linear in the gate path's conductance, is fitted to the conductance. Returns
+    the model's parameters and the largest misfit of that current, over the tail current.
     """
     drives = sorted({drive for drive, _ in points})
     freqs = np.array(sorted({hz for _, hz in points}))
@@ -468,9 +576,12 @@ def fit_core(points, coil, i_code4):
     misfit = 0.0
 
     for drive, tag in zip(drives, ("lo", "hi")):
-        measured = [points[(drive, hz)] for hz in freqs]
-        cd, cg, r = fit_gate_path(freqs, np.array([y.imag for _, y in measured]), coil)
-        gate_g = gate_path_admittance(freqs, coil[0], r, coil[2], cg).real
+        measured = []
+        for hz in freqs:
+            vpp, y = points[(drive, hz)]
+            measured.append((vpp, y - drain_ends(hz, coil)))
+        cd, cg, r = fit_gate_path(freqs, np.array([y.imag for _, y in measured]), coil, resistance)
+        gate_g = gate_path_admittance(freqs, coil, r, cg).real
 
         # pair current over tail current at each frequency, on a line in the gate conductance
         fund = np.array([-(y.real - g) * vpp / 2 / i_code4 for (vpp, y), g in zip(measured, gate_g)])
@@ -483,14 +594,14 @@ def fit_core(points, coil, i_code4):
 
 
 def core_admittance(parameters, hz, vpp):
-    """The fitted core's admittance at tail code 4: susceptance and in-phase current of
-    the fit at each drive, linear in vpp between the two."""
+    """The fitted core's admittance at tail code 4, the gate coils' ends at the drains
+    left out: susceptance and in-phase current of the fit at each drive, linear in vpp
+    between the two."""
     share = (vpp - parameters["vpp_lo"]) / (parameters["vpp_hi"] - parameters["vpp_lo"])
     susceptance = []
     current = []
     for tag in ("lo", "hi"):
-        gate = gate_path_admittance(hz, parameters["l_gate"], parameters[f"r_gate_{tag}"],
-                                    parameters["c_gate_coil"], parameters[f"cg_{tag}"])
+        gate = gate_path_admittance(hz, parameters, parameters[f"r_gate_{tag}"], parameters[f"cg_{tag}"])
         susceptance.append(2 * np.pi * hz * parameters[f"cd_{tag}"] + gate.imag)
         fund = parameters[f"fund_{tag}"] + parameters[f"fund_gate_{tag}"] * gate.real
         current.append(parameters["i_code4"] * fund - parameters[f"vpp_{tag}"] / 2 * gate.real)
@@ -509,6 +620,7 @@ def fit_low_tail(points, parameters):
     found = {}
     for drive, tag in zip(DRIVE_VPP, ("lo", "hi")):
         hz, vpp, y = points[drive]
+        y = y - drain_ends(hz, parameters)
         # the code-4 core at this run's own amplitude, which differs from the fit's by a few mV
         reference = core_admittance(parameters, hz, vpp)
         if not reference.real < 0:
@@ -609,11 +721,11 @@ def fit(folder, vdd):
     figures = {}
 
     text = run("coils", coils_deck(), folder)
-    values = printed(text, complex_names("tank", len(AC_HZ)) + complex_names("gate", len(AC_HZ)))
-    tank = fit_coil(AC_HZ, complex_points(values, "tank", len(AC_HZ)))
-    gate = fit_coil(AC_HZ, complex_points(values, "gate", len(AC_HZ)))
-    parameters = dict(zip(("l_tank", "r_tank", "c_tank"), tank)) | {"l_gate": gate[0], "c_gate_coil": gate[2]}
-    figures["gate_coil_ohm"] = gate[1]
+    count = len(COIL_HZ)
+    values = printed(text, [name for part in COIL_PARTS for name in complex_names(part, count)])
+    parameters, coil_ohm = fit_coils(COIL_HZ, {part: complex_points(values, part, count) for part in COIL_PARTS})
+    coil = {name: parameters[name] for name in GATE_COIL}
+    figures["gate_coil_ohm"] = coil_ohm
 
     text = run("tail", tail_deck(vdd), folder)
     currents = [printed(text, [f"itail_{code}"])[f"itail_{code}"] for code in range(8)]
@@ -645,7 +757,7 @@ def fit(folder, vdd):
             name = f"driven_{hz / 1e6:.0f}mhz_{drive * 1000:.0f}mvpp"
             run(name, driven_deck(hz, drive, f"{name}.txt"), folder)
             points[(drive, hz)] = driven_admittance(read_wrdata(folder / f"{name}.txt"), hz)
-    core, misfit = fit_core(points, gate, parameters["i_code4"])
+    core, misfit = fit_core(points, coil, coil_ohm, parameters["i_code4"])
     parameters |= core
     figures["pair_fit_misfit"] = misfit
 

@@ -12,9 +12,9 @@ from kosvel.trim import (ROOT, VTHR, SimulationError, child_cpu, differential, f
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 
-# Bank and tail codes that the trim chose in the CI run of commit 1a91a3e (README),
-# on the extracted core. Benches share no results, so the codes are held here.
-TRIMMED = {"typical": (13, 1), "slow_cold": (8, 1), "fast_hot": (17, 2)}
+# Bank and tail codes that the trim chose on the re-centred core, in the trim runs at each
+# corner recorded in doc/datasheet.md. Benches share no results, so the codes are held here.
+TRIMMED = {"typical": (13, 1), "slow_cold": (8, 1), "fast_hot": (18, 2)}
 
 # Amplitude run: a kick near the final swing, so the window is settled after 10 ns
 KICK_MV = 700
@@ -219,7 +219,12 @@ def tank_deck(bank, tail, start, stop):
     bits = {f"b{bit}": (bank >> bit) & 1 for bit in range(5)}
     bits.update({f"t{bit}": (tail >> bit) & 1 for bit in range(3)})
     values = " ".join(f"{name}={value}" for name, value in bits.items())
-    gate = "real((v(x{0}.xdut.xosc.xlg{1}.m)-v(x{0}.xdut.xosc.g{1}))*conj(l.x{0}.xdut.xosc.xlg{1}.l1#branch))"
+    # Power in a gate coil's series arm and in its substrate at both ends
+    def gate(copy, side):
+        coil = f"x{copy}.xdut.xosc.xlg{side}.xs"
+        return (f"real((v({coil}.m)-v(x{copy}.xdut.xosc.g{side}))*conj(l.{coil}.l1#branch))"
+                f" + mag(v({coil}.sa))^2/@r.{coil}.rsa[resistance]"
+                f" + mag(v({coil}.sb))^2/@r.{coil}.rsb[resistance]")
     sweep = f"lin {SWEEP_POINTS} {start:.6g} {stop:.6g}"
     return includes(f"Kosvel tank noise, bank {bank}, tail {tail}") + f""".include "{ROOT}/circuits/kosvel_oscillator.spice"
 .include "{ROOT}/circuits/kosvel.spice"
@@ -247,8 +252,8 @@ let za_re = real(za)
 let za_im = imag(za)
 let zb_re = real(zb)
 let zb_im = imag(zb)
-let gate_on = ({gate.format("a", "p")} + {gate.format("a", "n")})/abs(za)^2
-let gate_off = ({gate.format("b", "p")} + {gate.format("b", "n")})/abs(zb)^2
+let gate_on = ({gate("a", "p")} + {gate("a", "n")})/abs(za)^2
+let gate_off = ({gate("b", "p")} + {gate("b", "n")})/abs(zb)^2
 wrdata tank_ac.txt za_re za_im zb_re zb_im gate_on gate_off
 noise v(pa,na) Iaca {sweep}
 setplot noise1

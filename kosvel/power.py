@@ -3,12 +3,10 @@ import sys
 from pathlib import Path
 
 from kosvel.measure import MeasureError, amplitude_vpp, frequency
+from kosvel.noise import TRIMMED
 from kosvel.trim import (DISABLED_STOP, DISABLED_WINDOW, ROOT, SimulationError, child_cpu, differential,
                          drawn_current, fixed_deck, simulate)
 
-# Bank and tail codes that the trim chose in the CI run of commit 1a91a3e (README),
-# on the extracted core. Benches share no results, so the codes are held here.
-TRIMMED = {"typical": (13, 1), "slow_cold": (8, 1), "fast_hot": (17, 2)}
 
 # Enabled run: en high through the operating point and a 0.2 V kick, as in the trim's frequency runs
 RUN_STOP = 30e-9

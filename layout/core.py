@@ -2,7 +2,7 @@ import os
 import pya
 
 # SIZES FROM THE SCHEMATIC
-FIXED_UNITS = 5                      # fixed tail units, 16 um of mirror each
+FIXED_UNITS = 4                      # fixed tail units, 16 um of mirror each
 TRIM_UNITS = {"t0": 1, "t1": 2, "t2": 4}
 TAIL_FINGER = 4.0
 TAIL_LENGTH = 1.0
@@ -14,8 +14,8 @@ MIN_LENGTH = 0.13
 BANK_BITS = 5
 BANK_SWITCH_FINGERS = 8              # 20 um per unit
 BANK_SWITCH_FINGER = 2.5
-BANK_CAP = 6.0
-FIXED_CAP = 23.2
+BANK_CAP = 5.75
+FIXED_CAP = 21.9
 BIAS_WIDTH = 0.5
 BIAS_LENGTH = 40.0
 
@@ -537,7 +537,9 @@ def build():
             far = array_inner + (columns - 1) * CAP_PITCH + BANK_CAP / 2 + 2.0
             near = riser_x
             x1, x2 = (-far, -near) if sign < 0 else (near, far)
-            core.rect("TM2", x1, cap_y + 1.0, x2, cap_y + BANK_CAP - 1.0)
+            # 4 um tall at least, so the TopVia2 landings never stick out of the bar
+            half = max(BANK_CAP / 2 - 1.0, 2.0)
+            core.rect("TM2", x1, cap_y + BANK_CAP / 2 - half, x2, cap_y + BANK_CAP / 2 + half)
     array_top = cap_rows[-1] + BANK_CAP + 1.0
 
     plan = {name: value for name, value in locals().items() if not name.startswith("_")}

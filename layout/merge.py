@@ -170,29 +170,32 @@ def finger_key(element):
                           if key not in SUMMED and key != "l"))
     present = frozenset(key for key in JUNCTION if key in element.params)
     return (element.model.lower(), gate, bulk, frozenset((drain, source)),
-            f"{element.value('l'):.6e}", others, present)
+            f"{element.value('l'):.6e}", f"{element.value('w'):.6e}", others, present)
 
 
 def merge_fingers(group):
+    """N fingers become one finger with m = N. The kit divides its fringe
+    capacitance by ng, so ng = N with pre_layout = 0 would drop it."""
     first = group[0]
-    totals = {key: 0.0 for key in SUMMED}
+    count = len(group)
+    totals = {key: 0.0 for key in JUNCTION}
     for finger in group:
+        for key in ("ng", "m"):
+            if finger.value(key, 1) != 1:
+                raise NetlistError(finger.number, f"{finger.name} has {key}={finger.params[key][1]}; "
+                                                  "only single fingers can be merged")
         swapped = finger.nodes[0] != first.nodes[0]
-        totals["w"] += finger.value("w")
-        totals["ng"] += finger.value("ng", 1)
         for key in JUNCTION:
             if key in finger.params:
                 totals[SWAPPED[key] if swapped else key] += finger.value(key)
 
     params = {}
     for key, (written, text, value) in first.params.items():
-        if key in SUMMED:
-            text = str(int(totals[key])) if key == "ng" else format_number(totals[key])
-        params[key] = (written, text, totals.get(key, value))
-        if key == "l" and "ng" not in first.params:
-            params["ng"] = ("ng", str(int(totals["ng"])), totals["ng"])
-    if "ng" not in params:
-        params["ng"] = ("ng", str(int(totals["ng"])), totals["ng"])
+        if key in JUNCTION:
+            value = totals[key] / count
+            text = format_number(value)
+        params[key] = (written, text, value)
+    params["m"] = ("m", str(count), float(count))
     return Element(first.number, first.name, list(first.nodes), first.model, params)
 
 
@@ -249,6 +252,7 @@ def main(arguments):
         if not source.is_file():
             raise NetlistError(None, "no such file")
         subcircuit, ports, elements = read_netlist(source)
+        merged = merge(elements)
     except NetlistError as error:
         print(f"merge: {source}: {error}", file=sys.stderr)
         return 1
@@ -256,7 +260,6 @@ def main(arguments):
         print(f"merge: {source}: cannot read: {error}", file=sys.stderr)
         return 1
 
-    merged = merge(elements)
     lines = [f"* {subcircuit}, extracted by Magic, parallel fingers merged",
              " ".join([".subckt", subcircuit, *ports])]
     for element in merged:

@@ -17,36 +17,48 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
     parameter real trip_width = 2e-3 from (0:inf);      // Vpp
 
     // TANK COIL, DIFFERENTIAL
-    parameter real l_tank = 2.5e-9 from (0:inf);
-    parameter real r_tank = 3.83 from [0:inf);          // at the corner's temperature
-    parameter real c_tank = 40e-15 from [0:inf);        // across the coil
+    parameter real l_tank = 2.5321e-9 from (0:inf);
+    parameter real r_tank = 3.7618 from [0:inf);        // at the corner's temperature
+    parameter real c_tank = 12.453e-15 from [0:inf);    // across the coil
+    // Each end to the substrate: oxide capacitance, then the substrate's R and C in parallel
+    parameter real c_ox_tank = 45.705e-15 from [0:inf); // 0 leaves the end out
+    parameter real r_sub_tank = 2.4599e3 from [0:inf);
+    parameter real c_sub_tank = 21.399e-15 from [0:inf);
 
     // GATE COIL, EACH SIDE
-    parameter real l_gate = 17e-9 from (0:inf);
-    parameter real c_gate_coil = 8e-15 from [0:inf);    // across the coil
+    // The coil is a pi section: the series arm, and an end to the substrate at the
+    // drain and at the gate. The series resistance is r_gate_lo and r_gate_hi.
+    parameter real l_gate = 10.832e-9 from (0:inf);
+    parameter real c_gate_coil = 5.3225e-15 from [0:inf); // across the series arm
+    parameter real c_ox_drain = 37.403e-15 from [0:inf); // end at the drain
+    parameter real r_sub_drain = 2.7899e3 from [0:inf);
+    parameter real c_sub_drain = 18.898e-15 from [0:inf);
+    parameter real c_ox_gate = 37.403e-15 from [0:inf); // end at the gate
+    parameter real r_sub_gate = 2.7899e3 from [0:inf);
+    parameter real c_sub_gate = 18.898e-15 from [0:inf);
 
     // BANK, DIFFERENTIAL
-    parameter real c_bit0 = 25.873e-15 from [0:inf);
-    parameter real c_bit1 = 56.206e-15 from [0:inf);
-    parameter real c_bit2 = 103.36e-15 from [0:inf);
-    parameter real c_bit3 = 195.79e-15 from [0:inf);
-    parameter real c_bit4 = 369.73e-15 from [0:inf);
+    parameter real c_bit0 = 22.178e-15 from [0:inf);
+    parameter real c_bit1 = 48.186e-15 from [0:inf);
+    parameter real c_bit2 = 88.254e-15 from [0:inf);
+    parameter real c_bit3 = 166.95e-15 from [0:inf);
+    parameter real c_bit4 = 315.42e-15 from [0:inf);
     // Coupling between the bottom plates of two bits, added when both are on
-    parameter real c_pair01 = -8.6898e-15;
-    parameter real c_pair02 = -0.90235e-15;
-    parameter real c_pair03 = -0.58008e-15;
-    parameter real c_pair04 = -1.5486e-15;
-    parameter real c_pair12 = -9.7901e-15;
-    parameter real c_pair13 = -0.80183e-15;
-    parameter real c_pair14 = -4.1757e-15;
-    parameter real c_pair23 = -13.918e-15;
-    parameter real c_pair24 = -5.6575e-15;
-    parameter real c_pair34 = -21.277e-15;
-    parameter real g_bit0 = 7.5591e-6 from [0:inf);     // at f_bank, rising as f^2
-    parameter real g_bit1 = 13.456e-6 from [0:inf);
-    parameter real g_bit2 = 24.633e-6 from [0:inf);
-    parameter real g_bit3 = 48.821e-6 from [0:inf);
-    parameter real g_bit4 = 95.637e-6 from [0:inf);
+    parameter real c_pair01 = -7.4785e-15;
+    parameter real c_pair02 = -0.77722e-15;
+    parameter real c_pair03 = -0.48722e-15;
+    parameter real c_pair04 = -1.274e-15;
+    parameter real c_pair12 = -8.4642e-15;
+    parameter real c_pair13 = -0.67435e-15;
+    parameter real c_pair14 = -3.5365e-15;
+    parameter real c_pair23 = -11.737e-15;
+    parameter real c_pair24 = -4.6748e-15;
+    parameter real c_pair34 = -17.826e-15;
+    parameter real g_bit0 = 6.3409e-6 from [0:inf);     // at f_bank, rising as f^2
+    parameter real g_bit1 = 11.322e-6 from [0:inf);
+    parameter real g_bit2 = 20.786e-6 from [0:inf);
+    parameter real g_bit3 = 41.284e-6 from [0:inf);
+    parameter real g_bit4 = 81.012e-6 from [0:inf);
     parameter real f_bank = 2.425e9 from (0:inf);
 
     // LOADS ON THE TANK, DIFFERENTIAL
@@ -55,34 +67,34 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
 
     // CORE AT BANK CODE 0 AND TAIL CODE 4, FROM DRIVEN RUNS
     parameter real vpp_lo = 0.80562 from (0:inf);       // drive amplitudes of the fit
-    parameter real vpp_hi = 1.2041 from (0:inf);
-    parameter real cd_lo = 1.1062e-12 from [0:inf);     // differential, drains and bank code 0
-    parameter real cd_hi = 1.1191e-12 from [0:inf);
-    parameter real cg_lo = 156.74e-15 from [0:inf);     // each gate; 0 leaves the gate path out
-    parameter real cg_hi = 166.65e-15 from [0:inf);
+    parameter real vpp_hi = 1.2039 from (0:inf);
+    parameter real cd_lo = 1.0381e-12 from [0:inf);     // differential, drains and bank code 0
+    parameter real cd_hi = 1.0832e-12 from [0:inf);
+    parameter real cg_lo = 233.63e-15 from [0:inf);     // each gate; 0 leaves the gate path out
+    parameter real cg_hi = 226.89e-15 from [0:inf);
     // Series resistance of each gate path: the coil's, less what the pair's gate gives back
-    parameter real r_gate_lo = 32.581 from [0:inf);
-    parameter real r_gate_hi = 33.717 from [0:inf);
+    parameter real r_gate_lo = 26.804 from [0:inf);
+    parameter real r_gate_hi = 20.736 from [0:inf);
     // Pair's in-phase peak current over the tail current
-    parameter real fund_lo = 0.73674;                   // with no gate conductance
-    parameter real fund_hi = 0.69808;
-    parameter real fund_gate_lo = 116.14;               // rise per siemens of gate conductance
-    parameter real fund_gate_hi = 171.30;
+    parameter real fund_lo = 0.73992;                   // with no gate conductance
+    parameter real fund_hi = 0.69802;
+    parameter real fund_gate_lo = 128.14;               // rise per siemens of gate conductance
+    parameter real fund_gate_hi = 149.69;
 
     // TAIL
-    parameter real i_fixed = 1.3094e-3 from [0:inf);
-    parameter real i_bit0 = 257.37e-6 from [0:inf);
-    parameter real i_bit1 = 514.72e-6 from [0:inf);
-    parameter real i_bit2 = 1.0293e-3 from [0:inf);
-    parameter real i_code4 = 2.3399e-3 from (0:inf);    // tail current of the driven runs
-    parameter real i_code0 = 1.3077e-3 from (0:inf);
+    parameter real i_fixed = 1.2402e-3 from [0:inf);
+    parameter real i_bit0 = 304.59e-6 from [0:inf);
+    parameter real i_bit1 = 609.14e-6 from [0:inf);
+    parameter real i_bit2 = 1.2181e-3 from [0:inf);
+    parameter real i_code4 = 2.4598e-3 from (0:inf);    // tail current of the driven runs
+    parameter real i_code0 = 1.238e-3 from (0:inf);
 
     // CORE AT TAIL CODE 0, FROM DRIVEN RUNS AT THE MIDDLE FREQUENCY
     // Both follow the tail current on a line through codes 0 and 4.
-    parameter real dcd_lo = 8.9356e-15;                 // drain capacitance added at code 0
-    parameter real dcd_hi = 5.4928e-15;
-    parameter real ratio_lo = 0.55056 from (0:inf);     // core conductance, code 0 over code 4
-    parameter real ratio_hi = 0.46179 from (0:inf);
+    parameter real dcd_lo = 16.777e-15;                 // drain capacitance added at code 0
+    parameter real dcd_hi = 8.6308e-15;
+    parameter real ratio_lo = 0.45646 from (0:inf);     // core conductance, code 0 over code 4
+    parameter real ratio_hi = 0.34604 from (0:inf);
 
     // SOLVER
     parameter real f_scan = 1e9 from (0:inf);           // lowest frequency searched
@@ -103,46 +115,97 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
         end
     endfunction
 
+    // Conductance (part 0) or susceptance (part 1) of a coil end to the substrate:
+    // c_ox in series with r_sub and c_sub in parallel.
+    analog function real substrate;
+        input f, c_ox, r_sub, c_sub, part;
+        real f, c_ox, r_sub, c_sub;
+        integer part;
+        real w, den, zr, zi, mag;
+        begin
+            if (c_ox > 0.0) begin
+                w = 2.0 * `M_PI * f;
+                den = 1.0 + pow(w * r_sub * c_sub, 2);
+                zr = r_sub / den;
+                zi = -w * r_sub * r_sub * c_sub / den - 1.0 / (w * c_ox);
+                mag = zr * zr + zi * zi;
+                if (part == 0)
+                    substrate = zr / mag;
+                else
+                    substrate = -zi / mag;
+            end else
+                substrate = 0.0;
+        end
+    endfunction
+
+    // Conductance (part 0) or susceptance (part 1) of the coil ends across the tank: the
+    // tank coil's two ends and the gate coils' ends at the drains, each pair in series.
+    analog function real coil_ends;
+        input f, c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain, c_sub_drain, part;
+        real f, c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain, c_sub_drain;
+        integer part;
+        begin
+            coil_ends = 0.5 * (substrate(f, c_ox_tank, r_sub_tank, c_sub_tank, part)
+                             + substrate(f, c_ox_drain, r_sub_drain, c_sub_drain, part));
+        end
+    endfunction
+
     // Conductance (part 0) or susceptance (part 1) of both gate paths in series across
     // the tank. Each is r_gate in series with l_gate, c_gate_coil across both, then the
-    // gate capacitance.
+    // gate node with the gate coil's end and the gate capacitance.
     analog function real gate_path;
-        input f, l_gate, c_gate_coil, r_gate, c_gate, part;
-        real f, l_gate, c_gate_coil, r_gate, c_gate;
+        input f, l_gate, c_gate_coil, r_gate, c_gate, c_ox_gate, r_sub_gate, c_sub_gate, part;
+        real f, l_gate, c_gate_coil, r_gate, c_gate, c_ox_gate, r_sub_gate, c_sub_gate;
         integer part;
         real w, den, yr, yi, mag, zr, zi;
         begin
             if (c_gate > 0.0) begin
                 w = 2.0 * `M_PI * f;
+
+                // series arm
                 den = r_gate * r_gate + w * w * l_gate * l_gate;
                 yr = r_gate / den;
                 yi = -w * l_gate / den + w * c_gate_coil;
                 mag = yr * yr + yi * yi;
-                zr = 2.0 * yr / mag;
-                zi = -2.0 * yi / mag - 2.0 / (w * c_gate);
+                zr = yr / mag;
+                zi = -yi / mag;
+
+                // gate node
+                yr = substrate(f, c_ox_gate, r_sub_gate, c_sub_gate, 0);
+                yi = substrate(f, c_ox_gate, r_sub_gate, c_sub_gate, 1) + w * c_gate;
+                mag = yr * yr + yi * yi;
+                zr = zr + yr / mag;
+                zi = zi - yi / mag;
+
+                // both sides in series
                 mag = zr * zr + zi * zi;
                 if (part == 0)
-                    gate_path = zr / mag;
+                    gate_path = 0.5 * zr / mag;
                 else
-                    gate_path = -zi / mag;
+                    gate_path = -0.5 * zi / mag;
             end else
                 gate_path = 0.0;
         end
     endfunction
 
-    // Im Y across the tank: the coil, c_shunt, and the core's fit at both drives, weighted
-    // by share. It rises with f up to the gate resonance.
+    // Im Y across the tank: the coil, c_shunt, the coil ends, and the core's fit at both
+    // drives, weighted by share. It rises with f up to the gate resonance.
     analog function real susceptance;
         input f, share, c_shunt, l_tank, r_tank, l_gate, c_gate_coil, r_gate_lo, r_gate_hi, cg_lo, cg_hi,
-              cd_lo, cd_hi;
+              cd_lo, cd_hi, c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain, c_sub_drain,
+              c_ox_gate, r_sub_gate, c_sub_gate;
         real f, share, c_shunt, l_tank, r_tank, l_gate, c_gate_coil, r_gate_lo, r_gate_hi, cg_lo, cg_hi,
-             cd_lo, cd_hi;
+             cd_lo, cd_hi, c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain, c_sub_drain,
+             c_ox_gate, r_sub_gate, c_sub_gate;
         real w;
         begin
             w = 2.0 * `M_PI * f;
             susceptance = w * c_shunt - w * l_tank / (r_tank * r_tank + w * w * l_tank * l_tank)
-                        + (1.0 - share) * (w * cd_lo + gate_path(f, l_gate, c_gate_coil, r_gate_lo, cg_lo, 1))
-                        + share * (w * cd_hi + gate_path(f, l_gate, c_gate_coil, r_gate_hi, cg_hi, 1));
+                        + coil_ends(f, c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain, c_sub_drain, 1)
+                        + (1.0 - share) * (w * cd_lo + gate_path(f, l_gate, c_gate_coil, r_gate_lo, cg_lo,
+                                                                 c_ox_gate, r_sub_gate, c_sub_gate, 1))
+                        + share * (w * cd_hi + gate_path(f, l_gate, c_gate_coil, r_gate_hi, cg_hi,
+                                                         c_ox_gate, r_sub_gate, c_sub_gate, 1));
         end
     endfunction
 
@@ -150,11 +213,13 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
     // share over the tail current is linear in the gate path's conductance, which
     // stands for the gate drive near the gate resonance.
     analog function real core_current;
-        input f, vpp, i_code4, fund, fund_gate, l_gate, c_gate_coil, r_gate, c_gate;
-        real f, vpp, i_code4, fund, fund_gate, l_gate, c_gate_coil, r_gate, c_gate;
+        input f, vpp, i_code4, fund, fund_gate, l_gate, c_gate_coil, r_gate, c_gate, c_ox_gate, r_sub_gate,
+              c_sub_gate;
+        real f, vpp, i_code4, fund, fund_gate, l_gate, c_gate_coil, r_gate, c_gate, c_ox_gate, r_sub_gate,
+             c_sub_gate;
         real g_gate;
         begin
-            g_gate = gate_path(f, l_gate, c_gate_coil, r_gate, c_gate, 0);
+            g_gate = gate_path(f, l_gate, c_gate_coil, r_gate, c_gate, c_ox_gate, r_sub_gate, c_sub_gate, 0);
             core_current = i_code4 * (fund + fund_gate * g_gate) - 0.5 * vpp * g_gate;
         end
     endfunction
@@ -207,7 +272,9 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
             f_high = f_scan;
             step = 0;
             while (step < 400 && susceptance(f_high, share, c_shunt, l_tank, r_tank, l_gate, c_gate_coil,
-                                             r_gate_lo, r_gate_hi, cg_lo, cg_hi, cd_lo, cd_hi) < 0.0) begin
+                                             r_gate_lo, r_gate_hi, cg_lo, cg_hi, cd_lo, cd_hi,
+                                             c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain,
+                                             c_sub_drain, c_ox_gate, r_sub_gate, c_sub_gate) < 0.0) begin
                 f_low = f_high;
                 f_high = f_high * 1.01;
                 step = step + 1;
@@ -215,18 +282,23 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
             for (step = 0; step < 48; step = step + 1) begin
                 f_try = 0.5 * (f_low + f_high);
                 if (susceptance(f_try, share, c_shunt, l_tank, r_tank, l_gate, c_gate_coil,
-                                r_gate_lo, r_gate_hi, cg_lo, cg_hi, cd_lo, cd_hi) < 0.0)
+                                r_gate_lo, r_gate_hi, cg_lo, cg_hi, cd_lo, cd_hi,
+                                c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain,
+                                c_sub_drain, c_ox_gate, r_sub_gate, c_sub_gate) < 0.0)
                     f_low = f_try;
                 else
                     f_high = f_try;
             end
             f = 0.5 * (f_low + f_high);
 
-            // loss at f besides the core: coil, bank and loads
+            // loss at f besides the core: coil, coil ends, bank and loads
             g_fixed = r_tank / (r_tank * r_tank + pow(2.0 * `M_PI * f * l_tank, 2))
+                    + coil_ends(f, c_ox_tank, r_sub_tank, c_sub_tank, c_ox_drain, r_sub_drain, c_sub_drain, 0)
                     + g_bank * pow(f / f_bank, 2) + g_load;
-            i_lo = core_current(f, vpp_lo, i_code4, fund_lo, fund_gate_lo, l_gate, c_gate_coil, r_gate_lo, cg_lo);
-            i_hi = core_current(f, vpp_hi, i_code4, fund_hi, fund_gate_hi, l_gate, c_gate_coil, r_gate_hi, cg_hi);
+            i_lo = core_current(f, vpp_lo, i_code4, fund_lo, fund_gate_lo, l_gate, c_gate_coil, r_gate_lo, cg_lo,
+                                c_ox_gate, r_sub_gate, c_sub_gate);
+            i_hi = core_current(f, vpp_hi, i_code4, fund_hi, fund_gate_hi, l_gate, c_gate_coil, r_gate_hi, cg_hi,
+                                c_ox_gate, r_sub_gate, c_sub_gate);
 
             // amplitude where the current meets the loss: first sign change above vpp_scan
             v_low = vpp_scan;

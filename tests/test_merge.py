@@ -13,6 +13,11 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
+def near(expected):
+    # The default absolute tolerance of approx (1e-12) would hide every area and capacitance here.
+    return pytest.approx(expected, rel=1e-6, abs=0)
+
+
 def number(text):
     match = re.fullmatch(r"([-+0-9.e]+?)(meg|[tgkmunpfa])?", text, re.IGNORECASE)
     assert match, text
@@ -68,12 +73,13 @@ def test_four_fingers_become_one_device(tmp_path):
     device = devices[0]
     assert device["model"] == "sg13_lv_nmos"
     assert sorted(device["nodes"][::2]) == ["d", "s"] and device["nodes"][1::2] == ["g", "vss"]
-    assert device["w"] == pytest.approx(8e-6)
-    assert device["l"] == pytest.approx(0.13e-6)
-    assert device["ng"] == 4
+    assert device["w"] == near(2e-6)
+    assert device["l"] == near(0.13e-6)
+    assert device["m"] == 4
+    assert "ng" not in device
     assert device["pre_layout"] == 0
-    for key, value in (("ad", 2e-12), ("as", 2e-12), ("pd", 10e-6), ("ps", 10e-6)):
-        assert device[key] == pytest.approx(value)
+    for key, value in (("ad", 0.5e-12), ("as", 0.5e-12), ("pd", 2.5e-6), ("ps", 2.5e-6)):
+        assert device[key] == near(value)
     assert resistors == [["Rfloat0", "g", "0", "1meg"]]
     assert len(capacitors) == 2
     assert "5 devices in, 2 out" in summary
@@ -84,11 +90,12 @@ def test_swapped_fingers_keep_areas_on_their_nets(tmp_path):
     _, devices, _, _, _ = merged("merge_swapped.spice", tmp_path)
     assert len(devices) == 1
     device = devices[0]
-    assert device["w"] == pytest.approx(8e-6) and device["ng"] == 4
-    assert area_on(device, "s") == pytest.approx(2.12e-12)
-    assert area_on(device, "d") == pytest.approx(1.52e-12)
-    assert perimeter_on(device, "s") == pytest.approx(14.12e-6)
-    assert perimeter_on(device, "d") == pytest.approx(9.52e-6)
+    assert device["w"] == near(2e-6) and device["m"] == 4
+    assert "ng" not in device
+    assert area_on(device, "s") == near(2.12e-12 / 4)
+    assert area_on(device, "d") == near(1.52e-12 / 4)
+    assert perimeter_on(device, "s") == near(14.12e-6 / 4)
+    assert perimeter_on(device, "d") == near(9.52e-6 / 4)
 
 
 # GROUPS THAT STAY APART
@@ -98,15 +105,28 @@ def test_gate_length_bulk_and_nets_keep_devices_apart(tmp_path):
     found = {(device["model"], tuple(device["nodes"]), round(device["l"] * 1e9)): device
              for device in devices}
     assert len(found) == len(devices) == 6
-    assert found[("sg13_lv_nmos", ("d", "g1", "s", "vss"), 130)]["ng"] == 2
-    assert found[("sg13_lv_nmos", ("d", "g2", "s", "vss"), 130)]["ng"] == 2
-    assert found[("sg13_lv_nmos", ("d", "g1", "s", "vss"), 500)]["w"] == pytest.approx(4e-6)
-    assert found[("sg13_lv_pmos", ("d", "g1", "s", "vdd"), 130)]["w"] == pytest.approx(2e-6)
-    assert found[("sg13_lv_nmos", ("d", "g1", "vss", "vss"), 130)]["w"] == pytest.approx(2e-6)
+    assert not any("ng" in device for device in devices)
+    for key in (("sg13_lv_nmos", ("d", "g1", "s", "vss"), 130),
+                ("sg13_lv_nmos", ("d", "g2", "s", "vss"), 130),
+                ("sg13_lv_nmos", ("d", "g1", "s", "vss"), 500)):
+        assert found[key]["w"] == near(2e-6) and found[key]["m"] == 2
+    for key in (("sg13_lv_pmos", ("d", "g1", "s", "vdd"), 130),
+                ("sg13_lv_nmos", ("d", "g1", "vss", "vss"), 130)):
+        assert found[key]["w"] == near(2e-6) and "m" not in found[key]
     dummy = found[("sg13_lv_nmos", ("vss", "vss", "vss", "vss"), 130)]
-    assert dummy["w"] == pytest.approx(2e-6) and dummy["ng"] == 2
-    assert dummy["ad"] == pytest.approx(0.68e-12) and dummy["as"] == pytest.approx(1.24e-12)
+    assert dummy["w"] == near(1e-6) and dummy["m"] == 2
+    assert dummy["ad"] == near(0.34e-12) and dummy["as"] == near(0.62e-12)
     assert "10 devices in, 6 out" in summary
+
+
+def test_fingers_of_unequal_width_stay_apart(tmp_path):
+    _, devices, _, _, summary = merged("merge_widths.spice", tmp_path)
+    assert len(devices) == 2
+    assert sorted(device["w"] for device in devices) == near([1e-6, 2e-6])
+    for device in devices:
+        assert device["nodes"] == ["d", "g", "s", "vss"]
+        assert "m" not in device and "ng" not in device
+    assert "2 devices in, 2 out" in summary
 
 
 # CAPACITORS AND KIT DEVICES
@@ -116,15 +136,15 @@ def test_kit_passives_kept_and_wiring_capacitance_preserved(tmp_path):
     units = [device for device in devices if device["model"] == "cap_cmim"]
     assert len(units) == 3
     assert sorted(tuple(unit["nodes"]) for unit in units) == [("outn", "b0"), ("outp", "a0"), ("outp", "a0")]
-    assert all(unit["w"] == pytest.approx(6e-6) and unit["l"] == pytest.approx(6e-6) for unit in units)
+    assert all(unit["w"] == near(6e-6) and unit["l"] == near(6e-6) for unit in units)
     assert len([device for device in devices if device["model"] == "rhigh"]) == 2
     assert resistors == [["Rfloat0", "bitb0", "0", "1e15"]]
 
     totals = dict(capacitors)
     assert len(capacitors) == len(totals) == 4
-    assert totals[frozenset(("outp", "a0"))] == pytest.approx(2.5e-15)
-    assert totals[frozenset(("outn", "b0"))] == pytest.approx(3e-18)
-    assert sum(totals.values()) == pytest.approx(3.878e-15)
+    assert totals[frozenset(("outp", "a0"))] == near(2.5e-15)
+    assert totals[frozenset(("outn", "b0"))] == near(3e-18)
+    assert sum(totals.values()) == near(3.878e-15)
     assert "6 devices in, 6 out" in summary
     assert "4 capacitors kept (6 read)" in summary
     assert "3.878 fF" in summary
@@ -172,6 +192,8 @@ print i(vd)
     ("merge_no_ends.spice", "no .ends"),
     ("merge_no_width.spice", "line 3: X1 (sg13_lv_nmos) has no w"),
     ("merge_no_length.spice", "line 2: X0 (sg13_lv_nmos) has no l"),
+    ("merge_multi_finger.spice", "line 3: X0 has ng=2; only single fingers can be merged"),
+    ("merge_multiplied.spice", "line 3: X0 has m=2; only single fingers can be merged"),
 ])
 def test_unreadable_input_stops(tmp_path, case, message):
     result, output = run(CASES / case, tmp_path)

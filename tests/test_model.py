@@ -48,6 +48,26 @@ def test_two_resonators_give_the_lower_root(osdi, tmp_path):
     assert ghz == pytest.approx(2.6167, abs=0.0005)
 
 
+def test_coil_ends_without_substrate_loss_add_their_oxide_capacitance(osdi, tmp_path):
+    # The two-root case again, with 0.2 pF of the drain capacitance and half of each gate
+    # capacitance moved into coil ends that have no substrate resistance.
+    parameters = model.read_parameters(CASES / "model_two_roots.json") | {
+        "cd_lo": 1.033e-12, "cd_hi": 1.033e-12, "c_ox_tank": 0.2e-12, "c_ox_drain": 0.2e-12,
+        "cg_lo": 0.1e-12, "cg_hi": 0.1e-12, "c_ox_gate": 0.1e-12, "c_sub_gate": 1e-12}
+    ghz, _ = operating_point(osdi, tmp_path, parameters, ends=(0, 4, 1))["ends"]
+    assert ghz == pytest.approx(2.6167, abs=0.0005)
+
+
+def test_coil_ends_and_gate_paths_meet_their_circuit(osdi, tmp_path):
+    # An ngspice AC run of the same parts as discrete R, L and C puts Im Y = 0 at
+    # 2.534615 GHz, where Re Y is 2.610685 mS.
+    parameters = model.read_parameters(CASES / "model_coil_ends.json")
+    ghz, vpp = operating_point(osdi, tmp_path, parameters, ends=(0, 4, 1))["ends"]
+    assert ghz == pytest.approx(2.534615, rel=2e-6)
+    # peak current 0.7 I into the whole loss at vpp / 2
+    assert vpp == pytest.approx(2 * 0.7 * 2.34e-3 / 2.610685e-3, rel=1e-5)
+
+
 def test_bank_bits_count_from_bank0_and_pairs_add_when_both_are_on(osdi, tmp_path):
     parameters = model.read_parameters(CASES / "model_bank.json")
     found = operating_point(osdi, tmp_path, parameters, b01=(1, 4, 1), b16=(16, 4, 1), b24=(24, 4, 1))
@@ -108,7 +128,7 @@ def tank_admittance(parameters, ghz, vpp, bank, tail):
     bank_c = sum(parameters[f"c_bit{bit}"] * on[bit] for bit in range(5))
     bank_c += sum(parameters[f"c_pair{low}{high}"] * on[low] * on[high] for low, high in model.PAIRS)
     bank_g = sum(parameters[f"g_bit{bit}"] * on[bit] for bit in range(5)) * (hz / parameters["f_bank"]) ** 2
-    rest = (model.coil_admittance(hz, parameters["l_tank"], parameters["r_tank"], parameters["c_tank"])
+    rest = (model.tank_coil_admittance(hz, parameters) + model.drain_ends(hz, parameters)
             + 1j * w * (parameters["c_load"] + bank_c) + parameters["g_load"] + bank_g)
     core = model.core_admittance(parameters, hz, vpp)
     current = parameters["i_fixed"] + sum(parameters[f"i_bit{bit}"] for bit in range(3) if tail >> bit & 1)
@@ -146,6 +166,13 @@ def test_parameter_out_of_range_fails(osdi, tmp_path):
 def test_bad_parameter_set_fails(name):
     with pytest.raises(model.FitError):
         model.read_parameters(CASES / name)
+
+
+def test_parameter_set_without_a_coil_end_fails():
+    parameters = case("model_q10_tank.json")
+    del parameters["r_sub_gate"]
+    with pytest.raises(model.FitError, match="r_sub_gate"):
+        model.check_parameters(parameters)
 
 
 def test_parameter_names_match_the_source():
@@ -223,22 +250,81 @@ def test_driven_wave_without_the_source_fails():
         model.driven_admittance(wave, 2.4e9)
 
 
+# COIL ADMITTANCES
+
+def test_substrate_admittance_known_answers():
+    hz = 1e10 / (2 * np.pi)
+    assert model.substrate_admittance(hz, 1e-12, 100.0, 0.0) == pytest.approx(5e-3 + 5e-3j, rel=1e-12)
+    assert model.substrate_admittance(hz, 1e-12, 100.0, 1e-12) == pytest.approx(2e-3 + 6e-3j, rel=1e-12)
+    assert model.substrate_admittance(hz, 1e-12, 0.0, 1e-12) == pytest.approx(1e-2j, rel=1e-12)
+    assert model.substrate_admittance(hz, 0.0, 100.0, 1e-12) == 0
+
+
+def test_gate_path_is_both_sides_in_series():
+    hz = 1e10 / (2 * np.pi)
+    # 10 nH against 0.5 pF is -j100 ohm on each side, so both sides give +j5 mS
+    coil = {name: 0.0 for name in model.GATE_COIL} | {"l_gate": 10e-9}
+    assert model.gate_path_admittance(hz, coil, 0.0, 0.5e-12) == pytest.approx(5e-3j, rel=1e-12)
+    # an end at the gate with no substrate resistance adds its oxide capacitance to the gate
+    ends = coil | {"c_ox_gate": 0.2e-12, "c_sub_gate": 1e-12, "c_ox_drain": 1e-12}
+    assert model.gate_path_admittance(hz, ends, 0.0, 0.3e-12) == pytest.approx(5e-3j, rel=1e-12)
+    assert model.drain_ends(hz, ends) == pytest.approx(5e-3j, rel=1e-12)
+
+
 # FITS
 
 def test_coil_fit_returns_its_parts():
-    hz = np.array(model.AC_HZ)
+    hz = np.array(model.COIL_HZ)
     found = model.fit_coil(hz, model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15))
     assert found == pytest.approx((2.5e-9, 3.83, 40e-15), rel=1e-6)
 
 
 def test_coil_fit_refuses_a_capacitor_and_a_nan():
-    hz = np.array(model.AC_HZ)
+    hz = np.array(model.COIL_HZ)
     with pytest.raises(model.FitError):
         model.fit_coil(hz, 1j * 2 * np.pi * hz * 1e-12)
     broken = model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15)
     broken[1] = np.nan
     with pytest.raises(model.FitError):
         model.fit_coil(hz, broken)
+
+
+def test_substrate_fit_returns_its_parts():
+    hz = np.array(model.COIL_HZ)
+    found = model.fit_substrate(hz, model.substrate_admittance(hz, 46e-15, 2.46e3, 21e-15))
+    assert found == pytest.approx((46e-15, 2.46e3, 21e-15), rel=1e-6)
+
+
+def test_substrate_fit_refuses_a_coil_and_a_nan():
+    hz = np.array(model.COIL_HZ)
+    with pytest.raises(model.FitError):
+        model.fit_substrate(hz, model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15))
+    broken = model.substrate_admittance(hz, 46e-15, 2.46e3, 21e-15)
+    broken[2] = np.inf
+    with pytest.raises(model.FitError):
+        model.fit_substrate(hz, broken)
+
+
+COIL = {"l_gate": 10.8e-9, "c_gate_coil": 5.3e-15, "c_ox_drain": 37e-15, "r_sub_drain": 2.79e3,
+        "c_sub_drain": 19e-15, "c_ox_gate": 40e-15, "r_sub_gate": 2.5e3, "c_sub_gate": 17e-15}
+COIL_OHM = 16.0
+TANK = {"l_tank": 2.53e-9, "r_tank": 3.76, "c_tank": 12.5e-15, "c_ox_tank": 46e-15, "r_sub_tank": 2.46e3,
+        "c_sub_tank": 21e-15}
+
+
+def test_coils_fit_parts_both_coils():
+    hz = np.array(model.COIL_HZ)
+    known = TANK | COIL
+    measured = {"tank": model.tank_coil_admittance(hz, known),
+                "tank_ends": model.end_admittance(hz, known, "tank"),
+                "gate": model.coil_admittance(hz, COIL["l_gate"], COIL_OHM, COIL["c_gate_coil"]),
+                "drain_end": model.end_admittance(hz, known, "drain"),
+                "gate_end": model.end_admittance(hz, known, "gate")}
+    found, ohm = model.fit_coils(hz, measured)
+    assert set(found) == set(model.TANK_COIL + model.GATE_COIL)
+    for name, value in known.items():
+        assert found[name] == pytest.approx(value, rel=1e-6), name
+    assert ohm == pytest.approx(COIL_OHM, rel=1e-6)
 
 
 def test_tail_fit_and_its_bit_order():
@@ -287,27 +373,25 @@ def test_bank_fit_needs_every_code():
         model.fit_bank(admittances, 2.4e9)
 
 
-COIL = (17e-9, 32.6, 8e-15)
-
-
 def core_points(known, hz=model.DRIVE_HZ, i_code4=2.34e-3):
     points = {}
     for drive, tag in zip(model.DRIVE_VPP, ("lo", "hi")):
         cd, cg, r = known[f"cd_{tag}"], known[f"cg_{tag}"], known[f"r_gate_{tag}"]
         for f in hz:
-            gate = model.gate_path_admittance(f, COIL[0], r, COIL[2], cg)
+            gate = model.gate_path_admittance(f, COIL, r, cg)
             fund = known[f"fund_{tag}"] + known[f"fund_gate_{tag}"] * gate.real
-            points[(drive, f)] = (drive, 1j * 2 * np.pi * f * cd + gate - 2 * i_code4 * fund / drive)
+            y = 1j * 2 * np.pi * f * cd + model.drain_ends(f, COIL) + gate - 2 * i_code4 * fund / drive
+            points[(drive, f)] = (drive, y)
     return points
 
 
-KNOWN_CORE = {"cd_lo": 1.11e-12, "cd_hi": 1.12e-12, "cg_lo": 155e-15, "cg_hi": 167e-15,
-              "r_gate_lo": 29.0, "r_gate_hi": 34.0, "fund_lo": 0.74, "fund_hi": 0.69,
-              "fund_gate_lo": 100.0, "fund_gate_hi": 170.0}
+KNOWN_CORE = {"cd_lo": 1.05e-12, "cd_hi": 1.08e-12, "cg_lo": 230e-15, "cg_hi": 226e-15,
+              "r_gate_lo": 26.0, "r_gate_hi": 20.5, "fund_lo": 0.75, "fund_hi": 0.71,
+              "fund_gate_lo": 130.0, "fund_gate_hi": 155.0}
 
 
 def test_core_fit_returns_the_gate_path_and_the_pair():
-    found, misfit = model.fit_core(core_points(KNOWN_CORE), COIL, 2.34e-3)
+    found, misfit = model.fit_core(core_points(KNOWN_CORE), COIL, COIL_OHM, 2.34e-3)
     assert misfit < 1e-9
     for name, value in KNOWN_CORE.items():
         assert found[name] == pytest.approx(value, rel=1e-5), name
@@ -317,27 +401,28 @@ def test_core_fit_returns_the_gate_path_and_the_pair():
 def test_core_fit_ignores_the_order_of_its_points():
     points = core_points(KNOWN_CORE)
     backwards = dict(reversed(list(points.items())))
-    assert model.fit_core(backwards, COIL, 2.34e-3)[0] == pytest.approx(model.fit_core(points, COIL, 2.34e-3)[0])
+    assert (model.fit_core(backwards, COIL, COIL_OHM, 2.34e-3)[0]
+            == pytest.approx(model.fit_core(points, COIL, COIL_OHM, 2.34e-3)[0]))
 
 
 def test_core_fit_refuses_a_missing_point_and_a_falling_susceptance():
     points = core_points(KNOWN_CORE)
     del points[(0.8, model.DRIVE_HZ[1])]
     with pytest.raises(model.FitError):
-        model.fit_core(points, COIL, 2.34e-3)
+        model.fit_core(points, COIL, COIL_OHM, 2.34e-3)
     inductive = {key: (vpp, y.real - 1j * abs(y.imag)) for key, (vpp, y) in core_points(KNOWN_CORE).items()}
     with pytest.raises(model.FitError):
-        model.fit_core(inductive, COIL, 2.34e-3)
+        model.fit_core(inductive, COIL, COIL_OHM, 2.34e-3)
 
 
 def test_low_tail_fit_against_the_code4_core():
-    parameters = KNOWN_CORE | {"l_gate": COIL[0], "c_gate_coil": COIL[2], "vpp_lo": 0.8, "vpp_hi": 1.2,
-                               "i_code4": 2.34e-3}
+    parameters = KNOWN_CORE | COIL | {"vpp_lo": 0.8, "vpp_hi": 1.2, "i_code4": 2.34e-3}
     points = {}
     for drive, added, ratio in ((0.8, 9e-15, 0.55), (1.2, 5e-15, 0.47)):
         vpp = drive * 0.997
         y = model.core_admittance(parameters, 2.4e9, vpp)
-        points[drive] = (2.4e9, vpp, ratio * y.real + 1j * (y.imag + 2 * np.pi * 2.4e9 * added))
+        y = ratio * y.real + 1j * (y.imag + 2 * np.pi * 2.4e9 * added) + model.drain_ends(2.4e9, COIL)
+        points[drive] = (2.4e9, vpp, y)
     found = model.fit_low_tail(points, parameters)
     assert found == pytest.approx({"dcd_lo": 9e-15, "dcd_hi": 5e-15, "ratio_lo": 0.55, "ratio_hi": 0.47}, rel=1e-6)
     del points[1.2]

@@ -78,7 +78,7 @@ def test_every_supply_user_of_the_macro_is_probed():
             nodes = next(line for line in lines if line.split()[:1] == [name]).split()
             assert f"vdd_{block}" in nodes
             assert f"Vprobe_{block} vdd_{block} vdd 0" in lines
-    assert "XLT outp outn vdd_core_tap kosvel_tank_coil" in lines
+    assert "XLT outp outn vdd_core_tap vss kosvel_tank_coil" in lines
     instances = [line.split() for line in lines if line.startswith("X")]
     assert not [nodes for nodes in instances if "vdd" in nodes[1:]]
     assert sum(line.startswith(".subckt") for line in lines) == 2
@@ -150,7 +150,7 @@ def test_ngspice_ignores_a_copy_included_last(tmp_path):
 def test_held_codes():
     assert power.held_codes("typical") == (13, 1)
     assert power.held_codes("slow_cold") == (8, 1)
-    assert power.held_codes("fast_hot") == (17, 2)
+    assert power.held_codes("fast_hot") == (18, 2)
 
 
 def test_corner_without_held_codes_fails():

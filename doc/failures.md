@@ -141,3 +141,24 @@ make drift read the codes of a search at 85 C at 0 C and gave 0.990 Vpp, and at 
 
 - Cause: the tank loss falls by about a quarter from hot to cold with the coil's metal, and the controller holds the tail code while en toggles.
 - Fix: none in this mode. The datasheet asks for the search at room temperature, where one search holds both limits from 0 to 85 C. A search at every enable, or a tail current that follows the coil's loss, is a later mode.
+
+## Merged core with a third less gate capacitance
+
+Every row passed on the merged extraction, but the merge wrote each device as `w=112u ng=28 pre_layout=0`. One side of the pair then had 90 fF of gate capacitance where Magic's finger-by-finger netlist had 133 fF (.ac at 0.6 V gate bias, typical, tests/test_merge_capacitance.py). On Magic's own netlist the bank's all-off end fell to 2.382 GHz at slow_cold, under span_high, and the gate resonance to about 2.8 GHz.
+
+- Cause: the kit's MOS model divides its fringe capacitance term by ng, and with pre_layout = 0 it takes the junction areas as given. Written as ng fingers, the merged device lost the fringe term that each of Magic's separate fingers keeps.
+- Fix: layout/merge.py writes N fingers as one finger with m = N, with the width and the mean junction areas of one finger. The kit scales mismatch by sqrt(m w l), so the merged device keeps the mismatch of the whole width. The gate coils, the fixed capacitor, the bank unit and the tail were then re-sized on that netlist.
+
+## Start-up margin 2.16 after the coils gained their own capacitance and loss
+
+With the gate coils re-sized for the new merge (10.8 nH, gate resonance 1.41 times the carrier) and the coil models given their substrate capacitance, substrate loss and leads, gneg gave 2.16 at slow_cold and 85 C, under the 2.2 we aim for.
+
+- Cause: the tank coil with its leads is about 86% of the 4.8 mS loss at the all-on frequency (2.10 GHz), and the gate gain at that frequency is 1.78. Raising the tail current with five fixed units would also raise the code-0 amplitude, which must stay well under 0.9 Vpp at the cold, high-supply crossing.
+- Fix: four fixed tail units of 0.31 mA instead of five of 0.257 mA, with the tail reference raised from 64 to 77.5 uA. Code 4 gives 2.48 mA instead of 2.31 mA while code 0 falls from 1.29 to 1.24 mA.
+
+## TopMetal2 notches at 5.75 um bank units
+
+With the bank unit shrunk from 6 um to 5.75 um, DRC reported 40 TM2.b notches along the capacitor rows.
+
+- Cause: each row's TopMetal2 bar was drawn 2 um shorter than the unit, so at 5.75 um it was 3.75 um tall while the TopVia2 landing pads are 3.89 um, and every pad stuck out of the bar by 0.07 um.
+- Fix: the bar is at least 4 um tall, centred on the units.
