@@ -14,12 +14,13 @@ TARGET_HZ = 2.44e9
 CLOCK_PERIOD = 31.25e-9
 VTHR = 0.127
 
-# Search run: the decision on code 7 comes about 940 ns after en, so the LO
-# window after done closes before the enable drops. The enable then stays low
-# for 60 ns and rises again with the controller holding the code.
-SEARCH_END = 1.02e-6
-REENABLE = 1.08e-6
-SEARCH_STOP = 1.20e-6
+# Search run: the enable drops at the search end, stays low for 60 ns and rises
+# again with the controller holding the code. The short schedule fits searches
+# that end by code 2 (done about 475 ns after en), the long one the decision on
+# code 7 at about 940 ns. The long run follows only where the short one ended
+# without done, because the search run is most of the trim's cost.
+SCHEDULES = ((0.54e-6, 0.60e-6, 0.72e-6), (1.02e-6, 1.08e-6, 1.20e-6))  # end, re-enable, stop
+LO_WINDOW = (5e-9, 25e-9)  # after done
 
 # Code 0 holds from t = 0 until the first decision, about 290 ns after en.
 CODE0_WINDOW = (150e-9, 270e-9)
@@ -99,13 +100,14 @@ actrl [flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
 aout [fail_d done_d t2_d t1_d t0_d] [fail done {tail_nets}] bridge_out"""
 
 
-def search_deck(bank, wave):
+def search_deck(bank, wave, schedule):
     # 17 uA for 100 ps puts about 1 mV on the tank at the second enable,
     # standing in for the noise that starts a real oscillator.
-    kick = REENABLE
+    end, reenable, stop = schedule
+    kick = reenable
     return deck_head(f"Kosvel tail search, bank {bank}", bank) + f"""
-* enable at t = 0, off at {SEARCH_END * 1e9:.0f} ns and on again at {REENABLE * 1e9:.0f} ns
-Ven enx 0 pwl(0 0 100p {{vdd}} {SEARCH_END} {{vdd}} {SEARCH_END + 100e-12} 0 {REENABLE} 0 {REENABLE + 100e-12} {{vdd}})
+* enable at t = 0, off at {end * 1e9:.0f} ns and on again at {reenable * 1e9:.0f} ns
+Ven enx 0 pwl(0 0 100p {{vdd}} {end} {{vdd}} {end + 100e-12} 0 {reenable} 0 {reenable + 100e-12} {{vdd}})
 Vck clkx 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})
 Iseed outn outp pwl(0 0 {kick} 0 {kick + 10e-12} 17u {kick + 110e-12} 17u {kick + 120e-12} 0)
 .ic v(outp)={{vdd+0.0005}} v(outn)={{vdd-0.0005}}
@@ -121,7 +123,7 @@ Cfail fail 0 2f
 * The search needs amplitude only, so it runs with a looser tolerance.
 option method=trap reltol=1e-3
 save v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v(tail1) v(tail0) v(en)
-tran 10p {SEARCH_STOP} 0 10p
+tran 10p {stop} 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -184,22 +186,36 @@ def level_at(wave, name, time, vdd):
     return float(np.interp(time, wave["time"], wave[name])) > vdd / 2
 
 
+def search_ended(wave, end, vdd):
+    """True when done rose early enough for the LO window to close before the enable drops."""
+    if not level_at(wave, "v(done)", end, vdd):
+        return False
+    rise = crossings(wave["time"], wave["v(done)"] - vdd / 2, 0.0, "rising")
+    return bool(rise.size > 0 and rise[0] + LO_WINDOW[1] < end)
+
+
 def run_search(folder, bank, vdd):
-    wave = simulate("search", search_deck(bank, "search.txt"), folder, kind="search")
+    for index, schedule in enumerate(SCHEDULES):
+        name = "search" if index == len(SCHEDULES) - 1 else f"search_{index}"
+        wave = simulate(name, search_deck(bank, f"{name}.txt", schedule), folder, kind="search")
+        end, reenable, _ = schedule
+        if search_ended(wave, end, vdd):
+            break
     t = wave["time"]
-    done = level_at(wave, "v(done)", SEARCH_END, vdd)
-    failed = level_at(wave, "v(fail)", SEARCH_END, vdd)
-    tail = code_at(wave, int(np.searchsorted(t, SEARCH_END)), vdd)
+    done = level_at(wave, "v(done)", end, vdd)
+    failed = level_at(wave, "v(fail)", end, vdd)
+    tail = code_at(wave, int(np.searchsorted(t, end)), vdd)
 
     # first code that saw the flag, after the detector's start-up
-    flagged = np.flatnonzero((wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < SEARCH_END))
+    flagged = np.flatnonzero((wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < end))
     first_flag = code_at(wave, flagged[0], vdd) if flagged.size else -1
 
     # flag in the wait before the first decision, and while en is low
     early = (wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < 7 * CLOCK_PERIOD)
-    disabled = (wave["v(flag)"] > vdd / 2) & (t > SEARCH_END + 10e-9) & (t < REENABLE)
+    disabled = (wave["v(flag)"] > vdd / 2) & (t > end + 10e-9) & (t < reenable)
     results = {"done": int(done), "fail": int(failed), "tail_code": tail, "first_flag_code": first_flag,
-               "flag_in_wait": int(early.any()), "flag_while_disabled": int(disabled.any())}
+               "flag_in_wait": int(early.any()), "flag_while_disabled": int(disabled.any()),
+               "search_runs": index + 1}
 
     # amplitude at code 0, in the wait before the first decision
     start, stop = CODE0_WINDOW
@@ -212,8 +228,7 @@ def run_search(folder, bank, vdd):
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
     if done and not failed:
         rise = crossings(t, wave["v(done)"] - vdd / 2, 0.0, "rising")
-        start = rise[0] + 5e-9
-        results["lo_vpp"] = amplitude_vpp(t, lo, start, start + 20e-9)
+        results["lo_vpp"] = amplitude_vpp(t, lo, rise[0] + LO_WINDOW[0], rise[0] + LO_WINDOW[1])
         results["search_ns"] = rise[0] * 1e9
     else:
         results["lo_vpp"] = 0.0
@@ -221,7 +236,7 @@ def run_search(folder, bank, vdd):
     # second enable with the held code
     held = code_at(wave, len(t) - 1, vdd)
     results["restart_code"] = held
-    results["restart_settle_ns"] = settle_time(t, differential(wave), REENABLE) * 1e9
+    results["restart_settle_ns"] = settle_time(t, differential(wave), reenable) * 1e9
     return results
 
 

@@ -149,3 +149,24 @@ def test_drawn_current_fails_without_data():
         trim.drawn_current(wave, "i(Vbench)", 2e-9, 5e-9)
     with pytest.raises(trim.MeasureError):
         trim.drawn_current(wave, "i(Vsup)", 6e-9, 7e-9)
+
+
+# SEARCH SCHEDULE
+
+def done_wave(rise):
+    time = np.linspace(0, 0.72e-6, 7201)
+    done = np.where(time >= rise, 1.2, 0.0) if rise is not None else np.zeros_like(time)
+    return {"time": time, "v(done)": done}
+
+
+@pytest.mark.parametrize("rise, ended", [(475e-9, True), (514e-9, True), (516e-9, False), (None, False)])
+def test_short_search_holds_only_an_early_done(rise, ended):
+    end = trim.SCHEDULES[0][0]
+    assert trim.search_ended(done_wave(rise), end, 1.2) is ended
+
+
+def test_schedules_leave_the_enable_low_for_60_ns():
+    for end, reenable, stop in trim.SCHEDULES:
+        assert reenable - end == pytest.approx(60e-9)
+        assert stop - reenable == pytest.approx(120e-9)
+    assert trim.SCHEDULES[-1][0] > 0.95e-6

@@ -1,6 +1,6 @@
 # Kosvel
 
-Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. It runs from 1.08 to 1.32 V with junctions from 0 to 85 C. A cross-coupled sg13_lv NMOS pair drives a centre-tapped tank coil, and each gate reaches the opposite drain through a series coil that resonates the gate capacitance near 3.2 GHz. The gate then swings about 1.9 times the drain, which raises the pair's negative conductance for the same tail current (gate-coil technique after Durukan and Palamutçuoğulları, "CMOS non-Foster Circuit Design Using 0.35 μm BiCMOS Models by Cancelling the Parasitic Capacitances", Section 2).
+Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. It runs from 1.08 to 1.32 V with junctions from 0 to 85 C. A cross-coupled sg13_lv NMOS pair drives a centre-tapped tank coil, and each gate reaches the opposite drain through a 10.8 nH series coil that resonates the gate capacitance near 3.4 GHz, 1.4 times the carrier. The gate then swings about 2.4 times the drain at 2.44 GHz and 1.8 to 2.0 times at the bottom of the band, which raises the pair's negative conductance for the same tail current (gate-coil technique after Durukan and Palamutçuoğulları, "CMOS non-Foster Circuit Design Using 0.35 μm BiCMOS Models by Cancelling the Parasitic Capacitances", Section 2).
 
 A 5-bit cap_cmim bank sets the frequency and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider. A valley detector and a comparator raise a flag, against which the controller kosvel_ctrl steps the tail code up once the search reset is released.
 
@@ -22,15 +22,17 @@ A 5-bit cap_cmim bank sets the frequency and a 3-bit tail trim sets the amplitud
    kosvel_comparator pk, rep -> flag -> kosvel_ctrl -> tail[2:0]
 ```
 
-The tail current is 0.257 mA times (5 + code), so 1.28 mA at code 0, 2.31 mA at code 4 and 3.08 mA at code 7. The bias feeds 64 uA into the tail's diode and keeps it and the mirror gate line biased while en is low, so a later enable starts the legs at once.
+The tail current is 0.33 mA times (4 + code), so 1.32 mA at code 0, 2.64 mA at code 4 and 3.63 mA at code 7. The bias feeds 82.5 uA into the tail's diode and keeps it and the mirror gate line biased while en is low, so a later enable starts the legs at once.
+
+The tank coil (2.5 nH, Q 10) and the gate coils (10.8 nH, Q 8) are lumped models in models/coils.spice. Each carries the oxide and substrate branches of a stated TopMetal2 spiral at both ends, the capacitance between its turns and the inductance and resistance of 80 um leads to the core, with the series resistance set for the specification's Q at 2.44 GHz. The datasheet lists what the integrator's coils must match.
 
 ## Drawn core
 
-The core (pair, tail trim and bank, 29,148 um2, 199.3 um by 146.25 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching and the hand check of the feeds.
+The core (pair, tail trim and bank, 29,074 um2, 198.8 um by 146.25 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching and the hand check of the feeds.
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 
-Magic extracts every finger as its own device (491 transistor fingers), which made a frequency run 4.6 times slower than the schematic. layout/merge.py merges each device's fingers back into the schematic's devices and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names that netlist as the core's `extracted`. signoff checks that it matches the schematic and keeps Magic's capacitance. The core's own row, core_startup_margin, is judged on Magic's netlist as signoff extracts it. The kit's model gives a device drawn finger by finger more gate capacitance than the same device with ng fingers, and the all-on frequency in gneg at typical is about 7% lower on Magic's netlist than on the merged one (doc/layout.md).
+Magic extracts every finger as its own device (479 transistor fingers), which makes a frequency run about 4.7 times slower than the schematic. layout/merge.py therefore merges each device's fingers into one finger of the same width with m = N and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names that netlist as the core's `extracted`. signoff checks that it matches the schematic and keeps Magic's capacitance. The kit's MOS model divides its fringe capacitance by ng, so an earlier merge that wrote ng fingers gave the pair a third less gate capacitance. The m form gives one side of the pair the same 133.34 fF as Magic's netlist (tests/test_merge_capacitance.py), and the span bench at slow_cold the same frequencies and largest step on both netlists (doc/layout.md). The core's own row, core_startup_margin, is judged on Magic's netlist as signoff extracts it.
 
 ## Results
 

@@ -2,24 +2,56 @@
 
 The three sign-off corners pair slow transistors with low supply and cold junctions, and fast transistors with high supply and heat, with the passives following the transistors. The crossings below are the other combinations that the specification's ranges allow. They run outside CI from crossings/kosvel_crossings.toml, which includes signoff/kosvel.toml and adds five corners, so every row of the macro is judged there as well. `make crossings` runs each block's shortest bench once at each point: gneg (pair and tank), span (bank), detector (detector and comparator alone) and trim (the whole macro with the logic in the loop, where the amplitude and frequency rows are at stake).
 
-The crossings were run twice. The first runs, below under Results, are from the schematic (PDK corner models, lumped coils, estimated wire loads). Once the core was drawn, every point was run again with the merged extraction of the core in place of its schematic (section On the extracted core). No figure is from the model.
+The latest runs, under Results, are on the re-centred core of commit 54645b3: the merged extraction of the drawn core in the m form, the coil models with their substrate, turns and leads, 10.8 nH gate coils, 5.75 um bank units and four fixed tail units of 0.33 mA. The bias, buffer, detector and comparator are schematics. Earlier runs on the schematic and on the first extracted core follow for reference; their designs differ. No figure is from the model.
 
 ## Points
 
 | Corner | Transistors | Supply | Junctions | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_1v32_0c | ss | 1.32 V | 0 C | wcs |
+| ss_1v08_85c | ss | 1.08 V | 85 C | wcs |
 | ff_1v08_85c | ff | 1.08 V | 85 C | bcs |
 | ff_1v32_0c | ff | 1.32 V | 0 C | bcs |
 | ss_bcs_1v32_0c | ss | 1.32 V | 0 C | bcs |
 | ff_wcs_1v08_85c | ff | 1.08 V | 85 C | wcs |
 
-The first three keep the passives with their own process, as the sign-off corners do. For the last two we chose supply and temperature where the passives hurt most:
+The first four keep the passives with their own process, as the sign-off corners do. ss_1v08_85c has the lowest tail current and coil Q, where gneg's worst margin sits, and is run by the trim and the detector as well. For the last two we chose supply and temperature where the passives hurt most:
 
 - With ss transistors the MOS capacitances are small, and bcs takes 10% off every cap_cmim, so the whole span sits highest. We put it at 1.32 V, where the junctions have the most reverse bias, and at 0 C, where the coil's series resistance pulls the frequency least. The same point gives the largest tail current and the coldest coil, so it is also the worst case for the top of the amplitude window.
 - With ff transistors and wcs capacitors the span sits lowest. We put it at 1.08 V and 85 C, the opposite choices, which also give the lowest coil Q and the smallest amplitude per unit of tail current, so the search must climb furthest.
 
 ## Results
+
+`make -j6 crossings` on commit 54645b3, one point a job, each bench one `signoff sim crossings/kosvel_crossings.toml BENCH --corner CORNER --samples 0 -j 1`. It took 17.8 minutes of wall time and 93 CPU-minutes on 8 cores, beside other runs. gneg sweeps 0, 27 and 85 C at every point, so ss_1v08_85c repeats slow_cold's gneg at 85 C.
+
+| Corner | Margin 0 / 27 / 85 C | Gate resonance over carrier, 85 C | Span all on / all off, GHz | Largest step, MHz | Trip, Vpp | Comparator tail / pair headroom, V |
+|---|---|---|---|---|---|---|
+| ss_1v32_0c | 3.844 / 3.336 / 2.516 | 1.410 | 2.1829 / 2.5448 | 17.67 | 0.6919 | 0.347 / 0.610 |
+| ss_1v08_85c | 3.489 / 3.038 / 2.293 | 1.412 | 2.1807 / 2.5541 | 18.40 | 0.6781 | 0.239 / 0.508 |
+| ff_1v08_85c | 4.304 / 3.768 / 2.885 | 1.398 | 2.3185 / 2.6307 | 15.12 | 0.6970 | 0.395 / 0.387 |
+| ff_1v32_0c | 4.646 / 4.052 / 3.089 | 1.396 | 2.3159 / 2.6196 | 14.59 | 0.7137 | 0.503 / 0.492 |
+| ss_bcs_1v32_0c | 4.513 / 3.927 / 2.975 | 1.415 | 2.3371 / 2.6520 | 15.23 | 0.7114 | 0.347 / 0.676 |
+| ff_wcs_1v08_85c | 3.666 / 3.201 / 2.440 | 1.392 | 2.1652 / 2.5252 | 17.57 | 0.6776 | 0.395 / 0.320 |
+
+| Corner | Bank at code 4 | Searched code (first flag) | Code-0 amplitude, Vpp | Amplitude, Vpp | Bank steps | Final bank | Error, MHz | Error one code below / above, MHz | Start-up, ns | Restart, ns | LO swing, Vpp | Spur, dBc | Power, mW | Idle, macro / bench, uA | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1v32_0c | 7 | 0 (0) | 0.746 | 0.743 | +1 | 8 | 4.49 | 22.37 / -10.64 | 7.7 | 8.4 | 0.622 | -87.6 | 3.18 | 135 / 658 | 740 |
+| ss_1v08_85c | 8 | 2 (2) | 0.447 | 0.696 | 0 | 8 | -3.10 | 14.75 / -18.29 | 10.4 | 11.5 | 0.553 | -99.5 | 2.81 | 122 / 448 | 654 |
+| ff_1v08_85c | 17 | 2 (2) | 0.490 | 0.717 | +1 | 18 | 0.50 | 13.55 / -6.49 | 8.6 | 10.1 | 0.578 | -92.7 | 3.20 | 132 / 638 | 721 |
+| ff_1v32_0c | 17 | 0 (0) | 0.755 | 0.753 | +2 | 19 | 4.17 | 11.28 / -9.72 | 6.5 | 7.5 | 0.627 | -88.8 | 3.51 | 144 / 900 | 800 |
+| ss_bcs_1v32_0c | 19 | 0 (0) | 0.742 | 0.738 | +1 | 20 | 1.73 | 16.29 / -9.07 | 7.7 | 8.4 | 0.620 | -89.7 | 3.18 | 135 / 730 | 718 |
+| ff_wcs_1v08_85c | 6 | 2 (2) | 0.493 | 0.722 | +1 | 7 | -1.21 | 8.57 / -18.19 | 8.6 | 10.1 | 0.578 | -98.5 | 3.20 | 132 / 579 | 706 |
+
+Every row of the macro holds at every point: trimmed frequency within 4.5 MHz, amplitude from 0.696 to 0.753 Vpp, start-up within 11 ns, LO swing at least 0.553 Vpp and no spur above -87.6 dBc. The start-up margin is 2.29 at its worst, at ss_1v08_85c and 85 C. The code-0 amplitude is 0.755 Vpp at most, 0.145 Vpp under the window's top, because the coils' substrate and lead losses lower the tank resistance and the floor is now four units of 0.33 mA (1.32 mA).
+
+Some points need a note:
+
+- The lowest trip, 0.678 Vpp at ss_1v08_85c, comes with the comparator's tail headroom at its lowest, 0.239 V. The search there climbs to code 2 and lands at 0.696 Vpp.
+- The bench's idle current reaches 900 uA at ff_1v32_0c against the 1000 uA of the project row disabled_current. The macro's own idle current is 122 to 144 uA, higher than before because the tail reference is now 82.5 uA.
+- Between bank codes 7 and 8 the step reaches 33 MHz over two codes at ss_1v32_0c (22.37 MHz one code below, -10.64 MHz one code above), because the bank's small bits carry more bottom-plate wiring per unit (doc/layout.md).
+- At ff_1v32_0c the bank walk again takes two codes, from 17 to 19.
+
+## First runs on the schematic
 
 The runs were made on the working tree after the floor change below (five fixed tail units, fixed bank capacitor 23.2 um), one `signoff sim crossings/kosvel_crossings.toml BENCH --corner CORNER --samples 0 -j 1` each. The three sign-off corners were run the same way for comparison.
 
@@ -92,7 +124,7 @@ Some points need a note:
 - The bench's idle current (divider-input model and kit drivers included) reaches 896 uA at fast_hot against the 1000 uA of the project row. With en low the buffer's sinks are off and lo_p and lo_n are held only by the followers' leakage, so the divider pair's current there is set by floating nodes. At slow_cold the operating point of the seeded run gave 303 uA and the unseeded run 238 uA for the bench's part alone. The macro's own idle current is 107 to 126 uA everywhere.
 - At typical the code-0 amplitude fell from 0.779 to 0.675 Vpp after the floor change, below the trip, so the search now ends at code 1 at typical and slow_cold. The mismatch samples ran after the change only in CI, on the extracted core (README).
 
-## On the extracted core
+## First extracted core
 
 The same benches at the same points, with the core as the merged extraction of the drawn layout (five fixed tail units, fixed capacitor of 23.2 um) and the other blocks as schematics. Each was one `signoff sim crossings/kosvel_crossings.toml BENCH --corner CORNER --samples 0 -j 1`, made on commit bfce17f, the five points side by side.
 

@@ -1,14 +1,14 @@
 # Kosvel datasheet
 
-Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. A cross-coupled sg13_lv NMOS pair drives a centre-tapped 2.5 nH tank coil. Each gate reaches the opposite drain through a 17 nH series coil that resonates the gate capacitance near 3.2 GHz, so the gate swings about twice the drain and the pair's negative conductance doubles for the same tail current. A 5-bit cap_cmim bank tunes the frequency, and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider. A valley detector and a comparator raise a flag when the tank amplitude passes a threshold, and the controller kosvel_ctrl steps the tail code up until the flag is seen.
+Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. A cross-coupled sg13_lv NMOS pair drives a centre-tapped 2.5 nH tank coil. Each gate reaches the opposite drain through a 10.8 nH series coil that resonates the gate capacitance near 3.4 GHz, 1.4 times the carrier, so the gate swings about 2.4 times the drain at 2.44 GHz and the pair's negative conductance roughly doubles for the same tail current. A 5-bit cap_cmim bank tunes the frequency, and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider. A valley detector and a comparator raise a flag when the tank amplitude passes a threshold, and the controller kosvel_ctrl steps the tail code up until the flag is seen.
 
 ```
                        vdd (centre tap)
                              |
            +------ tank coil 2.5 nH, Q 10 ------+
            |                                    |
-    outp --+--- gate coil 17 nH ---> gn          +-- outn
-           |    gp <--- gate coil 17 nH --------|
+    outp --+--- gate coil 10.8 nH ---> gn        +-- outn
+           |    gp <--- gate coil 10.8 nH ------|
            |                                    |
       +----+------------------------------------+----+
       | kosvel_core (drawn): pair, tail trim, bank    |
@@ -21,7 +21,7 @@ Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillato
       kosvel_ctrl        clk, rst_n, en, flag -> tail[2:0], done, fail
 ```
 
-The tank coil (Q 10) and the two gate coils (Q 8) are lumped models in models/coils.spice. The core (pair, tail and bank) is drawn by layout/core.py. The bias, buffer, detector and comparator are schematics with estimated wire loads.
+The tank coil (Q 10) and the two gate coils (Q 8) are lumped models in models/coils.spice, described under Coils below. The core (pair, tail and bank) is drawn by layout/core.py. The bias, buffer, detector and comparator are schematics with estimated wire loads.
 
 ## Pins
 
@@ -34,8 +34,9 @@ Macro (subcircuit kosvel):
 | vthr | input | detector bias, 0.127 V |
 | en | input | enable, CMOS level. The bias and the tail's gate line stay up while en is low |
 | bank4 .. bank0 | input | bank code, 0 is every capacitor off (highest frequency) |
-| tail2 .. tail0 | input | tail code, tail current 0.257 mA x (5 + code) |
-| outp, outn | analog | tank nodes, the coil connections |
+| tail2 .. tail0 | input | tail code, tail current 0.33 mA x (4 + code) |
+| outp, outn | analog | tank nodes, the tank coil's ends and the gate coils' drain ends |
+| gp, gn | analog | pair gates, the gate coils' gate ends (ports of kosvel_core) |
 | lo_p, lo_n | output | buffered LO to the divider input |
 | flag | output | high while the tank amplitude is above the detector's trip |
 
@@ -50,6 +51,17 @@ Controller (kosvel_ctrl, rtl/kosvel_ctrl.sv):
 | tail[2:0] | output | tail code to the macro |
 | done | output | the search found a code whose flag is high |
 | fail | output | code 7 was reached without a flag |
+
+## Coils
+
+The macro was designed and signed off with the lumped coils of models/coils.spice. Each is a pi model of an octagonal TopMetal2 spiral of the kit's inductor2 or inductor3 cell: the inductance with a series resistance, a capacitance between turns, and at each end an oxide capacitance to the substrate through the substrate's resistance and capacitance (50 ohm cm). The figures of the oxide, turn and substrate elements are estimates from the geometry and the kit's extraction rules, and the series resistance is set so that the spiral's Q at 2.44 GHz and 27 C is the specification's, with every resistance rising 3.9e-3 /K. The integrator's coils must match these models.
+
+| Coil | Connection | Inductance | Q at 2.44 GHz | Between turns | Each end to substrate | Lead | Geometry of the model |
+|---|---|---|---|---|---|---|---|
+| Tank | outp to outn, centre tap to vdd | 2.5 nH differential, halves coupled with k = 0.6 | 10, across the ends with the tap grounded | 13 fF | 45.7 fF oxide, then 2.46 kohm with 21.4 fF | 80 um of 20 um TopMetal2 at each port: 16 pH, 0.053 ohm | 3 turns, w 10 um, s 2 um, inner diameter 135 um |
+| Gate, two | outn to gp, outp to gn | 10.8 nH | 8, at one end with the other grounded | 5.4 fF | 37.4 fF oxide, then 2.79 kohm with 18.9 fF | 80 um of 10 um TopMetal2 at each end: 16 pH, 0.106 ohm | 8 turns, w 4 um, s 2 um, inner diameter 87 um |
+
+The gate coils set the gate resonance at 1.38 to 1.42 times the carrier over the corners and temperatures (gneg). The macro has not been simulated with coils other than these models, so coils that differ from them must be simulated with the macro before use.
 
 ## Operating conditions
 
@@ -191,7 +203,7 @@ Step 2 takes up to 31 clocks (0.97 us) and needs no tester.
 - The 32 MHz search clock, and rst_n for kosvel_ctrl.
 - en for the macro and the controller, from the same source.
 - Supply decoupling beyond the macro's own 10 pF, and the bank code from the trim's storage.
-- The tank coil and the two gate coils, and the divider that loads lo_p and lo_n.
+- The tank coil and the two gate coils, matching the models under Coils, and the divider that loads lo_p and lo_n.
 
 ## Stability and start-up
 

@@ -151,10 +151,10 @@ Every row passed on the merged extraction, but the merge wrote each device as `w
 
 ## Start-up margin 2.16 after the coils gained their own capacitance and loss
 
-With the gate coils re-sized for the new merge (10.8 nH, gate resonance 1.41 times the carrier) and the coil models given their substrate capacitance, substrate loss and leads, gneg gave 2.16 at slow_cold and 85 C, under the 2.2 we aim for.
+With the gate coils re-sized for the new merge (10.8 nH, gate resonance 1.41 times the carrier) and the coil models given their substrate capacitance, substrate loss and leads, gneg gave 2.16 at slow_cold and 85 C, under the 2.2 we aim for (limit 2).
 
-- Cause: the tank coil with its leads is about 86% of the 4.8 mS loss at the all-on frequency (2.10 GHz), and the gate gain at that frequency is 1.78. Raising the tail current with five fixed units would also raise the code-0 amplitude, which must stay well under 0.9 Vpp at the cold, high-supply crossing.
-- Fix: four fixed tail units of 0.31 mA instead of five of 0.257 mA, with the tail reference raised from 64 to 77.5 uA. Code 4 gives 2.48 mA instead of 2.31 mA while code 0 falls from 1.29 to 1.24 mA.
+- Cause: the tank coil with its leads is about 86% of the 4.8 mS loss at the all-on frequency (2.10 GHz), and the gate gain at that frequency is 1.78. Only more pair current was left to raise the margin, and with five fixed units it would also have raised the code-0 amplitude, which must stay well under 0.9 Vpp at the cold, high-supply crossings.
+- Fix: four fixed tail units of 0.33 mA instead of five of 0.257 mA, with the tail reference raised from 64 to 82.5 uA. Code 4 gives 2.64 mA instead of 2.31 mA, while code 0 stays near 1.3 mA. The margin at slow_cold and 85 C is now 2.29 (gneg), and the code-0 amplitude reaches 0.755 Vpp at most at the crossings (doc/crossings.md), lower than before because the coils' own losses lower the tank resistance.
 
 ## TopMetal2 notches at 5.75 um bank units
 
@@ -162,3 +162,10 @@ With the bank unit shrunk from 6 um to 5.75 um, DRC reported 40 TM2.b notches al
 
 - Cause: each row's TopMetal2 bar was drawn 2 um shorter than the unit, so at 5.75 um it was 3.75 um tall while the TopVia2 landing pads are 3.89 um, and every pad stuck out of the bar by 0.07 um.
 - Fix: the bar is at least 4 um tall, centred on the units.
+
+## Coil leads slowed every transient
+
+With the leads drawn as separate 16 pH inductors between the core's ports and the spirals, a 28 ns frequency run took 32.2 CPU-seconds where the same run without the lead inductance took 28.1.
+
+- Cause: each lead's inductance and the capacitance between the spiral's turns formed a node that rings near 250 GHz with almost no damping, and the integrator cut its steps to follow it.
+- Fix: the leads add their inductance and resistance to the spiral's series arms (the tank's halves keep their mutual inductance), and the shunt elements sit at the ports. The run takes 28.1 CPU-seconds and its frequency moves by 0.3 MHz.
