@@ -37,39 +37,29 @@ def coil_impedance(tmp_path, lines, probe):
     return values
 
 
-# TANK COIL
-def test_tank_spiral_keeps_q_10(tmp_path):
-    values = coil_impedance(tmp_path, [
-        "XS a b 0 0 kosvel_tank_spiral",
-        "I1 b a dc 0 ac 1",
-    ], "v(a)-v(b)")
-    assert values["q"] == pytest.approx(10, rel=0.015), values
+TANK = (["I1 b a dc 0 ac 1"], "v(a)-v(b)", "a b 0 0")
+GATE = (["I1 0 a dc 0 ac 1"], "v(a)", "a 0 0")
+
+
+# SPIRALS AND COILS
+@pytest.mark.parametrize("cell, drive, q", [("kosvel_tank_spiral", TANK, 10), ("kosvel_gate_spiral", GATE, 8)])
+def test_spiral_keeps_the_q_of_the_specification(tmp_path, cell, drive, q):
+    source, probe, nodes = drive
+    values = coil_impedance(tmp_path, [f"XS {nodes} {cell}", *source], probe)
+    assert values["q"] == pytest.approx(q, rel=0.015), values
+
+
+def test_tank_spiral_is_2_5_nh(tmp_path):
+    source, probe, nodes = TANK
+    values = coil_impedance(tmp_path, [f"XS {nodes} kosvel_tank_spiral", *source], probe)
     assert values["l_nh"] == pytest.approx(2.5, rel=0.05), values
 
 
-def test_tank_leads_cost_a_little_q(tmp_path):
-    values = coil_impedance(tmp_path, [
-        "XS a b 0 0 kosvel_tank_coil",
-        "I1 b a dc 0 ac 1",
-    ], "v(a)-v(b)")
-    assert 9.0 < values["q"] < 10, values
-
-
-# GATE COIL
-def test_gate_spiral_keeps_q_8(tmp_path):
-    values = coil_impedance(tmp_path, [
-        "XS a 0 0 kosvel_gate_spiral",
-        "I1 0 a dc 0 ac 1",
-    ], "v(a)")
-    assert values["q"] == pytest.approx(8, rel=0.015), values
-
-
-def test_gate_leads_cost_a_little_q(tmp_path):
-    values = coil_impedance(tmp_path, [
-        "XS a 0 0 kosvel_gate_coil",
-        "I1 0 a dc 0 ac 1",
-    ], "v(a)")
-    assert 7.5 < values["q"] < 8, values
+@pytest.mark.parametrize("cell, drive, low, high", [("kosvel_tank_coil", TANK, 9.0, 10), ("kosvel_gate_coil", GATE, 7.5, 8)])
+def test_leads_cost_a_little_q(tmp_path, cell, drive, low, high):
+    source, probe, nodes = drive
+    values = coil_impedance(tmp_path, [f"XS {nodes} {cell}", *source], probe)
+    assert low < values["q"] < high, values
 
 
 def test_missing_coil_fails(tmp_path):

@@ -32,49 +32,51 @@ The core (pair, tail trim and bank, 29,074 um2, 198.8 um by 146.25 um) is drawn 
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 
-Magic extracts every finger as its own device (479 transistor fingers), which makes a frequency run about 4.7 times slower than the schematic. layout/merge.py therefore merges each device's fingers into one finger of the same width with m = N and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names that netlist as the core's `extracted`. signoff checks that it matches the schematic and keeps Magic's capacitance. The kit's MOS model divides its fringe capacitance by ng, so an earlier merge that wrote ng fingers gave the pair a third less gate capacitance. The m form gives one side of the pair the same 133.34 fF as Magic's netlist (tests/test_merge_capacitance.py), and the span bench at slow_cold the same frequencies and largest step on both netlists (doc/layout.md). The core's own row, core_startup_margin, is judged on Magic's netlist as signoff extracts it.
+Magic extracts every finger as its own device (479 transistor fingers), which makes the span bench about 4.3 times slower than on a merged netlist. layout/merge.py therefore merges each device's fingers into one finger of the same width with m = N and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names that netlist as the core's `extracted`. signoff checks that it matches the schematic and keeps Magic's capacitance. The kit's MOS model divides its fringe capacitance by ng, so an earlier merge that wrote ng fingers gave the pair a third less gate capacitance. The m form gives one side of the pair the same 133.34 fF as Magic's netlist (tests/test_merge_capacitance.py), and the span bench at slow_cold the same frequencies and largest step on both netlists (doc/layout.md). The core's own row, core_startup_margin, is judged on Magic's netlist as signoff extracts it.
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit 5c5cd17 on a clean clone, 2026-12-23, with an empty HOME:
+Both configurations pass in the `.ci/run` of commit c29ca18 on a clean clone, 2026-12-23, with an empty HOME:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS kosvel_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-signoff/pending is empty. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout, while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the curves, drift, power by block and the phase-noise estimate.
+signoff/pending is empty. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table and the phase-noise estimate. Its curves, drift and power by block are still from the earlier core.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| startup_margin | at least 2 | 2.24 | slow_cold, 85 C | extracted core, .ac |
-| core_startup_margin | at least 2 | 2.41 | slow_cold, 85 C | extracted layout (Magic) |
-| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.290 / 2.562 GHz | fast_hot / slow_cold | extracted core |
-| trimmed_frequency (and mismatch) | within 15 MHz | +6.8 (-4.1) MHz | slow_cold (typical) | extracted core |
-| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.831 (0.690) Vpp | slow_cold (typical) | extracted core |
-| startup_time, restart_time | at most 150 ns | 11.6, 9.3 ns | slow_cold | extracted core |
-| power | at most 12 mW | 3.15 mW | typical | extracted core |
-| function_typical, function | at least 0.3 Vpp | 0.662, 0.645 Vpp | typical, fast_hot | extracted core, logic in the loop |
-| single_mode | at most -30 dBc | -89.0 dBc | fast_hot | extracted core |
-| disabled_current | at most 1000 uA | 896 uA | fast_hot | extracted core |
+| startup_margin | at least 2 | 2.29 | slow_cold, 85 C | extracted core, .ac |
+| core_startup_margin | at least 2 | 2.47 | slow_cold, 85 C | extracted layout (Magic) |
+| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.316 / 2.548 GHz | fast_hot / slow_cold | extracted core |
+| trimmed_frequency (and mismatch) | within 15 MHz | +3.6 (-0.5) MHz | slow_cold (typical) | extracted core |
+| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.799 (0.798) Vpp | fast_hot (typical) | extracted core |
+| startup_time, restart_time | at most 150 ns | 10.5, 9.3 ns | slow_cold | extracted core |
+| power | at most 12 mW | 3.24 mW | typical | extracted core |
+| function_typical, function | at least 0.3 Vpp | 0.642 Vpp | typical | extracted core, logic in the loop |
+| single_mode | at most -30 dBc | -87.5 dBc | slow_cold | extracted core |
+| disabled_current | at most 1000 uA | 914 uA | fast_hot | extracted core |
 | detector_trip (and mismatch) | 0.62 to 0.80 Vpp | 0.692 (0.691) Vpp | slow_cold (typical) | schematic |
-| model_agreement | at most 0.5% | 0.072% | typical | model beside extracted core |
-| phase_noise (stretch) | at most -110 dBc/Hz | -112.3 dBc/Hz | fast_hot | model (Leeson estimate) |
+| model_agreement | at most 0.5% | 0.077% | fast_hot | model beside extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -114.1 dBc/Hz | fast_hot | model (Leeson estimate) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 8 cases | | RTL through d_cosim around the model |
 | logic_reset | 0 | 0 | | RTL in Icarus |
 | flow_setup, flow_hold | at least 0 ns | 13.55, 0.10 ns | slow, fast | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin), wire_estimates_swapped (model_agreement, the model reads 1.17 to 1.35% off), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
+The same run's gneg put the gate resonance at 1.38 to 1.41 times the carrier and the gate gain at 2.32 to 2.46 at 2.44 GHz (1.78 to 2.02 at the all-on frequency). span's largest bank step was 16.4, 17.7 and 15.1 MHz at typical, slow_cold and fast_hot, between codes 1 and 2. The trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot.
+
+Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin falls to 0.36 to 0.72), wire_estimates_swapped (model_agreement, the model reads 0.78 to 0.84% off), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
 
 ## Model
 
-model/kosvel.va (compiled by OpenVAF into build/model/kosvel.osdi) gives the frequency as the lower root of Im Y(f) = 0 for the tank coil with its series resistance, the bank with a term for each bit and each pair of bits, the loads, and the core with its gate paths as series resonators. The core's admittance is fitted from driven runs at 0.8 and 1.2 Vpp, three frequencies and tail codes 0 and 4, and the amplitude comes from the pair's in-phase current against the tank loss, solved together with the frequency. The bench model (kosvel/model.py) fits every parameter from block runs at the same corner and compares the model with the transistors at tail code 4. For the logic's bench the amplitude follows the tail code with a 15 ns first-order lag.
+model/kosvel.va (compiled by OpenVAF into build/model/kosvel.osdi) gives the frequency as the lower root of Im Y(f) = 0 for the tank coil with its series resistance and the substrate branches at its ends, the bank with a term for each bit and each pair of bits, the loads, and the core with its gate paths as series resonators whose coils carry their own end branches at the drains and the gates. The core's admittance is fitted from driven runs at 0.8 and 1.2 Vpp, three frequencies and tail codes 0 and 4, and the amplitude comes from the pair's in-phase current against the tank loss, solved together with the frequency. The bench model (kosvel/model.py) fits every parameter from block runs at the same corner and compares the model with the transistors at tail code 4. For the logic's bench the amplitude follows the tail code with a 15 ns first-order lag.
 
 ## Trim procedure
 
 1. The bank is picked at tail code 4. Python runs transients of 28 ns from a 0.2 V differential kick, measures the frequency by zero-crossing interpolation over the last 20 ns (at least 40 cycles) and chooses the code nearest 2.44 GHz.
-2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus). The search reset is released and en rises at t = 0. kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The amplitude at code 0 is read in the wait, and the LO swing at the divider input after done. The enable is then dropped for 60 ns and raised again, with the controller holding the code, and the restart time is measured.
+2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus). The search reset is released and en rises at t = 0. kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The amplitude at code 0 is read in the wait, and the LO swing at the divider input after done. The enable is then dropped for 60 ns and raised again, with the controller holding the code, and the restart time is measured. The enable drops at 540 ns where done came early enough for the LO window (a search that ends by code 2), and otherwise a second run drops it at 1020 ns, after the decision on code 7.
 3. The frequency is measured again at the searched tail code, and the bank steps code by code for as long as the next code lands nearer 2.44 GHz. The errors of both neighbours of the final code are printed.
 4. A last run starts from 1 mV at t = 0 with both codes fixed and gives the settling time, amplitude, frequency, the macro's supply power and the spectra. A short run with en low gives the idle current of the macro and of the bench.
 
@@ -97,7 +99,7 @@ Recorded runs outside CI:
 
 | Target | Result |
 |---|---|
-| make crossings | each block's shortest bench at the crossing points (doc/crossings.md) |
+| make -j6 crossings | each block's shortest bench at the six crossing points, one point a job (doc/crossings.md) |
 | make model-sweep | the model at all 32 bank codes and 8 tail codes at the three corners (build/model_sweep) |
 | make drift | held trim codes over 0 to 85 C and 1.08 to 1.32 V (doc/drift.md) |
 | make power | supply power by block at the trimmed codes |
@@ -111,7 +113,7 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 15.9 minutes of wall time on 8 cores and 106 CPU-minutes (6,332 CPU-seconds). The eight trim runs (three corners and five mismatch samples) are most of it, at about 600 CPU-seconds each. The model bench takes 60 to 90 CPU-seconds a corner and runs again under its planted fault, the noise bench about 30 a corner, and the flow about 65. On a machine with 2 cores the same run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+The CI run above took 17.1 minutes of wall time on 8 cores and 110 CPU-minutes (6,610 CPU-seconds). The eight trim runs (three corners and five mismatch samples) are most of it, at 556 to 592 CPU-seconds each. The model bench takes 76 to 103 CPU-seconds a corner and runs again under its planted fault, the span bench about 115, the noise bench about 30 a corner, and the flow about 65. An earlier clean-clone run of the same design, before the trim's short search schedule, took 128 CPU-minutes. On a machine with 2 cores the run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 

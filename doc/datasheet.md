@@ -78,37 +78,39 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 5c5cd17 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
+Every figure below is from the `.ci/run` of commit c29ca18 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
-| Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.24 | slow_cold, 85 C | 2.24 to 4.91 | extracted core, .ac |
-| Start-up margin of the drawn core alone | at least 2 | 2.41 | slow_cold, 85 C | 2.41 to 4.53 | extracted layout (Magic) |
-| Frequency with every bank capacitor on, GHz | at most 2.38 | 2.290 | fast_hot | 2.152 to 2.290 | extracted core |
-| Frequency with every bank capacitor off, GHz | at least 2.50 | 2.562 | slow_cold | 2.562 to 2.646 | extracted core |
-| Frequency error after trim, MHz | within 15 | +6.8 | slow_cold | -3.9 to +6.8 | extracted core |
-| Frequency error after trim, five mismatch samples, MHz | within 15 | -4.1 | typical | -4.1 to -1.4 | extracted core |
-| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.831 | slow_cold | 0.786 to 0.831 | extracted core |
-| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.690 | typical | 0.690 to 0.809 | extracted core |
-| Start-up time to within 10%, ns | at most 150 | 11.6 | slow_cold | 8.2 to 11.6 | extracted core |
-| Start-up time after a later enable, code held, ns | at most 150 | 9.3 | slow_cold | 8.9 to 9.3 | extracted core |
-| Supply power at typical, mW | at most 12 | 3.15 | typical | | extracted core |
-| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.645 | fast_hot | 0.645 to 0.673 | extracted core, logic in the loop |
-| Largest tone that is no harmonic, dBc | at most -30 | -89.0 | fast_hot | -98.6 to -89.0 | extracted core |
-| Bench current with en low (macro, bias and divider model), uA | at most 1000 | 896 | fast_hot | 344 to 896 | extracted core |
+| Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.29 | slow_cold, 85 C | 2.29 to 4.65 | extracted core, .ac |
+| Start-up margin of the drawn core alone | at least 2 | 2.47 | slow_cold, 85 C | 2.47 to 4.46 | extracted layout (Magic) |
+| Frequency with every bank capacitor on, GHz | at most 2.38 | 2.316 | fast_hot | 2.185 to 2.316 | extracted core |
+| Frequency with every bank capacitor off, GHz | at least 2.50 | 2.548 | slow_cold | 2.548 to 2.629 | extracted core |
+| Frequency error after trim, MHz | within 15 | +3.6 | slow_cold | -0.1 to +3.6 | extracted core |
+| Frequency error after trim, five mismatch samples, MHz | within 15 | -0.5 | typical | -0.5 to +0.2 | extracted core |
+| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.799 | fast_hot | 0.782 to 0.799 | extracted core |
+| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.798 | typical | 0.756 to 0.798 | extracted core |
+| Start-up time to within 10%, ns | at most 150 | 10.5 | slow_cold | 7.8 to 10.5 | extracted core |
+| Start-up time after a later enable, code held, ns | at most 150 | 9.3 | slow_cold | 8.8 to 9.3 | extracted core |
+| Supply power at typical, mW | at most 12 | 3.24 | typical | | extracted core |
+| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.642 | typical | 0.642 to 0.656 | extracted core, logic in the loop |
+| Largest tone that is no harmonic, dBc | at most -30 | -87.5 | slow_cold | -93.8 to -87.5 | extracted core |
+| Bench current with en low (macro, bias and divider model), uA | at most 1000 | 914 | fast_hot | 359 to 914 | extracted core |
 | Detector trip amplitude, Vpp | 0.62 to 0.80 | 0.692 | slow_cold | 0.692 to 0.698 | schematic |
 | Detector trip amplitude, five mismatch samples, Vpp | 0.62 to 0.80 | 0.691 | typical | 0.691 to 0.726 | schematic |
-| Model against transistors, largest frequency error, % | at most 0.5 | 0.072 | typical | 0.062 to 0.072 | model beside extracted core |
-| Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -112.3 | fast_hot | -115.9 to -112.3 | model (Leeson estimate) |
+| Model against transistors, largest frequency error, % | at most 0.5 | 0.077 | fast_hot | 0.057 to 0.077 | model beside extracted core |
+| Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -114.1 | fast_hot | -116.7 to -114.1 | model (Leeson estimate) |
 | Logic bench, failed checks (8 cases) | 0 | 0 | | | RTL through d_cosim around the model |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | Setup slack, slow and fast, 5% derate, ns | at least 0 | 13.55 | slow | | routed logic |
 | Hold slack, slow and fast, 5% derate, ns | at least 0 | 0.10 | fast | | routed logic |
 | Routing violations | 0 | 0 | | | routed logic |
 
-The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 17 and tail 2 at fast_hot. The gate gain at the all-on frequency was 1.86 to 2.11 and the gate resonance 3.19 to 3.24 GHz at 85 C (gneg). The CI run took 106 CPU-minutes and 15.9 minutes of wall time on 8 cores.
+The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot, and every mismatch sample ended on bank 13 and tail 1. gneg gave a gate resonance of 1.38 to 1.41 times the carrier and a gate gain of 2.32 to 2.46 at 2.44 GHz and of 1.78 to 2.02 at the all-on frequency, over the three corners at 0, 27 and 85 C. The largest bank step (span) was 16.4 MHz at typical, 17.7 MHz at slow_cold and 15.1 MHz at fast_hot, each between codes 1 and 2 near the top of the band. Near 2.44 GHz the trim's neighbours gave steps from 7.0 MHz (codes 18 to 19 at fast_hot, a bit-0 step) to 17.6 MHz (codes 7 to 8 at slow_cold), because the bank's bits are not exactly binary (doc/layout.md). The CI run took 110 CPU-minutes and 17.1 minutes of wall time on 8 cores.
 
 ## Curves
+
+The curves below, the drift tables and the power by block come from the earlier core (fixed capacitor of 23.2 um, 6 um bank units, five fixed tail units of 0.257 mA, 17 nH gate coils with 8 fF across, and the first merge with ng fingers). They have not been rerun on the re-centred core yet, so they show the shape of each curve but not its figures.
 
 Frequency against bank code at tail code 4 (model lines from `make model-sweep`, transistor points from the model bench at the same corners):
 
@@ -118,7 +120,7 @@ Amplitude against tail code at the bank code nearest 2.44 GHz (model, `make mode
 
 ![amplitude against tail code](curve_amplitude.png)
 
-Start-up at the trimmed codes at typical, from the trim's verify run of the CI run in the results table (extracted core, en raised at t = 0 with 1 mV on the tank):
+Start-up at the trimmed codes at typical, from the trim's verify run of the CI run of commit 5c5cd17 (earlier core, extracted, en raised at t = 0 with 1 mV on the tank):
 
 ![start-up](curve_startup.png)
 
@@ -130,7 +132,7 @@ The drawn core and the routed controller:
 
 ## Drift after a room-temperature trim
 
-The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the extracted core, typical process, run of 2026-12-23, doc/drift.md).
+The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the earlier extracted core, typical process, run of 2026-12-23, doc/drift.md).
 
 | Read at | Frequency error, MHz | Amplitude, Vpp |
 |---|---|---|
@@ -144,11 +146,11 @@ A search at 27 C holds both the 15 MHz and the 0.6 to 0.9 Vpp limits from 0 to 8
 
 ## Supply pushing
 
-With the 27 C codes held, the frequency moves by less than 0.1 MHz from 1.08 to 1.32 V (about 0.3 MHz/V) and the amplitude from 0.753 to 0.846 Vpp (same run as above).
+On the earlier core, with the 27 C codes held, the frequency moves by less than 0.1 MHz from 1.08 to 1.32 V (about 0.3 MHz/V) and the amplitude from 0.753 to 0.846 Vpp (same run as above).
 
 ## Power by block
 
-`make power` at the trimmed codes of the CI run of 1a91a3e (bank 13 and tail 1 at typical, bank 8 and tail 1 at slow_cold, bank 17 and tail 2 at fast_hot), transistors with the extracted core, run of 2026-12-23. Each block's vdd pin sits behind its own current probe in a generated copy of the top level.
+`make power` on the earlier core, at its trimmed codes from the CI run of 1a91a3e (bank 13 and tail 1 at typical, bank 8 and tail 1 at slow_cold, bank 17 and tail 2 at fast_hot), transistors with the extracted core, run of 2026-12-23. Each block's vdd pin sits behind its own current probe in a generated copy of the top level.
 
 | Block | typical, mW | slow_cold, mW | fast_hot, mW |
 |---|---|---|---|
@@ -159,22 +161,22 @@ With the 27 C codes held, the frequency moves by less than 0.1 MHz from 1.08 to 
 | Comparator | 0.047 | 0.038 | 0.057 |
 | Macro total | 3.150 | 2.451 | 4.244 |
 
-With en low the macro draws 117, 107 and 126 uA at the three corners, nearly all of it in the bias block, which keeps the 64 uA tail reference and the mirror gate line up so that a later enable starts at once. The bench supply for the drivers, the reference and the divider model is not included.
+With en low the macro draws 117, 107 and 126 uA at the three corners, nearly all of it in the bias block, which keeps the 64 uA tail reference and the mirror gate line up so that a later enable starts at once. On the re-centred core the trim's idle run gave 122, 134 and 144 uA at slow_cold, typical and fast_hot (CI run of c29ca18), with the tail reference at 82.5 uA. The bench supply for the drivers, the reference and the divider model is not included.
 
 ## Phase noise (estimate, model)
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The bench noise therefore takes the noise current that drives the tank from .noise at the operating point, the loaded Q from .ac and the tank power from a short transient at the trimmed codes, and puts them into Leeson's formula (doc/noise.md). The figures are estimates and the row phase_noise is a stretch row that gates nothing.
 
-Bench noise in the CI run of 5c5cd17, at the trimmed codes of the CI run of 1a91a3e (the same circuit):
+Bench noise in the CI run of c29ca18, at the trimmed codes of the re-centred core (kosvel/noise.py holds them from the trim runs of the same design):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase noise at 1 MHz, dBc/Hz | -114.8 | -115.9 | -112.3 |
-| Noise factor F | 5.40 | 5.48 | 6.10 |
-| Loaded Q | 8.56 | 9.55 | 6.92 |
-| Power in the tank loss, mW | 0.275 | 0.265 | 0.321 |
-| Carrier, GHz | 2.436 | 2.447 | 2.445 |
-| Amplitude, Vpp | 0.804 | 0.833 | 0.788 |
+| Phase noise at 1 MHz, dBc/Hz | -115.9 | -116.7 | -114.1 |
+| Noise factor F | 3.76 | 3.81 | 4.08 |
+| Loaded Q | 8.02 | 8.80 | 6.67 |
+| Power in the tank loss, mW | 0.279 | 0.262 | 0.347 |
+| Carrier, GHz | 2.440 | 2.444 | 2.441 |
+| Amplitude, Vpp | 0.783 | 0.793 | 0.801 |
 
 The estimate leaves out tail noise near 2f0, the pair's switching noise and flicker up-conversion, so the real figure will be worse.
 
@@ -182,7 +184,7 @@ The estimate leaves out tail noise near 2f0, the pair's switching noise and flic
 
 | Block | Size | Area |
 |---|---|---|
-| kosvel_core (pair, tail trim, bank), drawn | 199.3 um x 146.25 um | 29,148 um2 |
+| kosvel_core (pair, tail trim, bank), drawn | 198.8 um x 146.25 um | 29,074 um2 |
 | kosvel_ctrl, routed by the stock flow | die 141.12 um x 147.42 um, 40 cells | cells 983 um2 |
 
 The coils, bias, buffer, detector and comparator are not drawn yet, so the macro's outline is not known.
@@ -190,7 +192,7 @@ The coils, bias, buffer, detector and comparator are not drawn yet, so the macro
 ## Trim procedure
 
 1. The bank is picked at tail code 4. Transients of 28 ns from a 0.2 V differential kick give the frequency by zero-crossing interpolation over the last 20 ns, and the code nearest 2.44 GHz is chosen.
-2. The search reset is released and en rises. kosvel_ctrl waits 7 clocks, then decides every 3 clocks, stepping the tail code up until the synchronised flag is high (done) or code 7 has no flag (fail).
+2. The search reset is released and en rises. kosvel_ctrl waits 7 clocks, then decides every 3 clocks, stepping the tail code up until the synchronised flag is high (done) or code 7 has no flag (fail). In the trim bench the enable drops 540 ns after it rose where done came early enough for the LO window, and a second search run with the drop at 1020 ns follows otherwise.
 3. The frequency is measured again at the searched tail code, and the bank steps one code at a time while the next code lands nearer 2.44 GHz.
 4. The bank code is stored. The tail code is held by kosvel_ctrl across later enables, and a new search follows a reset.
 

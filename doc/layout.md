@@ -59,21 +59,21 @@ The common source is lifted the same way into a 1.7 um TopMetal1 bar over the pa
 
 ## Checks
 
-The results below come from the clean-clone CI run of commit @CICOMMIT@, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault. The commands in the first column run the same checks one at a time.
+The results below come from the clean-clone CI run of commit c29ca18, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault. The commands in the first column run the same checks one at a time.
 
 | Command | Result |
 |---|---|
 | `signoff run signoff/kosvel_core.toml --only drc` | PASS, zero errors in the kit's KLayout deck |
 | `signoff run signoff/kosvel_core.toml --only lvs` | PASS; kosvel_core.area_um2 = 29074 |
-| `signoff run signoff/kosvel_core.toml --only pex` | PASS, @WIRING@ fF of wiring (kosvel_core.wiring_fF) |
+| `signoff run signoff/kosvel_core.toml --only pex` | PASS, 1493 fF of wiring (kosvel_core.wiring_fF) |
 | `signoff extract signoff/kosvel_core.toml kosvel_core` | build/extracted/kosvel_core.spice: 479 transistor fingers, 121 cap_cmim (58 of them dummies), 10 rhigh and 436 wiring capacitors |
 | `signoff run signoff/kosvel_core.toml --only faults` | PASS, tests/faults/bias_resistors_one_side.patch fails LVS |
 
-The core's own row in signoff/kosvel_core.toml is judged on Magic's netlist, finger by finger, as signoff extracts it. Its bench gave a worst margin of @COREMARGIN@ at slow_cold and 85 C in the same CI run.
+The core's own row in signoff/kosvel_core.toml is judged on Magic's netlist, finger by finger, as signoff extracts it. Its bench gave a worst margin of 2.47 at slow_cold and 85 C in the same CI run.
 
 ## Merged netlist
 
-Magic writes every finger as its own device with pre_layout = 0, 479 fingers in all, and a frequency run on that netlist takes about 4.7 times as long as on the schematic. layout/merge.py therefore merges each device's fingers and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names the result as the core's `extracted` netlist. N fingers become one finger of the same width with m = N and the mean junction areas and perimeters of one finger. The kit's MOS model divides its fringe capacitance by ng, so the first merge, which wrote `w=112u ng=28`, gave the pair a third less gate capacitance than Magic's netlist has. The m form keeps it, and the kit scales the mismatch of an m device by sqrt(m w l), as for the whole width.
+Magic writes every finger as its own device with pre_layout = 0, 479 fingers in all, and the span bench takes about 4.3 times as long on that netlist as on the merged one (table below). layout/merge.py therefore merges each device's fingers and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names the result as the core's `extracted` netlist. N fingers become one finger of the same width with m = N and the mean junction areas and perimeters of one finger. The kit's MOS model divides its fringe capacitance by ng, so the first merge, which wrote `w=112u ng=28`, gave the pair a third less gate capacitance than Magic's netlist has. The m form keeps it, and the kit scales the mismatch of an m device by sqrt(m w l), as for the whole width.
 
 One side of the pair, as tests/test_merge_capacitance.py measures it (.ac at 100 MHz, gate at 0.6 V, drain at 1.2 V, typical):
 
@@ -83,19 +83,19 @@ One side of the pair, as tests/test_merge_capacitance.py measures it (.ac at 100
 | one finger of 4 um with m = 28, as merge.py writes it | 133.34 fF |
 | one device of 112 um with ng = 28 and pre_layout = 0, the first merge | 90.25 fF |
 
-The same two netlists in the whole span bench at slow_cold, with the core of commit @CICOMMIT@:
+The same two netlists in the whole span bench at slow_cold, with the core of commit 54645b3, which c29ca18 keeps unchanged:
 
 | Core netlist | All off, GHz | All on, GHz | Largest step, MHz | CPU of the bench |
 |---|---|---|---|---|
-| Magic's, finger by finger (`signoff sim` with the `extracted` key removed) | 2.5485 | 2.1854 | 17.749 | 495 s |
-| merged by layout/merge.py (CI run) | @SCOFF@ | @SCON@ | @SCSTEP@ | @SCCPU@ s |
+| Magic's, finger by finger (`signoff sim` with the `extracted` key removed) | 2.5485 | 2.1854 | 17.749 | 500 s |
+| merged by layout/merge.py (`signoff sim`, the same figures as the CI run of c29ca18) | 2.5485 | 2.1854 | 17.749 | 117 s |
 
-The first merge, with ng fingers, had given 2.152 and 2.562 GHz at slow_cold on the earlier core, where Magic's netlist gave 2.083 and 2.382 GHz. The core was then re-centred on the m form: gate coils of 10.8 nH for a gate resonance near 1.4 times the carrier, a fixed capacitor of 21.9 um instead of 23.2 um, bank units of 5.75 um instead of 6 um, and four fixed tail units of 0.33 mA instead of five of 0.257 mA.
+In the design review's runs on the earlier core (commit a98eafe), the first merge with ng fingers gave 2.152 and 2.562 GHz at slow_cold, where Magic's netlist gave 2.083 and 2.382 GHz. The core was then re-centred on the m form: gate coils of 10.8 nH for a gate resonance near 1.4 times the carrier, a fixed capacitor of 21.9 um instead of 23.2 um, bank units of 5.75 um instead of 6 um, and four fixed tail units of 0.33 mA instead of five of 0.257 mA.
 
 ## Bank steps
 
-The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. The largest step lies between codes 1 and 2, near the top of the band, and comes to @STEPS@ MHz at typical, slow_cold and fast_hot (CI run). With 6 um units the step near the top of the band had reached 20 MHz at the crossings.
+The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. The largest step lies between codes 1 and 2, near the top of the band, and comes to 16.4, 17.7 and 15.1 MHz at typical, slow_cold and fast_hot (CI run). With 6 um units the step near the top of the band had reached 20 MHz at the crossings.
 
-The steps are not binary. The bottom plates of the small bits carry more wiring for each unit than those of the large bits (about 39 fF a unit for bit 0 and 9 to 10 fF for bit 4, from the extracted netlist), much of it on Metal4 tracks under the neighbouring units. The off-state capacitance of a small-bit unit is therefore larger, and codes where small bits turn off as a larger bit turns on take a larger step. Near 2.44 GHz the trim's neighbours show up to @TRIMSTEP@ MHz between codes 7 and 8 at slow_cold. The bottom-plate routing is not changed yet.
+The steps are not binary. The bottom plates of the small bits carry more wiring for each unit than those of the large bits (about 39 fF a unit for bit 0 and 9 to 10 fF for bit 4, from the extracted netlist), much of it on Metal4 tracks under the neighbouring units. The off-state capacitance of a small-bit unit is therefore larger, and codes where small bits turn off as a larger bit turns on take a larger step. Near 2.44 GHz the trim's neighbours show 17.6 MHz between codes 7 and 8 at slow_cold and only 7.0 MHz for the bit-0 step from code 18 to 19 at fast_hot (CI run of c29ca18). The bottom-plate routing is not changed yet, so the step is not yet even over the band.
 
 Not checked here: antenna rules and the density rules, which signoff runs only for cells with density = true.
