@@ -165,7 +165,7 @@ With the bank unit shrunk from 6 um to 5.75 um, DRC reported 40 TM2.b notches al
 
 ## Coil leads slowed every transient
 
-With the leads drawn as separate 16 pH inductors between the core's ports and the spirals, a 28 ns frequency run took 32.2 CPU-seconds where the same run without the lead inductance took 28.1.
+With the leads drawn as separate 16 pH inductors between the core's ports and the spirals, a 28 ns frequency run took 32.2 CPU-seconds where the same run without the leads' inductance took 28.1.
 
 - Cause: each lead's inductance and the capacitance between the spiral's turns formed a node that rings near 250 GHz with almost no damping, and the integrator cut its steps to follow it.
 - Fix: the leads add their inductance and resistance to the spiral's series arms (the tank's halves keep their mutual inductance), and the shunt elements sit at the ports. The run takes 28.1 CPU-seconds and its frequency moves by 0.3 MHz.
