@@ -363,8 +363,11 @@ Review of the complete design
        could pass 15 MHz.
      - serious
      - Bank unit 5.75 um instead of 6 um. span prints the largest step of
-       the 32 codes at every corner. The held frequency of a part trimmed
-       half the largest step off is still to be stated by make drift.
+       the 32 codes at every corner: 15.1 to 17.7 MHz, between codes 1 and
+       2. The bits are not exactly binary, because the small bits carry more
+       bottom-plate wiring per unit, and that routing is not mended yet. The
+       held frequency of a part trimmed half the largest step off is still
+       to be stated by make drift.
      - span (step_max_mhz at every corner); make drift
      - step run; drift not yet run
    * - 30
