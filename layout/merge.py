@@ -15,7 +15,7 @@ MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.IGNORECASE)
 KIT_PASSIVES = {"cap_cmim", "cap_rfcmim", "rhigh", "rppd", "rsil"}
 JUNCTION = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-SUMMED = {"w", "ng", *JUNCTION}
+SIZES = {"w", "l", *JUNCTION}  # keyed or averaged apart from the other parameters
 
 
 class NetlistError(Exception):
@@ -167,7 +167,7 @@ def read_netlist(path):
 def finger_key(element):
     drain, gate, source, bulk = element.nodes
     others = tuple(sorted((key, f"{value:.9e}") for key, (_, _, value) in element.params.items()
-                          if key not in SUMMED and key != "l"))
+                          if key not in SIZES))
     present = frozenset(key for key in JUNCTION if key in element.params)
     return (element.model.lower(), gate, bulk, frozenset((drain, source)),
             f"{element.value('l'):.6e}", f"{element.value('w'):.6e}", others, present)

@@ -279,30 +279,27 @@ def test_coil_fit_returns_its_parts():
     assert found == pytest.approx((2.5e-9, 3.83, 40e-15), rel=1e-6)
 
 
-def test_coil_fit_refuses_a_capacitor_and_a_nan():
+# A coil fit refuses a plain capacitor, a substrate fit a coil, and both a point that is not finite
+@pytest.mark.parametrize("fit, good, wrong, bad", [
+    (model.fit_coil, lambda hz: model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15),
+     lambda hz: 1j * 2 * np.pi * hz * 1e-12, np.nan),
+    (model.fit_substrate, lambda hz: model.substrate_admittance(hz, 46e-15, 2.46e3, 21e-15),
+     lambda hz: model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15), np.inf),
+])
+def test_fit_refuses_the_wrong_part_and_a_bad_point(fit, good, wrong, bad):
     hz = np.array(model.COIL_HZ)
     with pytest.raises(model.FitError):
-        model.fit_coil(hz, 1j * 2 * np.pi * hz * 1e-12)
-    broken = model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15)
-    broken[1] = np.nan
+        fit(hz, wrong(hz))
+    broken = good(hz)
+    broken[1] = bad
     with pytest.raises(model.FitError):
-        model.fit_coil(hz, broken)
+        fit(hz, broken)
 
 
 def test_substrate_fit_returns_its_parts():
     hz = np.array(model.COIL_HZ)
     found = model.fit_substrate(hz, model.substrate_admittance(hz, 46e-15, 2.46e3, 21e-15))
     assert found == pytest.approx((46e-15, 2.46e3, 21e-15), rel=1e-6)
-
-
-def test_substrate_fit_refuses_a_coil_and_a_nan():
-    hz = np.array(model.COIL_HZ)
-    with pytest.raises(model.FitError):
-        model.fit_substrate(hz, model.coil_admittance(hz, 2.5e-9, 3.83, 40e-15))
-    broken = model.substrate_admittance(hz, 46e-15, 2.46e3, 21e-15)
-    broken[2] = np.inf
-    with pytest.raises(model.FitError):
-        model.fit_substrate(hz, broken)
 
 
 COIL = {"l_gate": 10.8e-9, "c_gate_coil": 5.3e-15, "c_ox_drain": 37e-15, "r_sub_drain": 2.79e3,
