@@ -80,6 +80,12 @@ $(CROSSINGS:%=crossing-%): crossing-%: cosim
 	done; \
 	exit $$status
 
+# Bank pick, then the tail search with a 15 ns en-low pulse between two sampling
+# edges of the controller, at typical. doc/en_pulse.md keeps the figures.
+.PHONY: en-pulse
+en-pulse: cosim
+	signoff sim signoff/kosvel.toml en_pulse --corner typical --samples 0 --out build/en_pulse
+
 # Codes trimmed at 27 C, 0 C and 85 C, held and read at the other temperatures and at
 # both supply ends, two simulations at a time. doc/drift.md keeps the figures.
 .PHONY: drift

@@ -1,3 +1,4 @@
+import math
 import multiprocessing
 import os
 import re
@@ -6,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from kosvel.measure import MeasureError
-from kosvel.trim import SimulationError, child_cpu, run_verify, trim
+from kosvel.trim import SimulationError, child_cpu, measure_frequency, run_verify, trim
 
 ROOM = 27
 COLD = 0
@@ -16,6 +17,7 @@ HIGH_SUPPLY = 1.32
 
 FREQUENCY_LIMIT_MHZ = 15
 AMPLITUDE_WINDOW_VPP = (0.6, 0.9)
+BANK_CODES = range(32)
 
 WORKERS = 2  # two simulations at a time
 
@@ -101,6 +103,71 @@ def read_step(folder, corner, bank, tail, temp, vdd):
     return figures
 
 
+def bank_step(folder, corner, bank, tail, temp, vdd):
+    before = child_cpu()
+    use_condition(folder, corner, temp, vdd)
+    value = measure_frequency(folder, bank, tail)
+    confirm_folder(folder, temp, vdd)
+    return value, child_cpu() - before
+
+
+# QUANTISATION
+
+def largest_step(freqs, codes=BANK_CODES):
+    """Largest frequency step between neighbouring bank codes, as (step_hz, lower_code, upper_code).
+
+    freqs maps every code in codes to Hz, falling as the code rises.
+    """
+    codes = list(codes)
+    if len(codes) < 2:
+        raise MeasureError(f"{len(codes)} bank codes, need at least 2")
+    missing = [code for code in codes if code not in freqs]
+    if missing:
+        raise MeasureError(f"no frequency at bank codes {missing}")
+    values = []
+    for code in codes:
+        try:
+            value = float(freqs[code])
+        except (TypeError, ValueError):
+            raise MeasureError(f"bank code {code} has frequency {freqs[code]!r}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"bank code {code} has frequency {value}")
+        values.append(value)
+
+    steps = [earlier - later for earlier, later in zip(values, values[1:])]
+    if min(steps) <= 0:
+        raise MeasureError(f"frequency does not fall as the bank code rises ({dict(zip(codes, values))})")
+    index = max(range(len(steps)), key=lambda position: steps[position])
+    return steps[index], codes[index], codes[index + 1]
+
+
+def half_step_errors(step_mhz, errors, home, temps):
+    """Held frequency error at temps of parts trimmed half a step above and below the target at home.
+
+    errors maps temperature to the trimmed part's held error in MHz. A part that landed
+    elsewhere in the step is taken to drift as the trimmed one does, which holds to first
+    order. Returns {(side, temp): error_mhz} with side "above" or "below".
+    """
+    try:
+        step_mhz = float(step_mhz)
+    except (TypeError, ValueError):
+        raise MeasureError(f"bank step {step_mhz!r} is not a number") from None
+    if not (math.isfinite(step_mhz) and step_mhz > 0):
+        raise MeasureError(f"bank step {step_mhz} MHz is not positive")
+    for temp in (home, *temps):
+        if temp not in errors:
+            raise MeasureError(f"no held reading at {temp} C")
+        if not math.isfinite(errors[temp]):
+            raise MeasureError(f"held reading at {temp} C is {errors[temp]}")
+
+    results = {}
+    for temp in temps:
+        change = errors[temp] - errors[home]
+        results[("above", temp)] = step_mhz / 2 + change
+        results[("below", temp)] = -step_mhz / 2 + change
+    return results
+
+
 # SPAN
 
 def holds(error_mhz, amp_vpp):
@@ -152,6 +219,32 @@ def held_span(readings, home):
 
 # RUN
 
+def quantisation(bank_freqs, room_readings, failures):
+    figures = {}
+    for code in sorted(bank_freqs):
+        figures[f"bank_code_{code}_ghz"] = bank_freqs[code] / 1e9
+    try:
+        step, lower, upper = largest_step(bank_freqs)
+    except MeasureError as error:
+        failures.append(f"bank step: {error}")
+        return figures
+    figures["bank_step_max_mhz"] = step / 1e6
+    figures["bank_step_max_code_low"] = lower
+    figures["bank_step_max_code_high"] = upper
+
+    errors = {temp: error for temp, error, _ in room_readings}
+    try:
+        landed = half_step_errors(step / 1e6, errors, ROOM, (COLD, HOT))
+    except MeasureError as error:
+        failures.append(f"half step: {error}")
+        return figures
+    for (side, temp), error in landed.items():
+        label = f"half_step_{side}_at_{temp:g}c"
+        figures[f"{label}_error_mhz"] = error
+        figures[f"{label}_within_limit"] = int(abs(error) <= FREQUENCY_LIMIT_MHZ)
+    return figures
+
+
 def drift(folder, corner, nominal_vdd, workers=WORKERS):
     figures = {}
     failures = []
@@ -165,6 +258,7 @@ def drift(folder, corner, nominal_vdd, workers=WORKERS):
 
         # reads start as soon as their search is done
         reads = {}
+        sweep = {}
         for future, (name, home) in pending.items():
             try:
                 searches[home] = future.result()
@@ -178,6 +272,12 @@ def drift(folder, corner, nominal_vdd, workers=WORKERS):
                 label = f"{name}_at_{condition_name(*condition, nominal_vdd)}"
                 reads[pool.submit(read_step, folder / label, corner, result["bank_code"],
                                   result["tail_code"], *condition)] = (label, home, condition)
+
+            # every bank code at the room search's tail code
+            if home == (ROOM, nominal_vdd):
+                for code in BANK_CODES:
+                    sweep[pool.submit(bank_step, folder / f"{name}_bank_{code}", corner, code,
+                                      result["tail_code"], *home)] = code
 
         readings = {home: [(home[0], result["freq_error_mhz"], result["amp_vpp"])]
                     for home, result in searches.items()}
@@ -195,6 +295,20 @@ def drift(folder, corner, nominal_vdd, workers=WORKERS):
                 figures[f"{label}_{key}"] = result[key]
             if abs(condition[1] - nominal_vdd) < 1e-9:
                 readings[home].append((condition[0], result["freq_error_mhz"], result["amp_vpp"]))
+
+        bank_freqs = {}
+        sweep_cpu = 0.0
+        for future, code in sweep.items():
+            try:
+                bank_freqs[code], cpu = future.result()
+            except (SimulationError, MeasureError) as error:
+                failures.append(f"bank code {code}: {error}")
+                continue
+            sweep_cpu += cpu
+
+    if sweep:
+        figures.update(quantisation(bank_freqs, readings[(ROOM, nominal_vdd)], failures))
+        figures["bank_sweep_cpu_s"] = sweep_cpu
 
     for home, points in readings.items():
         name = "trim_" + condition_name(*home, nominal_vdd)
@@ -215,6 +329,10 @@ def main():
         figures, failures = drift(folder, os.environ["SIGNOFF_HEADER"], nominal_vdd)
     finally:
         print(f"cpu_s = {child_cpu():.1f}")
+    if any(name.startswith("half_step_") for name in figures):
+        print("half_step errors are plus or minus half of bank_step_max_mhz plus the 27 C trim's held change "
+              "from its 27 C frequency, to first order (the drift is taken as the same for every bank code "
+              "within a step)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for failure in failures:

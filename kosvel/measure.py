@@ -199,6 +199,14 @@ def settled_amplitude_vpp(t, v, start, stop, tolerance=0.01, min_cycles=40):
     return float(vpp.mean())
 
 
+def envelope_ripple_pct(t, v, start, stop, min_cycles=40):
+    """Spread of the cycle vpp over [start, stop], largest minus smallest, in percent of the mean."""
+    _, vpp = cycle_vpp(t, v, start, stop)
+    if vpp.size < min_cycles:
+        raise MeasureError(f"{vpp.size} whole cycles in [{start}, {stop}], need {min_cycles}")
+    return float((vpp.max() - vpp.min()) / vpp.mean() * 100)
+
+
 def settle_time(t, v, edge, tolerance=0.1, final_cycles=40):
     """Time after edge until the cycle vpp stays within tolerance of its final value."""
     t, v = _waveform(t, v)

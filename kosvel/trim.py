@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kosvel.measure import (MeasureError, amplitude_vpp, crossings, frequency, pick_bank_code,
-                            read_wrdata, settle_time, settled_amplitude_vpp, smallest_envelope,
-                            spur_dbc, walk_bank_code)
+from kosvel.measure import (MeasureError, amplitude_vpp, crossings, envelope_ripple_pct, frequency,
+                            pick_bank_code, read_wrdata, settle_time, settled_amplitude_vpp,
+                            smallest_envelope, spur_dbc, walk_bank_code)
 
 TARGET_HZ = 2.44e9
 CLOCK_PERIOD = 31.25e-9
@@ -41,6 +41,10 @@ class SimulationError(Exception):
     pass
 
 
+def progress(text):
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
 # DECKS
 
 def deck_head(title, bank):
@@ -62,59 +66,138 @@ def deck_head(title, bank):
 # operating point, because a kick given to an unbiased pair dies before the tail is up.
 ENABLE = {"start": "pwl(0 0 100p {vdd})", "high": "{vdd}", "low": "0"}
 
+# 1 mV across the 1.68 pF that tunes the 2.5 nH tank coil with its leads to 2.44 GHz.
+# Right after the pulse the differential reads about 1.2 mV, because the gate paths
+# take their share of the charge only once their coils conduct.
+SEED_CHARGE_PER_MV = 1.68e-15
+SEED_PULSE = 10e-12  # a fortieth of a period, so the tank hardly moves during it
+SEED_EDGE = 2e-12
 
-def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start"):
+
+def seed_source(name, times, seed_mv):
+    """Current pulses into outp and out of outn that each leave seed_mv on the tank.
+
+    Charge put on the tank in 10 ps leaves the coils with no current to speak
+    of, where an .ic on outp and outn would start them with the DC current of
+    the seed's voltage across the coil's resistance.
+    """
+    current = seed_mv * SEED_CHARGE_PER_MV / SEED_PULSE
+    points = ["0 0"]
+    for time in times:
+        rise = time + SEED_EDGE
+        fall = rise + SEED_PULSE
+        points.append(f"{rise:.6g} 0 {rise + SEED_EDGE:.6g} {current:.6g} {fall:.6g} {current:.6g} "
+                      f"{fall + SEED_EDGE:.6g} 0")
+    return f"{name} outn outp pwl({' '.join(points)})"
+
+
+def forced_code_lines(tail):
+    """The controller holding tail through its test input, as the production trim drives it."""
     bits = [(tail >> index) & 1 for index in (2, 1, 0)]
-    half = seed_mv / 2000
-    seed = f".ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}" if seed_mv else "* no seed"
-    return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
-* the clock is idle
-Ven enx 0 {ENABLE[enable]}
+    return f"""* LOGIC
+* test_en forces the tail code with the clock idle. d_cosim starts after the
+* operating point, so the code reaches the tail pins about 0.1 ns after t = 0.
+Vck clkx 0 0
+Vrstn rst_n 0 {{vdd}}
+Vtest test_en 0 {{vdd}}
+Vtt2 test_tail2 0 {{vdd*{bits[0]}}}
+Vtt1 test_tail1 0 {{vdd*{bits[1]}}}
+Vtt0 test_tail0 0 {{vdd*{bits[2]}}}
+{controller_lines(COSIM, "tail2x tail1x tail0x")}
+Cdone done 0 2f
+Cfail fail 0 2f
+"""
+
+
+def direct_code_lines(tail):
+    bits = [(tail >> index) & 1 for index in (2, 1, 0)]
+    return f"""* the clock is idle
 Vck clkx 0 0
 Vt2 tail2x 0 {{vdd*{bits[0]}}}
 Vt1 tail1x 0 {{vdd*{bits[1]}}}
 Vt0 tail0x 0 {{vdd*{bits[2]}}}
-{seed}
+"""
+
+
+def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start", forced=False, probes=()):
+    """Deck at fixed codes. forced sets tail through the controller's test input.
+
+    A start-up run (enable "start") seeds seed_mv of charge at t = 0. Other runs
+    kick the operating point with an .ic of seed_mv, which only needs to start the
+    oscillation quickly.
+    """
+    half = seed_mv / 2000
+    if not seed_mv:
+        seed = "* no seed"
+    elif enable == "start":
+        seed = seed_source("Iseed", [0.0], seed_mv)
+    else:
+        seed = f".ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}"
+    codes = forced_code_lines(tail) if forced else direct_code_lines(tail)
+    saved = " ".join(("v(outp)", "v(outn)", "i(Vsup)", "i(Vbench)") + tuple(probes))
+    return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
+Ven enx 0 {ENABLE[enable]}
+{codes}{seed}
 
 .control
 option method=trap reltol=1e-4
-save v(outp) v(outn) i(Vsup) i(Vbench)
+save {saved}
 tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata {wave} v(outp) v(outn) i(Vsup) i(Vbench)
+wrdata {wave} {saved}
 .endc
 .end
 """
 
 
 def controller_lines(logic, tail_nets):
-    """kosvel_ctrl through d_cosim, with its bridges, driving done, fail and tail_nets."""
+    """kosvel_ctrl through d_cosim, driving done, fail and tail_nets.
+
+    The deck drives clk, rst_n, en, flag, test_en and test_tail2 to test_tail0.
+    """
     # Bridge delays are set here because XSPICE defaults them to 1 ns.
     return f""".model bridge_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p)
 .model ctrl d_cosim simulation="ivlng" sim_args=["{logic}"] delay=10p
-ain [clk rst_n en flag] [clk_d rst_d en_d flag_d] bridge_in
-actrl [flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
+ain [clk rst_n en flag test_en test_tail2 test_tail1 test_tail0] [clk_d rst_d en_d flag_d test_d tt2_d tt1_d tt0_d] bridge_in
+actrl [tt2_d tt1_d tt0_d test_d flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_d t0_d] ctrl
 aout [fail_d done_d t2_d t1_d t0_d] [fail done {tail_nets}] bridge_out"""
 
 
-def search_deck(bank, wave, schedule):
-    # 17 uA for 100 ps puts about 1 mV on the tank at the second enable,
-    # standing in for the noise that starts a real oscillator.
+# d_cosim goes on without the controller when its file does not load.
+COSIM_UNLOADED = "Unable to open input file"
+
+
+def cosim_unloaded(text):
+    """True when an ngspice log shows that d_cosim could not load the controller."""
+    return COSIM_UNLOADED in text
+
+
+def search_deck(bank, wave, schedule, en_pulse=None):
+    """Search with the controller in the loop. en_pulse is an optional (start, stop) of en low."""
     end, reenable, stop = schedule
-    kick = reenable
+    points = ["0 0 100p {vdd}"]
+    if en_pulse:
+        low, high = en_pulse
+        points.append(f"{low:.6g} {{vdd}} {low + 100e-12:.6g} 0 {high:.6g} 0 {high + 100e-12:.6g} {{vdd}}")
+    points.append(f"{end:.6g} {{vdd}} {end + 100e-12:.6g} 0 {reenable:.6g} 0 {reenable + 100e-12:.6g} {{vdd}}")
+    pulse = f", low from {en_pulse[0] * 1e9:.1f} to {en_pulse[1] * 1e9:.1f} ns" if en_pulse else ""
     return deck_head(f"Kosvel tail search, bank {bank}", bank) + f"""
-* enable at t = 0, off at {end * 1e9:.0f} ns and on again at {reenable * 1e9:.0f} ns
-Ven enx 0 pwl(0 0 100p {{vdd}} {end} {{vdd}} {end + 100e-12} 0 {reenable} 0 {reenable + 100e-12} {{vdd}})
+* enable at t = 0{pulse}, off at {end * 1e9:.0f} ns and on again at {reenable * 1e9:.0f} ns
+Ven enx 0 pwl({' '.join(points)})
 Vck clkx 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERIOD})
-Iseed outn outp pwl(0 0 {kick} 0 {kick + 10e-12} 17u {kick + 110e-12} 17u {kick + 120e-12} 0)
-.ic v(outp)={{vdd+0.0005}} v(outn)={{vdd-0.0005}}
+* 1 mV of charge at each enable stands in for the noise that starts a real oscillator
+{seed_source("Iseed", [0.0, reenable], 1)}
 
 * LOGIC
 * The search reset is held low through the operating point and released at t = 0.
 Vrstn rst_n 0 pwl(0 0 100p {{vdd}})
+Vtest test_en 0 0
+Vtt2 test_tail2 0 0
+Vtt1 test_tail1 0 0
+Vtt0 test_tail0 0 0
 {controller_lines(COSIM, "tail2x tail1x tail0x")}
 Cdone done 0 2f
 Cfail fail 0 2f
@@ -122,15 +205,19 @@ Cfail fail 0 2f
 .control
 * The search needs amplitude only, so it runs with a looser tolerance.
 option method=trap reltol=1e-3
-save v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v(tail1) v(tail0) v(en)
+save {SEARCH_SAVED}
 tran 10p {stop} 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata {wave} v(outp) v(outn) v(lo_p) v(lo_n) v(flag) v(done) v(fail) v(tail2) v(tail1) v(tail0) v(en)
+wrdata {wave} {SEARCH_SAVED}
 .endc
 .end
 """
+
+
+SEARCH_SAVED = ("v(outp) v(outn) v(lo_p) v(lo_n) v(xdiv.outp) v(xdiv.outn) v(flag) v(done) v(fail) "
+                "v(tail2) v(tail1) v(tail0) v(en)")
 
 
 # CPU seconds and simulated seconds, by kind of run
@@ -153,6 +240,8 @@ def run_ngspice(name, text, folder):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "Error" in text or "simulation(s) aborted" in text:
         raise SimulationError(f"{name}: ngspice failed, see {log}")
+    if cosim_unloaded(text):
+        raise SimulationError(f"{name}: the controller did not load, see {log}")
     return text
 
 
@@ -172,9 +261,12 @@ def differential(wave):
 
 
 def measure_frequency(folder, bank, tail):
-    wave = simulate(f"freq_b{bank}_t{tail}", fixed_deck(bank, tail, FIXED_STOP, "2p", 200,
-                                                        f"freq_b{bank}_t{tail}.txt", enable="high"), folder)
-    return frequency(wave["time"], differential(wave), *FIXED_WINDOW)
+    name = f"freq_b{bank}_t{tail}"
+    wave = simulate(name, fixed_deck(bank, tail, FIXED_STOP, "2p", 200, f"{name}.txt", enable="high",
+                                     forced=True), folder)
+    f0 = frequency(wave["time"], differential(wave), *FIXED_WINDOW)
+    progress(f"bank {bank}, tail {tail}: {f0 / 1e9:.4f} GHz")
+    return f0
 
 
 def code_at(wave, index, vdd):
@@ -194,10 +286,12 @@ def search_ended(wave, end, vdd):
     return bool(rise.size > 0 and rise[0] + LO_WINDOW[1] < end)
 
 
-def run_search(folder, bank, vdd):
-    for index, schedule in enumerate(SCHEDULES):
-        name = "search" if index == len(SCHEDULES) - 1 else f"search_{index}"
-        wave = simulate(name, search_deck(bank, f"{name}.txt", schedule), folder, kind="search")
+def run_search(folder, bank, vdd, en_pulse=None):
+    schedules = SCHEDULES[-1:] if en_pulse else SCHEDULES
+    for index, schedule in enumerate(schedules):
+        name = "search" if index == len(schedules) - 1 else f"search_{index}"
+        progress(f"search run {index + 1} at bank {bank}, enable dropped at {schedule[0] * 1e9:.0f} ns")
+        wave = simulate(name, search_deck(bank, f"{name}.txt", schedule, en_pulse), folder, kind="search")
         end, reenable, _ = schedule
         if search_ended(wave, end, vdd):
             break
@@ -225,13 +319,19 @@ def run_search(folder, bank, vdd):
         raise MeasureError(f"tail codes {sorted(codes)} in the code-0 window [{start}, {stop}]")
     results["amp_code0_vpp"] = settled_amplitude_vpp(t, differential(wave), start, stop)
 
+    # LO at the divider's gates and the divider pair's own output, after done
     lo = wave["v(lo_p)"] - wave["v(lo_n)"]
+    divided = wave["v(xdiv.outp)"] - wave["v(xdiv.outn)"]
     if done and not failed:
         rise = crossings(t, wave["v(done)"] - vdd / 2, 0.0, "rising")
-        results["lo_vpp"] = amplitude_vpp(t, lo, rise[0] + LO_WINDOW[0], rise[0] + LO_WINDOW[1])
+        window = (rise[0] + LO_WINDOW[0], rise[0] + LO_WINDOW[1])
+        results["lo_vpp"] = amplitude_vpp(t, lo, *window)
+        results["divider_vpp"] = amplitude_vpp(t, divided, *window)
         results["search_ns"] = rise[0] * 1e9
     else:
         results["lo_vpp"] = 0.0
+        results["divider_vpp"] = 0.0
+    progress(f"search done {int(done)}, fail {int(failed)}, tail code {tail}")
 
     # second enable with the held code
     held = code_at(wave, len(t) - 1, vdd)
@@ -240,8 +340,46 @@ def run_search(folder, bank, vdd):
     return results
 
 
+def stress_probes(netlist_text):
+    """Nets of the pair and of every bank switch, named as the core's netlist names them."""
+    core = "xdut.xin.xosc.xcore"
+    # Magic names a net below the core's instances with an underscore, the schematic with a dot.
+    joint = "_" if "xb_a4" in netlist_text else "."
+    probes = {"gp": "xdut.xin.xosc.gp", "gn": "xdut.xin.xosc.gn", "src": f"{core}.src"}
+    for bit in range(5):
+        probes[f"a{bit}"] = f"{core}.xb{joint}a{bit}"
+        probes[f"b{bit}"] = f"{core}.xb{joint}b{bit}"
+    return probes
+
+
+def stresses(wave, probes, bank):
+    """Largest gate-source, gate-drain and drain-source voltage of the pair and of the off bank switches."""
+    nets = {"outp": wave["v(outp)"], "outn": wave["v(outn)"], "ground": 0.0}
+    nets.update({key: wave[f"v({net})"] for key, net in probes.items()})
+
+    def largest(plus, minus):
+        return float(np.max(nets[plus] - nets[minus]))
+
+    figures = {
+        "pair_vgs_max_v": max(largest("gp", "src"), largest("gn", "src")),
+        "pair_vgd_max_v": max(largest("gp", "outp"), largest("gn", "outn")),
+        "pair_vds_max_v": max(largest("outp", "src"), largest("outn", "src")),
+    }
+    # an off switch has its gate at 0 V
+    off = [bit for bit in range(5) if not (bank >> bit) & 1]
+    if off:
+        figures["switch_vds_max_v"] = max(max(largest(f"a{bit}", f"b{bit}"), largest(f"b{bit}", f"a{bit}"))
+                                          for bit in off)
+        figures["switch_vg_max_v"] = max(max(largest(f"a{bit}", "ground"), largest(f"b{bit}", "ground"))
+                                         for bit in off)
+    return figures
+
+
 def run_verify(folder, bank, tail, vdd, name="verify"):
-    wave = simulate(name, fixed_deck(bank, tail, VERIFY_STOP, "2p", 1, f"{name}.txt"), folder)
+    probes = stress_probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+    saved = tuple(f"v({net})" for net in probes.values())
+    wave = simulate(name, fixed_deck(bank, tail, VERIFY_STOP, "2p", 1, f"{name}.txt", forced=True,
+                                     probes=saved), folder)
     t = wave["time"]
     vd = differential(wave)
     common = (wave["v(outp)"] + wave["v(outn)"]) / 2
@@ -250,18 +388,23 @@ def run_verify(folder, bank, tail, vdd, name="verify"):
     supply_ma = drawn_current(wave, "i(Vsup)", start, stop) * 1e3
     bench_ma = drawn_current(wave, "i(Vbench)", start, stop) * 1e3
     spur, where, f_spur = spur_dbc(t, {"differential": vd, "common": common}, f0, start, stop, "differential")
-    return {
+    figures = {
         "freq_ghz": f0 / 1e9,
         "freq_error_mhz": (f0 - TARGET_HZ) / 1e6,
         "amp_vpp": amplitude_vpp(t, vd, start, stop),
         "settle_ns": settle_time(t, vd, 0.0) * 1e9,
+        "envelope_ripple_pct": envelope_ripple_pct(t, vd, start, stop),
         "power_mw": supply_ma * vdd,
         "bench_power_mw": (supply_ma + bench_ma) * vdd,
         "spur_dbc": spur,
         "spur_in_common": int(where == "common"),
         "spur_ghz": f_spur / 1e9,
+        "seed_mv": float(np.interp(2 * SEED_EDGE + SEED_PULSE, t, vd)) * 1e3,
         "min_envelope_mv": smallest_envelope(t, vd, 0.0, 20e-9) * 1e3,
     }
+    figures.update(stresses(wave, probes, bank))
+    progress(f"verify at bank {bank}, tail {tail}: {figures['freq_ghz']:.4f} GHz, {figures['amp_vpp']:.3f} Vpp")
+    return figures
 
 
 def neighbour_errors(freqs, bank):
@@ -285,11 +428,10 @@ def drawn_current(wave, name, start, stop):
 
 
 def run_disabled(folder, bank, tail):
-    # The seed's .ic pins outp and outn at t = 0, and the tank coil then carries current
-    # between them and vdd that the supply never delivers. The idle current therefore
-    # comes from a short unseeded run with en low.
+    # The idle current comes from a short unseeded run with en low, so that no
+    # seed current passes through the supply.
     wave = simulate("disabled", fixed_deck(bank, tail, DISABLED_STOP, "10p", 0, "disabled.txt",
-                                           enable="low"), folder, kind="idle")
+                                           enable="low", forced=True), folder, kind="idle")
     macro = drawn_current(wave, "i(Vsup)", *DISABLED_WINDOW)
     bench = drawn_current(wave, "i(Vbench)", *DISABLED_WINDOW)
     return {"disabled_supply_ua": (macro + bench) * 1e6, "macro_disabled_ua": macro * 1e6}
@@ -299,6 +441,7 @@ def trim(folder, vdd):
     figures = {}
 
     # bank at tail code 4
+    progress("bank pick at tail code 4")
     bank, freqs = pick_bank_code(lambda code: measure_frequency(folder, code, 4), TARGET_HZ)
     figures["bank_code_at_tail4"] = bank
     figures["f_tail4_ghz"] = freqs[bank] / 1e9
@@ -310,6 +453,7 @@ def trim(folder, vdd):
 
     # bank again at the searched tail code
     if search["done"] and not search["fail"]:
+        progress(f"bank walk from bank {bank} at tail code {tail}")
         known = freqs if tail == 4 else {}
         bank, searched = walk_bank_code(lambda code: measure_frequency(folder, code, tail), bank,
                                         TARGET_HZ, known)
@@ -318,19 +462,43 @@ def trim(folder, vdd):
         figures["bank_steps"] = bank - figures["bank_code_at_tail4"]
     figures["bank_code"] = bank
 
+    progress(f"verify run at bank {bank}, tail {tail}")
     figures.update(run_verify(folder, bank, tail, vdd))
+    progress("disabled run")
     figures.update(run_disabled(folder, bank, tail))
+    progress("done")
     return figures
 
 
-def main():
+# An en-low pulse of 15 ns between the falling edges at 301.6 and 332.8 ns, in the
+# wait before the decision on code 1: the detector is still reset at the sample
+# that feeds that decision. A controller that missed the pulse would step past
+# a code that trips the flag.
+EN_PULSE = (310e-9, 325e-9)
+
+
+def en_pulse_search(folder, vdd):
+    """The bank pick, then the search with a sub-clock en-low pulse."""
+    progress("bank pick at tail code 4")
+    bank, freqs = pick_bank_code(lambda code: measure_frequency(folder, code, 4), TARGET_HZ)
+    figures = {"bank_code_at_tail4": bank, "en_pulse_start_ns": EN_PULSE[0] * 1e9,
+               "en_pulse_stop_ns": EN_PULSE[1] * 1e9}
+    figures.update(run_search(folder, bank, vdd, EN_PULSE))
+    return figures
+
+
+def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not COSIM.is_file():
         print(f"trim: {COSIM} is missing; run make first", file=sys.stderr)
         return 1
+    run = en_pulse_search if arguments == ["--en-pulse"] else trim
+    if arguments and run is trim:
+        print(f"trim: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 1
     try:
-        figures = trim(folder, vdd)
+        figures = run(folder, vdd)
     except (SimulationError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -345,4 +513,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

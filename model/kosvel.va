@@ -331,6 +331,6 @@ module kosvel_model(en, tail2, tail1, tail0, bank4, bank3, bank2, bank1, bank0, 
         I(lag) <+ V(lag) - target;
         I(lag) <+ tau * ddt(V(lag));
         V(amp) <+ V(lag);
-        V(flag) <+ vlogic * 0.5 * (1.0 + tanh((V(lag) - vtrip) / trip_width));
+        V(flag) <+ on * vlogic * 0.5 * (1.0 + tanh((V(lag) - vtrip) / trip_width));
     end
 endmodule

@@ -7,6 +7,8 @@ module kosvel_ctrl (
   input  logic       rst_n,
   input  logic       en,
   input  logic       flag,
+  input  logic       test_en,    // production trim: tail follows test_tail
+  input  logic [2:0] test_tail,
   output logic [2:0] tail,
   output logic       done,
   output logic       fail
@@ -17,12 +19,17 @@ module kosvel_ctrl (
   localparam logic [2:0] TOP_CODE    = 3'd7;
 
   // RESET SYNCHRONISER
+  // test_en holds the search cleared like rst_n, so that its release starts a
+  // new search from code 0 after the wait.
   logic [1:0] reset_pipe;
+  logic       clear_n;
   logic       reset_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_pipe <= '0;
-    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  assign clear_n = rst_n && !test_en;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) reset_pipe <= '0;
+    else          reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign reset_n = reset_pipe[1];
 
@@ -30,19 +37,23 @@ module kosvel_ctrl (
   // Both inputs are sampled on the falling edge. The flag of a new code then
   // has one and a half clocks to arrive before the sample that feeds the next
   // decision, and en and flag always come from the same sampling instant.
+  // en low clears its synchroniser at once: the detector resets on any en-low
+  // pulse, however short, so the wait must start again after every one.
   logic [1:0] en_pipe;
   logic [1:0] flag_pipe;
+  logic       en_clear_n;
   logic       en_sync;
   logic       flag_sync;
 
+  assign en_clear_n = reset_n && en;
+
+  always_ff @(negedge clk or negedge en_clear_n)
+    if (!en_clear_n) en_pipe <= '0;
+    else             en_pipe <= {en_pipe[0], 1'b1};
+
   always_ff @(negedge clk or negedge reset_n)
-    if (!reset_n) begin
-      en_pipe   <= '0;
-      flag_pipe <= '0;
-    end else begin
-      en_pipe   <= {en_pipe[0], en};
-      flag_pipe <= {flag_pipe[0], flag};
-    end
+    if (!reset_n) flag_pipe <= '0;
+    else          flag_pipe <= {flag_pipe[0], flag};
 
   assign en_sync   = en_pipe[1];
   assign flag_sync = flag_pipe[1];
@@ -62,15 +73,21 @@ module kosvel_ctrl (
     else                 count <= count + 3'd1;
 
   // CODE AND STATUS
+  logic [2:0] code;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      tail <= '0;
+      code <= '0;
       done <= 1'b0;
       fail <= 1'b0;
     end else if (decide) begin
       if (flag_sync)             done <= 1'b1;
-      else if (tail == TOP_CODE) fail <= 1'b1;
-      else                       tail <= tail + 3'd1;
+      else if (code == TOP_CODE) fail <= 1'b1;
+      else                       code <= code + 3'd1;
     end
+
+  // The forced code reaches the macro without a clock, so the trim's first
+  // step can hold it from the operating point on.
+  assign tail = test_en ? test_tail : code;
 
 endmodule

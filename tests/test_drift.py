@@ -54,6 +54,148 @@ def test_folder_without_logs_fails(tmp_path):
         drift.confirm_folder(tmp_path, 85, 1.32)
 
 
+# QUANTISATION
+
+def bank(steps_mhz, top_hz=2.60e9):
+    """Frequencies of codes 0 to 31 from the 31 steps between them, falling as the code rises."""
+    freqs = {0: top_hz}
+    for code, step in enumerate(steps_mhz, 1):
+        freqs[code] = freqs[code - 1] - step * 1e6
+    return freqs
+
+
+def test_largest_step_near_either_end():
+    low = [10.0] * 31
+    low[1] = 17.7
+    assert drift.largest_step(bank(low)) == pytest.approx((17.7e6, 1, 2))
+    high = [10.0] * 31
+    high[29] = 17.7
+    assert drift.largest_step(bank(high)) == pytest.approx((17.7e6, 29, 30))
+
+
+@pytest.mark.parametrize("first, second, expected", [(15.0, 16.4, (16.4e6, 20, 21)), (16.4, 15.0, (16.4e6, 3, 4))])
+def test_largest_step_of_two_unequal_steps(first, second, expected):
+    steps = [7.0] * 31
+    steps[3] = first
+    steps[20] = second
+    assert drift.largest_step(bank(steps)) == pytest.approx(expected)
+
+
+def test_bank_that_does_not_fall_fails():
+    rising = {code: 2.30e9 + 10e6 * code for code in range(32)}
+    with pytest.raises(MeasureError):
+        drift.largest_step(rising)
+    stuck = bank([10.0] * 31)
+    stuck[17] = stuck[16]
+    with pytest.raises(MeasureError):
+        drift.largest_step(stuck)
+
+
+@pytest.mark.parametrize("value", [None, "2.44e9x", float("nan"), float("inf"), -2.44e9])
+def test_bank_with_a_missing_or_garbled_code_fails(value):
+    freqs = bank([10.0] * 31)
+    if value is None:
+        del freqs[17]
+    else:
+        freqs[17] = value
+    with pytest.raises(MeasureError):
+        drift.largest_step(freqs)
+
+
+def test_half_step_adds_the_trimmed_drift():
+    # the trimmed part falls 0.97 MHz to 0 C and 6.41 MHz to 85 C
+    errors = {27: -3.86, 0: -4.83, 85: -10.27}
+    landed = drift.half_step_errors(16.0, errors, 27, (0, 85))
+    assert landed == pytest.approx({("above", 0): 7.03, ("below", 0): -8.97,
+                                    ("above", 85): 1.59, ("below", 85): -14.41})
+
+
+def test_half_step_follows_the_sign_of_the_drift():
+    errors = {27: 3.86, 0: 4.83, 85: 10.27}
+    landed = drift.half_step_errors(16.0, errors, 27, (0, 85))
+    assert landed == pytest.approx({("above", 0): 8.97, ("below", 0): -7.03,
+                                    ("above", 85): 14.41, ("below", 85): -1.59})
+
+
+@pytest.mark.parametrize("step, errors", [
+    (-16.0, {27: -3.86, 0: -4.83, 85: -10.27}),
+    ("16 MHz", {27: -3.86, 0: -4.83, 85: -10.27}),
+    (float("nan"), {27: -3.86, 0: -4.83, 85: -10.27}),
+    (16.0, {27: -3.86, 0: -4.83}),
+    (16.0, {0: -4.83, 85: -10.27}),
+    (16.0, {27: -3.86, 0: -4.83, 85: float("nan")}),
+])
+def test_half_step_refuses_a_bad_step_or_reading(step, errors):
+    with pytest.raises(MeasureError):
+        drift.half_step_errors(step, errors, 27, (0, 85))
+
+
+def test_quantisation_figures():
+    steps = [10.0] * 31
+    steps[1] = 17.7
+    readings = [(27, -3.86, 0.803), (0, -4.83, 0.882), (85, -10.27, 0.654)]
+    failures = []
+    figures = drift.quantisation(bank(steps), readings, failures)
+    assert failures == []
+    assert figures["bank_code_0_ghz"] == pytest.approx(2.60)
+    assert figures["bank_step_max_mhz"] == pytest.approx(17.7)
+    assert (figures["bank_step_max_code_low"], figures["bank_step_max_code_high"]) == (1, 2)
+    assert figures["half_step_below_at_85c_error_mhz"] == pytest.approx(-15.26)
+    assert figures["half_step_below_at_85c_within_limit"] == 0
+    assert figures["half_step_above_at_85c_error_mhz"] == pytest.approx(2.44)
+    assert figures["half_step_above_at_85c_within_limit"] == 1
+    assert figures["half_step_below_at_0c_within_limit"] == 1
+
+
+def test_quantisation_without_every_code_fails():
+    freqs = bank([10.0] * 31)
+    del freqs[31]
+    failures = []
+    figures = drift.quantisation(freqs, [(27, -3.86, 0.803), (0, -4.83, 0.882), (85, -10.27, 0.654)], failures)
+    assert len(failures) == 1 and failures[0].startswith("bank step")
+    assert "bank_step_max_mhz" not in figures
+    assert not any(name.startswith("half_step_") for name in figures)
+
+
+# RUN
+
+ROOM_TAIL = 1
+HELD_ERRORS = {27: -3.86, 0: -4.83, 85: -10.27}
+
+
+def fake_search(folder, corner, temp, vdd):
+    tail = {27: ROOM_TAIL, 0: 0, 85: 2}[temp]
+    return {"bank_code": 13, "tail_code": tail, "first_flag_code": tail, "done": 1, "fail": 0,
+            "amp_code0_vpp": 0.70, "cpu_s": 1.0, "freq_error_mhz": HELD_ERRORS[temp], "amp_vpp": 0.80,
+            "power_mw": 3.0}
+
+
+def fake_read(folder, corner, bank, tail, temp, vdd):
+    return {"freq_error_mhz": HELD_ERRORS[temp], "amp_vpp": 0.80, "power_mw": 3.0, "cpu_s": 1.0}
+
+
+def fake_bank(folder, corner, code, tail, temp, vdd):
+    if folder.name != f"trim_27c_bank_{code}" or tail != ROOM_TAIL or (temp, vdd) != (27, 1.2):
+        raise MeasureError(f"bank code {code} run in {folder.name} at tail {tail}, {temp} C, {vdd} V")
+    steps = [10.0] * 31
+    steps[29] = 17.7
+    return bank(steps)[code], 1.0
+
+
+def test_drift_sweeps_the_room_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "search_step", fake_search)
+    monkeypatch.setattr(drift, "read_step", fake_read)
+    monkeypatch.setattr(drift, "bank_step", fake_bank)
+    figures, failures = drift.drift(tmp_path, "corner.spice", 1.2)
+    assert failures == []
+    assert figures["bank_step_max_mhz"] == pytest.approx(17.7)
+    assert (figures["bank_step_max_code_low"], figures["bank_step_max_code_high"]) == (29, 30)
+    assert figures["bank_sweep_cpu_s"] == pytest.approx(32.0)
+    assert figures["half_step_below_at_85c_error_mhz"] == pytest.approx(-15.26)
+    assert figures["half_step_above_at_0c_error_mhz"] == pytest.approx(7.88)
+    assert figures["trim_27c_span_low_c"] == 0 and figures["trim_27c_span_high_c"] == 85
+
+
 # SPAN
 
 def test_span_holds_over_every_reading():

@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches.logic import search
 from benches.logic.search import EN_RISE, FIRST_EDGE, PERIOD, VDD, BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 STEP = 0.05e-9
 AMPLITUDES = [0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85]
@@ -24,7 +27,8 @@ def levels(t, changes, start=0):
     return values
 
 
-def wave(stop, codes=(), done=(), fail=(), en=((EN_RISE, 1),), rst=((search.RESET_RELEASE, 1),), flag=()):
+def wave(stop, codes=(), done=(), fail=(), en=((EN_RISE, 1),), rst=((search.RESET_RELEASE, 1),), flag=(),
+         test=(), test_start=0):
     """Logic waveform with code, done and fail changes 0.2 ns after the given times."""
     t = np.arange(0, stop, STEP)
     phase = np.mod(t - FIRST_EDGE, PERIOD)
@@ -36,6 +40,7 @@ def wave(stop, codes=(), done=(), fail=(), en=((EN_RISE, 1),), rst=((search.RESE
     result["v(en)"] = levels(t, en)
     result["v(rst_n)"] = levels(t, rst)
     result["v(flag)"] = levels(t, flag)
+    result["v(test_en)"] = levels(t, test, test_start)
     return result
 
 
@@ -244,6 +249,48 @@ def test_outputs_not_cleared_by_rst_n_is_a_miss():
     assert "outputs held clear while rst_n is low" in misses
 
 
+def test_pulse_that_restarts_the_wait_passes():
+    case = [case for case in search.cases(15e-9) if case.kind == "en_pulse"][0]
+    codes = [(edge_after_en(8), 1), (edge_after_en(11), 2)]
+    clean = wave(case.stop, codes, [(edge_after_en(20), 1)], en=case.en_events)
+    assert missed(search.judge(case, clean, 2)) == []
+
+
+def test_pulse_missed_by_the_synchroniser_is_a_miss():
+    # The flag was low at the sample after the pulse, and the search stepped on.
+    case = [case for case in search.cases(15e-9) if case.kind == "en_pulse"][0]
+    codes = [(edge_after_en(8), 1), (edge_after_en(11), 2), (edge_after_en(14), 3)]
+    stepped = wave(case.stop, codes, [(edge_after_en(17), 1)], en=case.en_events)
+    assert missed(search.judge(case, stepped, 2)) == [
+        "outputs held while en is low", "first step after the 7-clock wait", "final code and status"]
+
+
+def forced_wave(case, codes, done):
+    return wave(case.stop, codes, done, test=case.test_events[1:], test_start=1)
+
+
+def test_forced_code_released_into_a_search_passes():
+    case = [case for case in search.cases(15e-9) if case.kind == "forced"][0]
+    codes = [(0, 4), (search.TEST_RELEASE, 0), (edge_after_en(30), 1), (edge_after_en(33), 2)]
+    checks = search.judge(case, forced_wave(case, codes, [(edge_after_en(36), 1)]), 2)
+    assert missed(checks) == []
+    assert ("search ends within 33 clocks", True, "16 clocks") in checks
+
+
+def test_search_behind_the_forced_code_is_a_miss():
+    case = [case for case in search.cases(15e-9) if case.kind == "forced"][0]
+    codes = [(0, 4), (search.TEST_RELEASE, 0), (edge_after_en(30), 1), (edge_after_en(33), 2)]
+    done = [(edge_after_en(8), 1), (search.TEST_RELEASE, 0), (edge_after_en(36), 1)]
+    assert missed(search.judge(case, forced_wave(case, codes, done), 2)) == ["done and fail low while forced"]
+
+
+def test_code_not_forced_is_a_miss():
+    case = [case for case in search.cases(15e-9) if case.kind == "forced"][0]
+    codes = [(edge_after_en(30), 1), (edge_after_en(33), 2)]
+    checks = search.judge(case, forced_wave(case, codes, [(edge_after_en(36), 1)]), 2)
+    assert missed(checks) == ["tail at the forced code 4 while test_en is high"]
+
+
 # DECKS
 
 def test_search_deck_sets_every_bridge_delay():
@@ -258,3 +305,26 @@ def test_search_deck_sets_every_bridge_delay():
 def test_source_lines_make_real_edges():
     line = search.source_lines("ven", "en", [(1e-7, 1), (3e-7, 0)])
     assert line == "ven en 0 pwl(0 0 1e-07 0 1.001e-07 1.2 3e-07 1.2 3.001e-07 0)"
+
+
+def test_source_lines_start_at_an_event_at_zero():
+    line = search.source_lines("vtest", "test_source", [(0, 1), (3e-7, 0)])
+    assert line == "vtest test_source 0 pwl(0 1.2 3e-07 1.2 3.001e-07 0)"
+
+
+def test_search_deck_drives_the_test_inputs():
+    deck = search.search_deck("m.osdi", "c.vvp", "w.txt", 0.7, [(EN_RISE, 1)], [(search.RESET_RELEASE, 1)], 1e-6,
+                              [(0, 1), (5e-7, 0)], 5)
+    assert "vtest test_source 0 pwl(0 1.2 5e-07 1.2 5.001e-07 0)" in deck
+    assert "rtest test_source test_en 100" in deck
+    for bit, level in ((2, 1.2), (1, 0), (0, 1.2)):
+        assert f"vforce{bit} force{bit}_source 0 {level:g}" in deck
+        assert f"rforce{bit} force{bit}_source test_tail{bit} 100" in deck
+
+
+def test_missing_controller_fails_the_bench(tmp_path):
+    _, osdi = search.build(tmp_path, ROOT)
+    deck = search.search_deck(osdi, tmp_path / "missing.vvp", "missing.txt", 0.7, [(EN_RISE, 1)],
+                              [(search.RESET_RELEASE, 1)], 100e-9)
+    with pytest.raises(BenchError, match="did not load the controller"):
+        search.simulate(tmp_path, "missing", deck, timeout=5)

@@ -9,6 +9,7 @@ from kosvel.measure import (
     amplitude_vpp,
     crossings,
     cycle_vpp,
+    envelope_ripple_pct,
     frequency,
     nearest_code,
     pick_bank_code,
@@ -119,6 +120,24 @@ def test_settle_time_matches_tau_ln10(start_up):
     assert settle_time(t, v, EDGE) == pytest.approx(TAU * math.log(10), abs=PERIOD)
     assert settle_time(t, v, EDGE, tolerance=0.01) == pytest.approx(TAU * math.log(100), abs=PERIOD)
     assert settle_time(t, v, 200e-9) == 0.0
+
+
+def test_envelope_ripple_reads_the_modulation_depth(start_up):
+    t, v = start_up
+    window = (150e-9, 300e-9)
+    # 2% of amplitude modulation is 4% from the largest to the smallest cycle
+    for depth in (0.02, 0.05):
+        wobbling = v * (1 + depth * np.sin(2 * np.pi * t / 37e-9))
+        assert envelope_ripple_pct(t, wobbling, *window) == pytest.approx(200 * depth, rel=0.05)
+    assert envelope_ripple_pct(t, v, *window) < 0.1
+
+
+def test_envelope_ripple_fails_on_a_short_window(start_up):
+    t, v = start_up
+    with pytest.raises(MeasureError):
+        envelope_ripple_pct(t, v, 250e-9, 255e-9)
+    with pytest.raises(MeasureError):
+        envelope_ripple_pct(t, v, 290e-9, 400e-9)
 
 
 def test_settle_time_fails_without_settling(start_up):

@@ -17,15 +17,58 @@ def test_fixed_deck_drives_tail_bits_msb_first():
     assert "Vt1 tail1x 0 {vdd*1}" in deck
     assert "Vt0 tail0x 0 {vdd*0}" in deck
     assert ".param bank=3 " in deck
+    assert "d_cosim" not in deck
+
+
+def test_forced_deck_sets_the_code_through_the_controller():
+    deck = trim.fixed_deck(3, 6, 36e-9, "2p", 200, "w.txt", forced=True)
+    assert "Vtest test_en 0 {vdd}" in deck
+    assert "Vtt2 test_tail2 0 {vdd*1}" in deck
+    assert "Vtt1 test_tail1 0 {vdd*1}" in deck
+    assert "Vtt0 test_tail0 0 {vdd*0}" in deck
+    assert "[fail done tail2x tail1x tail0x] bridge_out" in deck
+    assert "Vt2 tail2x" not in deck
 
 
 def test_fixed_deck_seed_and_enable():
     start_up = trim.fixed_deck(0, 4, 140e-9, "2p", 1, "w.txt")
-    assert "{vdd+0.0005}" in start_up and "{vdd-0.0005}" in start_up
+    assert ".ic" not in start_up
+    assert "Iseed outn outp pwl(0 0 2e-12 0 4e-12 0.000168 1.2e-11 0.000168 1.4e-11 0)" in start_up
     assert "Ven enx 0 pwl(0 0 100p {vdd})" in start_up
     frequency_run = trim.fixed_deck(0, 4, 36e-9, "2p", 200, "w.txt", enable="high")
     assert "{vdd+0.1}" in frequency_run
     assert "Ven enx 0 {vdd}" in frequency_run
+
+
+def test_seed_charge_is_one_millivolt_on_the_tank():
+    # 2.5 nH and 32 pH of leads tuned to 2.44 GHz
+    capacitance = 1 / ((2 * np.pi * trim.TARGET_HZ) ** 2 * 2.532e-9)
+    assert trim.SEED_CHARGE_PER_MV == pytest.approx(capacitance * 1e-3, rel=0.01)
+
+
+def test_search_deck_seeds_both_enables_and_holds_the_test_input_low():
+    end, reenable, stop = trim.SCHEDULES[0]
+    deck = trim.search_deck(13, "w.txt", trim.SCHEDULES[0])
+    assert "Vtest test_en 0 0" in deck
+    assert f"{reenable + 4e-12:.6g} 0.000168" in deck
+    assert "4e-12 0.000168" in deck
+    assert ".ic" not in deck
+    assert f"{end:.6g} {{vdd}} {end + 100e-12:.6g} 0" in deck
+
+
+def test_search_deck_places_the_en_pulse():
+    deck = trim.search_deck(13, "w.txt", trim.SCHEDULES[1], trim.EN_PULSE)
+    assert "3.1e-07 {vdd} 3.101e-07 0 3.25e-07 0 3.251e-07 {vdd}" in deck
+
+
+def test_unloaded_controller_fails_the_run(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho '/tmp/missing.vvp: Unable to open input file.'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(trim.SimulationError, match="controller did not load"):
+        trim.run_ngspice("search", "title\n.end\n", tmp_path)
+    assert not trim.cosim_unloaded("Circuit: kosvel\nNo. of Data Rows : 10\n")
 
 
 def test_coupling_sweep_reaches_the_deck(monkeypatch):
@@ -130,8 +173,7 @@ def test_walk_fails_on_bad_frequency():
 def test_disabled_deck_holds_en_low_without_seed():
     deck = trim.fixed_deck(15, 0, 5e-9, "10p", 0, "w.txt", enable="low")
     assert "Ven enx 0 0\n" in deck
-    assert ".ic" not in deck
-    assert ".ic v(outp)={vdd+0.0005}" in trim.fixed_deck(15, 0, 140e-9, "2p", 1, "w.txt")
+    assert ".ic" not in deck and "Iseed" not in deck
 
 
 def test_drawn_current_known_answer():
@@ -170,3 +212,36 @@ def test_schedules_leave_the_enable_low_for_60_ns():
         assert reenable - end == pytest.approx(60e-9)
         assert stop - reenable == pytest.approx(120e-9)
     assert trim.SCHEDULES[-1][0] > 0.95e-6
+
+
+# VOLTAGE STRESS
+
+def stress_wave():
+    phase = np.linspace(0, 2 * np.pi, 9)
+    wave = {"v(outp)": 1.2 + 0.4 * np.sin(phase), "v(outn)": 1.2 - 0.4 * np.sin(phase),
+            "v(gp)": 1.2 - 0.8 * np.sin(phase), "v(gn)": 1.2 + 0.7 * np.sin(phase),
+            "v(src)": np.full(9, 0.5)}
+    for bit in range(5):
+        wave[f"v(a{bit})"] = 1.2 + 0.1 * bit * np.sin(phase)
+        wave[f"v(b{bit})"] = 1.2 - 0.05 * bit * np.sin(phase)
+    return wave
+
+
+def test_stresses_known_answer():
+    probes = {name: name for name in ["gp", "gn", "src"] + [f"{side}{bit}" for side in "ab" for bit in range(5)]}
+    figures = trim.stresses(stress_wave(), probes, 0b01010)
+    assert figures["pair_vgs_max_v"] == pytest.approx(2.0 - 0.5)
+    assert figures["pair_vgd_max_v"] == pytest.approx(1.2)
+    assert figures["pair_vds_max_v"] == pytest.approx(1.1)
+    # bits 0, 2 and 4 are off, bit 4 the worst
+    assert figures["switch_vds_max_v"] == pytest.approx(0.6)
+    assert figures["switch_vg_max_v"] == pytest.approx(1.6)
+    assert "switch_vds_max_v" not in trim.stresses(stress_wave(), probes, 31)
+
+
+def test_stress_probes_follow_the_netlist():
+    merged = trim.stress_probes("X2 xb_b4 bank4 xb_a4 vss sg13_lv_nmos")
+    schematic = trim.stress_probes("XS4 a4 bank4 b4 vss sg13_lv_nmos")
+    assert merged["a4"] == "xdut.xin.xosc.xcore.xb_a4"
+    assert schematic["b0"] == "xdut.xin.xosc.xcore.xb.b0"
+    assert merged["src"] == schematic["src"] == "xdut.xin.xosc.xcore.src"

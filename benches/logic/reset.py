@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent / "tb_reset.sv"
-SUMMARY = re.compile(r"^reset samples (\d+) en_low (\d+) unknown (\d+)$")
+SUMMARY = re.compile(r"^reset samples (\d+) en_low (\d+) test_en (\d+) unknown (\d+)$")
 
 
 class ResetError(Exception):
@@ -14,17 +14,19 @@ class ResetError(Exception):
 
 
 def read_summary(text):
-    """Samples, samples with en low and unknown samples from the testbench's log."""
+    """Samples, samples with en low or test_en high, and unknown samples from the testbench's log."""
     found = [SUMMARY.match(line.strip()) for line in text.splitlines()]
     found = [match for match in found if match]
     if len(found) != 1:
         raise ResetError(f"{len(found)} summary lines in the log, expected 1")
-    samples, en_low, unknown = (int(value) for value in found[0].groups())
-    if samples == 0 or en_low == 0:
-        raise ResetError(f"{samples} samples, {en_low} with en low: nothing was checked")
-    if unknown > samples or en_low > samples:
-        raise ResetError("more unknown or en-low samples than samples")
-    return {"unknown_outputs": unknown, "samples": samples, "samples_en_low": en_low}
+    samples, en_low, test_en, unknown = (int(value) for value in found[0].groups())
+    if samples == 0 or en_low == 0 or test_en == 0:
+        raise ResetError(f"{samples} samples, {en_low} with en low, {test_en} with test_en high: "
+                         "nothing was checked")
+    if max(unknown, en_low, test_en) > samples:
+        raise ResetError("more unknown, en-low or test_en samples than samples")
+    return {"unknown_outputs": unknown, "samples": samples, "samples_en_low": en_low,
+            "samples_test_en": test_en}
 
 
 def run(folder, sources):

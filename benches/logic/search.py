@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kosvel.measure import MeasureError, crossings, read_wrdata
-from kosvel.trim import controller_lines
+from kosvel.trim import controller_lines, cosim_unloaded
 
 PERIOD = 31.25e-9
 VDD = 1.2
@@ -27,9 +27,13 @@ RESET_CLOCKS = 2             # reset synchroniser
 TOP_CODE = 7
 LAG_RANGE = (10e-9, 20e-9)
 OUTPUTS = ["v(tail2)", "v(tail1)", "v(tail0)", "v(done)", "v(fail)"]
+TAILS = OUTPUTS[:3]
 
 CALIBRATION_STEP = 200e-9
 CALIBRATION_START = 10e-9
+
+# ngspice can hang after d_cosim fails to load the controller, so every run has a limit.
+SIMULATION_TIMEOUT = 120     # s
 
 ROOT = Path.cwd()
 
@@ -193,9 +197,15 @@ def check_lags(lags):
 # DECKS
 
 def source_lines(name, node, events, vdd=VDD):
-    """PWL source from (time, level) events, each a 100 ps edge, starting low."""
-    points = ["0 0"]
+    """PWL source from (time, level) events, each a 100 ps edge.
+
+    The source starts low, or at the level of an event at t = 0, which then holds from the operating point.
+    """
+    events = list(events)
     level = 0
+    if events and events[0][0] <= 0:
+        level = events.pop(0)[1]
+    points = [f"0 {level * vdd:g}"]
     for time, new in events:
         if new != level:
             points.append(f"{time:.6g} {level * vdd:g} {time + EDGE:.6g} {new * vdd:g}")
@@ -238,7 +248,16 @@ wrdata {wave} v(amp)
 """
 
 
-def search_deck(osdi, logic, wave, vtrip, en_events, rst_events, stop):
+def forced_lines(code):
+    lines = []
+    for bit in (2, 1, 0):
+        lines += [f"vforce{bit} force{bit}_source 0 {((code >> bit) & 1) * VDD:g}",
+                  f"rforce{bit} force{bit}_source test_tail{bit} 100",
+                  f"cforce{bit} test_tail{bit} 0 10f"]
+    return "\n".join(lines)
+
+
+def search_deck(osdi, logic, wave, vtrip, en_events, rst_events, stop, test_events=(), forced=0):
     return f"""Kosvel tail search around the oscillator model, vtrip {vtrip:.4f} Vpp
 .param vdd={VDD:g} period={PERIOD:g}
 
@@ -247,12 +266,18 @@ def search_deck(osdi, logic, wave, vtrip, en_events, rst_events, stop):
 vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {{period/2-{EDGE:g}}} {{period}})
 {source_lines("vreset", "rst_source", rst_events)}
 {source_lines("ven", "en_source", en_events)}
+{source_lines("vtest", "test_source", test_events)}
 rclk clk_source clk 100
 rreset rst_source rst_n 100
 ren en_source en 100
+rtest test_source test_en 100
 cclk clk 0 10f
 creset rst_n 0 10f
 cen en 0 10f
+ctest test_en 0 10f
+
+* FORCED CODE
+{forced_lines(forced)}
 
 * LOGIC
 {controller_lines(logic, "tail2 tail1 tail0")}
@@ -274,7 +299,7 @@ tran 0.1n {stop:.6g} 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata {wave} v(clk) v(rst_n) v(en) v(flag) v(amp) v(tail2) v(tail1) v(tail0) v(done) v(fail)
+wrdata {wave} v(clk) v(rst_n) v(en) v(test_en) v(flag) v(amp) v(tail2) v(tail1) v(tail0) v(done) v(fail)
 .endc
 .end
 """
@@ -287,8 +312,14 @@ def require(tool):
         raise BenchError(f"{tool} is not installed")
 
 
-def run_tool(command, folder, log_name):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def run_tool(command, folder, log_name, timeout=None):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as expired:
+        text = "".join(part.decode(errors="replace") for part in (expired.stdout, expired.stderr) if part)
+        (Path(folder) / log_name).write_text(text)
+        raise
     text = result.stdout + result.stderr
     (Path(folder) / log_name).write_text(text)
     if result.returncode != 0:
@@ -312,12 +343,21 @@ def build(folder, root=ROOT):
     return logic, osdi
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, timeout=SIMULATION_TIMEOUT):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    log = run_tool(["ngspice", "-b", str(deck)], folder, f"{name}.log")
+    log_path = folder / f"{name}.log"
+    try:
+        log = run_tool(["ngspice", "-b", str(deck)], folder, log_path.name, timeout)
+    except subprocess.TimeoutExpired:
+        log = log_path.read_text()
+        if cosim_unloaded(log):
+            raise BenchError(f"{name}: d_cosim did not load the controller, see {log_path}") from None
+        raise BenchError(f"{name}: ngspice gave no result in {timeout} s, see {log_path}") from None
     if "Error" in log or "error:" in log or "simulation(s) aborted" in log:
-        raise BenchError(f"{name}: ngspice reported an error, see {folder / (name + '.log')}")
+        raise BenchError(f"{name}: ngspice reported an error, see {log_path}")
+    if cosim_unloaded(log):
+        raise BenchError(f"{name}: d_cosim did not load the controller, see {log_path}")
     try:
         return read_wrdata(folder / f"{name}.txt")
     except MeasureError as error:
@@ -329,12 +369,14 @@ def simulate(folder, name, text):
 @dataclass
 class Case:
     name: str
-    kind: str                       # plain, en_mid, en_done or reset
+    kind: str                       # plain, en_mid, en_pulse, en_done, reset or forced
     trip_code: int                  # code whose amplitude step holds vtrip; 8 is above code 7
     share: float                    # how far up that step
     en_events: list
     stop: float
     rst_events: list = field(default_factory=lambda: [(RESET_RELEASE, 1)])
+    test_events: list = field(default_factory=list)
+    forced: int = 0                 # test_tail while test_en is high
 
 
 def plain(name, trip_code, share=0.5):
@@ -347,6 +389,17 @@ EN_DROP_DONE = EN_RISE + 24 * PERIOD + 13e-9
 EN_BACK_DONE = EN_DROP_DONE + 10 * PERIOD
 RESET_MID = EN_RISE + 14 * PERIOD + 7e-9
 RESET_BACK = RESET_MID + 2 * PERIOD + 4e-9
+
+# The pulse starts 2 ns after the rising edge that follows the step to code 2
+# and ends before the falling edge, so a sampled en never sees it.
+EN_PULSE = FIRST_EDGE + 18 * PERIOD + 2e-9
+EN_PULSE_BACK = EN_PULSE + 5e-9
+
+FORCED_CODE = 4
+TEST_RELEASE = EN_RISE + 20 * PERIOD + 11e-9
+# d_cosim drives its outputs from the first time step on, never in the operating
+# point, so the forced code reaches the pins about 0.1 ns into the run.
+FORCED_FROM = 1e-9
 
 
 def cases(lag):
@@ -364,6 +417,12 @@ def cases(lag):
              EN_BACK_DONE + 16 * PERIOD),
         Case("rst_n mid-search", "reset", 4, 0.5, [(EN_RISE, 1)], RESET_BACK + (RESET_CLOCKS + SEARCH_CLOCKS + 3) * PERIOD,
              [(RESET_RELEASE, 1), (RESET_MID, 0), (RESET_BACK, 1)]),
+        Case("en-low pulse shorter than a clock mid-search", "en_pulse", 2, 0.5,
+             [(EN_RISE, 1), (EN_PULSE, 0), (EN_PULSE_BACK, 1)], EN_PULSE_BACK + (SEARCH_CLOCKS + 3) * PERIOD),
+        # The forced code trips the flag, so a search running behind test_en would set done.
+        Case("forced code, then released into a search", "forced", 2, 0.5, [(EN_RISE, 1)],
+             TEST_RELEASE + (RESET_CLOCKS + SEARCH_CLOCKS + 3) * PERIOD,
+             test_events=[(0, 1), (TEST_RELEASE, 0)], forced=FORCED_CODE),
     ]
 
 
@@ -374,8 +433,11 @@ def clocks_between(edges, start, stop):
     return int(np.count_nonzero((edges > start) & (edges <= stop + 1e-12)))
 
 
-def search_checks(edges, states, start, stop, limit, expect_end):
-    """Checks of one stretch of search from start (en or reset release) to stop."""
+def search_checks(edges, states, start, stop, limit, expect_end, cleared=False):
+    """Checks of one stretch of search from start (en, reset or test_en release) to stop.
+
+    cleared takes the search as starting from code 0, where the outputs before start were forced.
+    """
     checks = []
     inside = [(edge, state) for edge, state in zip(edges, states) if start < edge <= stop]
     if not inside:
@@ -387,7 +449,7 @@ def search_checks(edges, states, start, stop, limit, expect_end):
     if unknown:
         return checks
 
-    before = state_before(edges, states, start)
+    before = State(start, 0, 0, 0) if cleared else state_before(edges, states, start)
     if before.known:
         steps = [(start, before.code)] + [(edge, state.code) for edge, state in inside]
     else:
@@ -437,25 +499,44 @@ def judge(case, wave, expected_code, vdd=VDD):
     rst_fall = falling_edges(wave, "v(rst_n)", vdd)
     if en_rise.size == 0 or rst_rise.size == 0:
         raise BenchError(f"{case.name}: en or rst_n never rose")
-    if case.kind in ("en_mid", "en_done") and (en_fall.size == 0 or en_rise.size < 2):
+    if case.kind in ("en_mid", "en_pulse", "en_done") and (en_fall.size == 0 or en_rise.size < 2):
         raise BenchError(f"{case.name}: en was not dropped and raised again")
     end = wave["time"][-1]
     checks = []
 
     # outputs clear while reset is low, before the first release too
-    start = state_at(wave, rst_rise[0] - CLEAR_DELAY, vdd)
-    checks.append(("outputs clear before release", (start.code, start.done, start.fail) == (0, 0, 0),
-                   f"tail {start.code} done {start.done} fail {start.fail}"))
+    if case.kind != "forced":
+        start = state_at(wave, rst_rise[0] - CLEAR_DELAY, vdd)
+        checks.append(("outputs clear before release", (start.code, start.done, start.fail) == (0, 0, 0),
+                       f"tail {start.code} done {start.done} fail {start.fail}"))
 
-    if case.kind == "en_mid":
-        checks += search_checks(edges, states, en_rise[0], en_fall[0], SEARCH_CLOCKS, False)
-        held = state_at(wave, en_fall[0] + 2 * PERIOD, vdd)
+    if case.kind in ("en_mid", "en_pulse"):
+        # A pulse must hold the code from its start, a longer drop from the next edges on.
+        hold_start = en_fall[0] if case.kind == "en_pulse" else en_fall[0] + 2 * PERIOD
         hold_end = en_rise[1] + WAIT_CLOCKS * PERIOD
+        held = state_at(wave, hold_start, vdd)
+        checks += search_checks(edges, states, en_rise[0], en_fall[0], SEARCH_CLOCKS, False)
         checks.append(("outputs held while en is low",
-                       steady(wave, OUTPUTS, en_fall[0] + 2 * PERIOD, hold_end, vdd=vdd),
-                       f"tail {held.code} from {(en_fall[0] + 2 * PERIOD) * 1e9:.1f} to {hold_end * 1e9:.1f} ns"))
+                       steady(wave, OUTPUTS, hold_start, hold_end, vdd=vdd),
+                       f"tail {held.code} from {hold_start * 1e9:.1f} to {hold_end * 1e9:.1f} ns"))
         checks.append(("flag low while en is low", flag_fell(wave, en_fall[0], en_rise[1], vdd), ""))
         checks += search_checks(edges, states, en_rise[1], end, SEARCH_CLOCKS, True)
+    elif case.kind == "forced":
+        release = falling_edges(wave, "v(test_en)", vdd)
+        if release.size == 0:
+            raise BenchError(f"{case.name}: test_en was never released")
+        release = release[0]
+        forced = [(name, (case.forced >> bit) & 1) for name, bit in zip(TAILS, (2, 1, 0))]
+        held = all(steady(wave, [name], FORCED_FROM, release - CLEAR_DELAY, level, vdd) for name, level in forced)
+        checks.append((f"tail at the forced code {case.forced} while test_en is high", held,
+                       f"from {FORCED_FROM * 1e9:.0f} to {(release - CLEAR_DELAY) * 1e9:.1f} ns"))
+        checks.append(("done and fail low while forced",
+                       steady(wave, ["v(done)", "v(fail)"], 0, release - CLEAR_DELAY, 0, vdd), ""))
+        cleared = state_at(wave, release + CLEAR_DELAY, vdd)
+        checks.append((f"tail 0 {CLEAR_DELAY * 1e9:.0f} ns after test_en falls",
+                       (cleared.code, cleared.done, cleared.fail) == (0, 0, 0),
+                       f"tail {cleared.code} done {cleared.done} fail {cleared.fail}"))
+        checks += search_checks(edges, states, release, end, RESET_CLOCKS + SEARCH_CLOCKS, True, cleared=True)
     elif case.kind == "en_done":
         checks += search_checks(edges, states, en_rise[0], en_fall[0], SEARCH_CLOCKS, True)
         finished = [edge for edge, state in zip(edges, states) if state.known and (state.done or state.fail)]
@@ -509,7 +590,8 @@ def run(folder):
         vtrip = threshold(amplitudes, case.trip_code, case.share)
         expected = first_code_above(amplitudes, vtrip)
         name = f"case{index}"
-        deck = search_deck(osdi, logic, f"{name}.txt", vtrip, case.en_events, case.rst_events, case.stop)
+        deck = search_deck(osdi, logic, f"{name}.txt", vtrip, case.en_events, case.rst_events, case.stop,
+                           case.test_events, case.forced)
         checks = judge(case, simulate(folder, name, deck), expected)
         missed = [check for check in checks if not check[1]]
         failures += len(missed)

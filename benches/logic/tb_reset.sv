@@ -12,18 +12,22 @@ module tb_reset;
   logic       rst_n = 1'b0;
   logic       en    = 1'b0;
   logic       flag  = 1'b0;
+  logic       test_en   = 1'b0;
+  logic [2:0] test_tail = 3'd0;
   logic [2:0] tail;
   logic       done;
   logic       fail;
 
   kosvel_ctrl dut (
-    .clk  (clk),
-    .rst_n(rst_n),
-    .en   (en),
-    .flag (flag),
-    .tail (tail),
-    .done (done),
-    .fail (fail)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .en       (en),
+    .flag     (flag),
+    .test_en  (test_en),
+    .test_tail(test_tail),
+    .tail     (tail),
+    .done     (done),
+    .fail     (fail)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -38,6 +42,7 @@ module tb_reset;
   bit sampling = 1'b0;
   int samples  = 0;
   int samples_en_low = 0;
+  int samples_test_en = 0;
   int unknown  = 0;
 
   always @(posedge rst_n) sampling = 1'b1;
@@ -48,10 +53,11 @@ module tb_reset;
     if (sampling) begin
       samples++;
       if (!en) samples_en_low++;
+      if (test_en) samples_test_en++;
       if ((^{tail, done, fail}) === 1'bx) begin
         unknown++;
-        $display("unknown output at %0t ps: tail %b done %b fail %b en %b rst_n %b",
-                 $realtime, tail, done, fail, en, rst_n);
+        $display("unknown output at %0t ps: tail %b done %b fail %b en %b rst_n %b test_en %b",
+                 $realtime, tail, done, fail, en, rst_n, test_en);
       end
     end
   end
@@ -98,7 +104,43 @@ module tb_reset;
     en = 1'b0;
     #(6 * PERIOD);
 
-    $display("reset samples %0d en_low %0d unknown %0d", samples, samples_en_low, unknown);
+    // code forced with en low, changed away from clock edges, released with en high
+    trip_code = 2;
+    #(2 * PERIOD + 8ns);
+    test_tail = 3'd4;
+    test_en = 1'b1;
+    #(3 * PERIOD + 6ns);
+    en = 1'b1;
+    #(2 * PERIOD + 13ns);
+    test_tail = 3'd1;
+    #(5 * PERIOD + 3ns);
+    test_tail = 3'd7;
+    #(6 * PERIOD);
+    test_en = 1'b0;
+    wait (done === 1'b1 || fail === 1'b1);
+
+    // test_en mid-search, en dropped while forced, released with en low
+    #(2 * PERIOD + 5ns);
+    trip_code = 5;
+    test_en = 1'b1;
+    #(PERIOD);
+    test_en = 1'b0;
+    #(14 * PERIOD + 10ns);
+    test_tail = 3'd6;
+    test_en = 1'b1;
+    #(3 * PERIOD);
+    en = 1'b0;
+    #(4 * PERIOD + 17ns);
+    test_en = 1'b0;
+    #(6 * PERIOD);
+    en = 1'b1;
+    wait (done === 1'b1 || fail === 1'b1);
+    #(4 * PERIOD);
+    en = 1'b0;
+    #(6 * PERIOD);
+
+    $display("reset samples %0d en_low %0d test_en %0d unknown %0d", samples, samples_en_low, samples_test_en,
+             unknown);
     $finish;
   end
 

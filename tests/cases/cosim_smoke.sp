@@ -8,6 +8,10 @@ vsupply vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 vreset rst_n 0 pwl(0 0 70n 0 70.1n {vdd})
 ven en 0 pwl(0 0 203n 0 203.1n {vdd})
+vtest test_en 0 0
+vtail2 test_tail2 0 0
+vtail1 test_tail1 0 0
+vtail0 test_tail0 0 0
 
 * BRIDGES
 * Equal thresholds, so that a slow edge never passes through an unknown
@@ -17,8 +21,9 @@ ven en 0 pwl(0 0 203n 0 203.1n {vdd})
 + input_load=1f t_rise=10p t_fall=10p)
 .model ctrl d_cosim simulation="ivlng" sim_args=["build/cosim/kosvel_ctrl_cosim.vvp"] delay=10p
 
-ainputs [clk rst_n en flag] [clk_d rst_n_d en_d flag_d] bridge_in
-actrl [flag_d en_d rst_n_d clk_d] [fail_d done_d tail2_d tail1_d tail0_d] ctrl
+ainputs [clk rst_n en flag test_en test_tail2 test_tail1 test_tail0]
++ [clk_d rst_n_d en_d flag_d test_d test2_d test1_d test0_d] bridge_in
+actrl [test2_d test1_d test0_d test_d flag_d en_d rst_n_d clk_d] [fail_d done_d tail2_d tail1_d tail0_d] ctrl
 aoutputs [fail_d done_d tail2_d tail1_d tail0_d] [fail done tail2 tail1 tail0] bridge_out
 
 * OUTPUT LOADS

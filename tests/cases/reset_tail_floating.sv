@@ -7,6 +7,8 @@ module kosvel_ctrl (
   input  logic       rst_n,
   input  logic       en,
   input  logic       flag,
+  input  logic       test_en,
+  input  logic [2:0] test_tail,
   output wire  [2:0] tail,
   output logic       done,
   output logic       fail

@@ -11,18 +11,22 @@ module tb_kosvel_ctrl;
   logic       rst_n = 1'b1;
   logic       en    = 1'b0;
   logic       flag;
+  logic       test_en   = 1'b0;
+  logic [2:0] test_tail = 3'd0;
   logic [2:0] tail;
   logic       done;
   logic       fail;
 
   kosvel_ctrl dut (
-    .clk  (clk),
-    .rst_n(rst_n),
-    .en   (en),
-    .flag (flag),
-    .tail (tail),
-    .done (done),
-    .fail (fail)
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .en       (en),
+    .flag     (flag),
+    .test_en  (test_en),
+    .test_tail(test_tail),
+    .tail     (tail),
+    .done     (done),
+    .fail     (fail)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -43,16 +47,27 @@ module tb_kosvel_ctrl;
     start_window <= #100ns 1'b0;
   end
 
-  assign flag = above || (early_flag && (!en || start_window));
+  // The detector's hold nodes are pulled up while en is low, so the flag
+  // falls with en and comes back only after RECOVERY. The inertial rise
+  // delay keeps it low through any en pulse shorter than that.
+  localparam realtime RECOVERY = 33ns;
+  wire detector_ready;
+
+  assign #(RECOVERY, 0) detector_ready = en;
+
+  assign flag = (above && detector_ready) || (early_flag && (!en || start_window));
 
   // CLOCK COUNT
   int      edges = 0;
   realtime last_rise;
+  realtime last_test_change = -1ns;
 
   always @(posedge clk) begin
     edges++;
     last_rise = $realtime;
   end
+
+  always @(test_en) last_test_change = $realtime;
 
   // OUTPUT MONITORS
   bit armed           = 1'b0;   // set once rst_n has been asserted
@@ -73,7 +88,8 @@ module tb_kosvel_ctrl;
       $display("  X or Z on outputs at %0t: tail=%b done=%b fail=%b", $realtime, tail, done, fail);
     end
 
-  // Outputs may move only at a rising edge or while rst_n is low.
+  // Outputs may move only at a rising edge, while rst_n is low, or while
+  // test_en is high and at the instant it falls.
   always @(tail, done, fail)
     if (armed) begin
       output_changes++;
@@ -81,7 +97,7 @@ module tb_kosvel_ctrl;
         unknown_count++;
         $display("  X or Z on outputs at %0t: tail=%b done=%b fail=%b", $realtime, tail, done, fail);
       end
-      if (rst_n && $realtime != last_rise) begin
+      if (rst_n && !test_en && $realtime != last_rise && $realtime != last_test_change) begin
         off_edge_count++;
         $display("  outputs changed away from a rising edge at %0t", $realtime);
       end
@@ -206,6 +222,41 @@ module tb_kosvel_ctrl;
     check_result(final_code, code != NEVER, code == NEVER);
     check_clocks(clocks, search_clocks(phase, final_code + 1));
     end_case($sformatf("tail=%0d done=%b fail=%b after %0d clocks", tail, done, fail, clocks));
+  endtask
+
+  // A search to code, with one en-low pulse of width that starts phase after
+  // the rising edge offset clocks past the step to code. The controller must
+  // hold its code through the pulse and restart the wait from it.
+  task automatic en_pulse_search(input string name, input int code, input int offset,
+                                 input realtime phase, input realtime width);
+    int      start;
+    int      clocks;
+    int      changes;
+    realtime back_phase;
+
+    start_case(name);
+    en = 1'b0;
+    configure(code, 10ns, 1'b0);
+    pulse_reset();
+    repeat (4) tick();
+    raise_en(3ns, start);
+    wait_code(start, code, clocks);
+    check(clocks == search_clocks(3ns, code), $sformatf("code %0d reached %0d clocks after en", code, clocks));
+    #(offset * PERIOD + phase - 1ns);
+    changes = output_changes;
+    en = 1'b0;
+    #(width);
+    en = 1'b1;
+    back_phase = $realtime - last_rise;
+    start = edges;
+    wait_end(start, clocks);
+    check_result(code, 1'b1, 1'b0);
+    check(output_changes - changes == 1, $sformatf("%0d output changes from the pulse to the end, expected 1",
+                                                   output_changes - changes));
+    check(clocks == search_clocks(back_phase, 1), $sformatf("decision %0d clocks after en returned, expected %0d",
+                                                          clocks, search_clocks(back_phase, 1)));
+    end_case($sformatf("%0.1f ns pulse at code %0d, tail=%0d done=%b %0d clocks after en returned",
+                       width / 1ns, code, tail, done, clocks));
   endtask
 
   // SCENARIOS
@@ -344,6 +395,100 @@ module tb_kosvel_ctrl;
     check(clocks == 10 + 3 * 5, $sformatf("search ended %0d clocks after rst_n rose, expected %0d",
                                           clocks, 10 + 3 * 5));
     end_case($sformatf("restarted from code 0, tail=%0d done=%b after %0d clocks", tail, done, clocks));
+
+    // en-low pulses shorter than a clock, clear of every falling edge
+    en_pulse_search("5 ns en-low pulse at the trip code", 2, 1, 2ns, 5ns);
+    en_pulse_search("20 ns en-low pulse across a rising edge", 3, 0, 18ns, 20ns);
+
+    // Forced code
+    start_case("forced code");
+    en = 1'b0;
+    configure(4, 10ns, 1'b0);
+    pulse_reset();
+    repeat (4) tick();
+    raise_en(5ns, start);
+    wait_end(start, clocks);
+    check_result(4, 1'b1, 1'b0);
+    @(posedge clk);
+    #9ns;
+    test_tail = 3'd6;
+    test_en   = 1'b1;
+    #1ps;
+    check_result(6, 1'b0, 1'b0);
+    for (int index = 0; index < 8; index++) begin
+      @(posedge clk);
+      #(2ns + 3.5ns * index);
+      test_tail = 3'((3 * index + 2) % 8);
+      #1ps;
+      check(tail === test_tail, $sformatf("tail %0d 1 ps after test_tail became %0d", tail, test_tail));
+    end
+    // A search running behind the forced code would set done on the flag,
+    // or fail once the flag is gone.
+    changes = output_changes;
+    configure(0, 10ns, 1'b0);
+    repeat (40) tick();
+    check_result(7, 1'b0, 1'b0);
+    configure(NEVER, 10ns, 1'b0);
+    repeat (40) tick();
+    check_result(7, 1'b0, 1'b0);
+    check(output_changes == changes, $sformatf("%0d output changes while forced", output_changes - changes));
+    test_en = 1'b0;
+    end_case($sformatf("done cleared at once, tail followed 8 codes, tail=%0d done=%b fail=%b for 80 clocks",
+                       tail, done, fail));
+
+    start_case("forced code released into a search");
+    en = 1'b0;
+    configure(3, 10ns, 1'b0);
+    pulse_reset();
+    test_tail = 3'd6;
+    test_en   = 1'b1;
+    repeat (2) tick();
+    raise_en(8ns, start);
+    repeat (12) tick();
+    check_result(6, 1'b0, 1'b0);
+    @(posedge clk);
+    #11ns;
+    test_en = 1'b0;
+    start = edges;
+    #1ps;
+    check_result(0, 1'b0, 1'b0);
+    wait_code(start, 1, clocks);
+    // Reset release takes two edges, then en passes its synchroniser.
+    check(clocks == 10, $sformatf("first step %0d clocks after the release, expected 10", clocks));
+    held_tail = tail;
+    while (edges - start < TIMEOUT && done !== 1'b1 && fail !== 1'b1) begin
+      tick();
+      check(tail === held_tail || tail === held_tail + 3'd1,
+            $sformatf("code jumped from %0d to %0d", held_tail, tail));
+      held_tail = tail;
+    end
+    clocks = done === 1'b1 || fail === 1'b1 ? edges - start : -1;
+    check_result(3, 1'b1, 1'b0);
+    check(clocks == 10 + 3 * 3, $sformatf("search ended %0d clocks after the release, expected %0d",
+                                          clocks, 10 + 3 * 3));
+    end_case($sformatf("from code 0, tail=%0d done=%b after %0d clocks", tail, done, clocks));
+
+    start_case("forced code released with en low");
+    en = 1'b0;
+    configure(1, 10ns, 1'b0);
+    pulse_reset();
+    test_tail = 3'd5;
+    test_en   = 1'b1;
+    repeat (6) tick();
+    check_result(5, 1'b0, 1'b0);
+    @(posedge clk);
+    #20ns;
+    test_en = 1'b0;
+    #1ps;
+    changes = output_changes;
+    repeat (20) tick();
+    check_result(0, 1'b0, 1'b0);
+    check(output_changes == changes, "outputs moved with en low after the release");
+    raise_en(13ns, start);
+    wait_end(start, clocks);
+    check_result(1, 1'b1, 1'b0);
+    check_clocks(clocks, search_clocks(13ns, 2));
+    end_case($sformatf("no search until en, then tail=%0d done=%b after %0d clocks", tail, done, clocks));
 
     // Reset and output integrity over the whole run
     start_case("no X or Z after reset");
