@@ -345,18 +345,28 @@ Review of the complete design
      - At slow_cold the buffer's followers put the LO at 0.37 V, and the
        divider-input pair barely conducts.
      - serious
-     - An LO level that the divider input can take at every corner, and a
-       row on the divider-input pair's own swing.
-     - the divider-input pair's output swing beside lo_vpp
-     - not yet run
+     - The followers are AC-coupled into lo_p and lo_n through 0.25 pF, and
+       lo is biased through 8.9 kohm from a replica of the divider pair over
+       a copy of its tail resistor, so the level follows the NMOS threshold
+       and the rppd corner (0.48 to 0.61 V). The pair now carries 114 to
+       167 uA. Project rows divider_swing and divider_swing_mismatch hold
+       the pair's own output at 0.30 Vpp or more.
+     - benches/buffer.sp at three corners and five samples; divider_swing
+       in the trim's search run, every corner and sample
+     - run
    * - 28
      - An en-low pulse shorter than a clock resets the detector but slips
        past the controller's synchroniser, and the search ends one code
        high.
      - serious
-     - One enable for the macro and the controller.
-     - a logic-bench case and a transistor search with a short en pulse
-     - not yet run
+     - en low clears the controller's en synchroniser at once, so any
+       en-low pulse restarts the 7-clock wait from the held code. The macro
+       and the controller keep one shared en pin.
+     - logic-bench case "en-low pulse shorter than a clock mid-search" (it
+       ends one code high on the earlier RTL); Icarus cases of 5 and 20 ns
+       pulses; make en-pulse, a transistor search at typical
+       (doc/en_pulse.md)
+     - run
    * - 29
      - The bank step was 14.8 MHz at typical and up to 20 MHz near the top
        of the band, so a 27 C trim half a step off plus the drift to 85 C
@@ -365,42 +375,54 @@ Review of the complete design
      - Bank unit 5.75 um instead of 6 um. span prints the largest step of
        the 32 codes at every corner: 15.1 to 17.7 MHz, between codes 1 and
        2. The bits are not exactly binary, because the small bits carry more
-       bottom-plate wiring per unit, and that routing is not mended yet. The
-       held frequency of a part trimmed half the largest step off is still
-       to be stated by make drift.
-     - span (step_max_mhz at every corner); make drift
-     - step run; drift not yet run
+       bottom-plate wiring per unit, and that routing is not mended yet.
+       make drift measures the largest step at 27 C and states the held
+       error of parts trimmed half that step above and below 2.44 GHz.
+     - span (step_max_mhz at every corner); make drift (doc/drift.md)
+     - run
    * - 30
      - The production trim sets tail code 4, but kosvel_ctrl has no way to
        force a code.
      - serious
-     - A test input of kosvel_ctrl that forces a tail code.
-     - a logic-bench case of the forced code
-     - not yet run
+     - kosvel_ctrl gains test_en and test_tail. The forced code reaches tail
+       without a clock and holds the search cleared, and its release starts
+       a new search from code 0. Every trim deck sets the tail code through
+       the controller.
+     - logic-bench case "forced code, then released into a search"; Icarus
+       cases; the reset test drives the new inputs; the flow routes and
+       times them
+     - run
    * - 31
      - The 1 mV seed is an .ic with the tank coil's DC path connected, so
        the coil starts with current and start-up reads short.
      - minor
-     - Seed 1 mV of charge on the tank with no coil current.
-     - startup_time on the new seed
-     - not yet run
+     - The seed is 1.68 fC put on the tank in 10 ps (1 mV on the tank's
+       capacitance at 2.44 GHz), at each enable edge.
+     - startup_time and restart_time on the new seed; the verify run
+       prints seed_mv
+     - run
    * - 32
      - d_cosim lowercases its path, so from a path with capitals the
        controller never loads and the bench goes on.
      - minor
-     - Every bench with d_cosim fails when the controller did not load.
-     - a test with a missing controller
-     - not yet run
+     - The trim and the logic bench fail when the log shows that d_cosim
+       could not open its file.
+     - tests/test_trim.py and tests/test_logic_search.py with a missing
+       controller
+     - run
    * - 33
      - The crossings left out slow process at 1.08 V and 85 C for the trim
        and the detector. single_mode ignores the band near DC, and the
        voltages across the pair and switches at 1.32 V were not shown.
      - minor
      - crossings/kosvel_crossings.toml adds ss_1v08_85c, and make crossings
-       runs every bench there. The envelope ripple and the device voltages
-       are still to be printed.
-     - make crossings (doc/crossings.md); the verify run's figures
-     - crossing run; ripple and voltages not yet run
+       runs every bench there. The verify run prints the envelope's ripple
+       over its window and the largest gate-source, gate-drain and
+       drain-source voltage of the pair and of the off bank switches.
+     - make crossings (doc/crossings.md, on the earlier buffer); the verify
+       run's figures at every corner, in the datasheet beside the kit's
+       rating
+     - run
    * - 34
      - The gate coil model had 8 fF across and no substrate, so a real
        17 nH spiral beside the core would resonate the gate near the

@@ -2,7 +2,7 @@
 
 Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. It runs from 1.08 to 1.32 V with junctions from 0 to 85 C. A cross-coupled sg13_lv NMOS pair drives a centre-tapped tank coil, and each gate reaches the opposite drain through a 10.8 nH series coil that resonates the gate capacitance near 3.4 GHz, 1.4 times the carrier. The gate then swings about 2.4 times the drain at 2.44 GHz and 1.8 to 2.0 times at the bottom of the band, which raises the pair's negative conductance for the same tail current (gate-coil technique after Durukan and Palamutçuoğulları, "CMOS non-Foster Circuit Design Using 0.35 μm BiCMOS Models by Cancelling the Parasitic Capacitances", Section 2).
 
-A 5-bit cap_cmim bank sets the frequency and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider. A valley detector and a comparator raise a flag, against which the controller kosvel_ctrl steps the tail code up once the search reset is released.
+A 5-bit cap_cmim bank sets the frequency and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider through coupling capacitors, and a replica of the divider's input pair sets the LO's DC level (0.48 to 0.61 V), so the divider conducts at every corner. A valley detector and a comparator raise a flag, against which the controller kosvel_ctrl steps the tail code up once the search reset is released. The macro and the controller share one en pin, and any en-low pulse, however short, restarts the controller's wait. For production trim the controller's test input test_en forces the tail code to test_tail.
 
 ```
                  vdd (centre tap)
@@ -17,9 +17,10 @@ A 5-bit cap_cmim bank sets the frequency and a 3-bit tail trim sets the amplitud
    +-------------------+------------------------+
                        | itail
    kosvel_bias <- iref, en
-   kosvel_buffer   outp/outn -> lo_p/lo_n -> divider
+   kosvel_buffer   outp/outn -> AC coupling, replica level -> lo_p/lo_n -> divider
    kosvel_detector outp/outn, vthr -> pk, rep
    kosvel_comparator pk, rep -> flag -> kosvel_ctrl -> tail[2:0]
+   kosvel_ctrl     clk, rst_n, en, flag, test_en, test_tail[2:0] -> tail[2:0], done, fail
 ```
 
 The tail current is 0.33 mA times (4 + code), so 1.32 mA at code 0, 2.64 mA at code 4 and 3.63 mA at code 7. The bias feeds 82.5 uA into the tail's diode and keeps it and the mirror gate line biased while en is low, so a later enable starts the legs at once.
@@ -36,38 +37,39 @@ Magic extracts every finger as its own device (479 transistor fingers), which ma
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit c29ca18 on a clean clone, 2026-12-23, with an empty HOME:
+Both configurations pass in the `.ci/run` of commit d4513d0 on a clean clone, 2026-12-23, with an empty HOME:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS kosvel_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-signoff/pending is empty. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table and the phase-noise estimate. Its curves, drift and power by block are still from the earlier core.
+signoff/pending lists only the 400 MHz band, which is not built yet. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the LO level, the device voltages, the phase-noise estimate and the curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | startup_margin | at least 2 | 2.29 | slow_cold, 85 C | extracted core, .ac |
 | core_startup_margin | at least 2 | 2.47 | slow_cold, 85 C | extracted layout (Magic) |
 | span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.316 / 2.548 GHz | fast_hot / slow_cold | extracted core |
-| trimmed_frequency (and mismatch) | within 15 MHz | +3.6 (-0.5) MHz | slow_cold (typical) | extracted core |
+| trimmed_frequency (and mismatch) | within 15 MHz | +3.6 (-0.6) MHz | slow_cold (typical) | extracted core |
 | amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.799 (0.798) Vpp | fast_hot (typical) | extracted core |
-| startup_time, restart_time | at most 150 ns | 10.5, 9.3 ns | slow_cold | extracted core |
-| power | at most 12 mW | 3.24 mW | typical | extracted core |
-| function_typical, function | at least 0.3 Vpp | 0.642 Vpp | typical | extracted core, logic in the loop |
-| single_mode | at most -30 dBc | -87.5 dBc | slow_cold | extracted core |
-| disabled_current | at most 1000 uA | 914 uA | fast_hot | extracted core |
+| startup_time, restart_time | at most 150 ns | 9.6, 9.6 ns | slow_cold | extracted core, 1 mV of charge |
+| power | at most 12 mW | 3.40 mW | typical | extracted core |
+| function_typical, function | at least 0.3 Vpp | 0.544 Vpp | typical | extracted core, logic in the loop |
+| divider_swing (and mismatch) | at least 0.30 Vpp | 0.344 (0.354) Vpp | slow_cold (typical) | extracted core, logic in the loop |
+| single_mode | at most -30 dBc | -88.2 dBc | slow_cold | extracted core |
+| disabled_current | at most 1000 uA | 171 uA | fast_hot | extracted core |
 | detector_trip (and mismatch) | 0.62 to 0.80 Vpp | 0.692 (0.691) Vpp | slow_cold (typical) | schematic |
-| model_agreement | at most 0.5% | 0.077% | fast_hot | model beside extracted core |
+| model_agreement | at most 0.5% | 0.076% | fast_hot | model beside extracted core |
 | phase_noise (stretch) | at most -110 dBc/Hz | -114.1 dBc/Hz | fast_hot | model (Leeson estimate) |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 8 cases | | RTL through d_cosim around the model |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 10 cases | | RTL through d_cosim around the model |
 | logic_reset | 0 | 0 | | RTL in Icarus |
-| flow_setup, flow_hold | at least 0 ns | 13.55, 0.10 ns | slow, fast | routed logic |
+| flow_setup, flow_hold | at least 0 ns | 13.50, 0.10 ns | slow, fast | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The same run's gneg put the gate resonance at 1.38 to 1.41 times the carrier and the gate gain at 2.32 to 2.46 at 2.44 GHz (1.78 to 2.02 at the all-on frequency). span's largest bank step was 16.4, 17.7 and 15.1 MHz at typical, slow_cold and fast_hot, between codes 1 and 2. The trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot.
+divider_swing is a project row on the divider-input pair's own output, read in the search run beside lo_vpp. Before the LO was AC-coupled, the followers put lo at 0.37 V at slow_cold and the pair swung 62 mVpp while lo_vpp passed. The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot. Its verify runs printed the envelope's ripple (at most 0.027%) and the largest voltages across the pair and the off bank switches (at most 0.78 V across the pair, 1.46 V from a switch's terminal to its grounded gate at fast_hot), which the datasheet puts beside the kit's ratings.
 
-Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin falls to 0.36 to 0.72), wire_estimates_swapped (model_agreement, the model reads 0.78 to 0.84% off), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
+Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin), wire_estimates_swapped (model_agreement), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
 
 ## Model
 
@@ -75,10 +77,14 @@ model/kosvel.va (compiled by OpenVAF into build/model/kosvel.osdi) gives the fre
 
 ## Trim procedure
 
-1. The bank is picked at tail code 4. Python runs transients of 28 ns from a 0.2 V differential kick, measures the frequency by zero-crossing interpolation over the last 20 ns (at least 40 cycles) and chooses the code nearest 2.44 GHz.
-2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus). The search reset is released and en rises at t = 0. kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The amplitude at code 0 is read in the wait, and the LO swing at the divider input after done. The enable is then dropped for 60 ns and raised again, with the controller holding the code, and the restart time is measured. The enable drops at 540 ns where done came early enough for the LO window (a search that ends by code 2), and otherwise a second run drops it at 1020 ns, after the decision on code 7.
+The trim drives only the macro's and the controller's own pins (bank, en, iref, vthr, clk, rst_n, test_en, test_tail) and prints each step on stderr as it starts and ends.
+
+1. The bank is picked at tail code 4, forced through test_en and test_tail. Python runs transients of 28 ns from a 0.2 V differential kick, measures the frequency by zero-crossing interpolation over the last 20 ns (at least 40 cycles) and chooses the code nearest 2.44 GHz.
+2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus) and test_en low. The search reset is released and en rises at t = 0 with 1.68 fC on the tank (1 mV on its capacitance at 2.44 GHz, put there in 10 ps so that the coils carry no current). kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The amplitude at code 0 is read in the wait, and the LO swing at the divider input and the divider pair's own output swing after done. The enable is then dropped for 60 ns and raised again with a new seed, with the controller holding the code, and the restart time is measured. The enable drops at 540 ns where done came early enough for the LO window (a search that ends by code 2), and otherwise a second run drops it at 1020 ns, after the decision on code 7.
 3. The frequency is measured again at the searched tail code, and the bank steps code by code for as long as the next code lands nearer 2.44 GHz. The errors of both neighbours of the final code are printed.
-4. A last run starts from 1 mV at t = 0 with both codes fixed and gives the settling time, amplitude, frequency, the macro's supply power and the spectra. A short run with en low gives the idle current of the macro and of the bench.
+4. A last run starts from 1.68 fC at the enable edge with both codes fixed and gives the settling time, amplitude, envelope ripple, frequency, the macro's supply power, the spectra and the device voltages. A short run with en low gives the idle current of the macro and of the bench.
+
+Every run through d_cosim fails when the log shows that the controller did not load.
 
 ## Commands
 
@@ -100,6 +106,7 @@ Recorded runs outside CI:
 | Target | Result |
 |---|---|
 | make -j6 crossings | each block's shortest bench at the six crossing points, one point a job (doc/crossings.md) |
+| make en-pulse | the search at typical with an en-low pulse shorter than a clock (doc/en_pulse.md) |
 | make model-sweep | the model at all 32 bank codes and 8 tail codes at the three corners (build/model_sweep) |
 | make drift | held trim codes over 0 to 85 C and 1.08 to 1.32 V (doc/drift.md) |
 | make power | supply power by block at the trimmed codes |
@@ -113,7 +120,16 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 17.1 minutes of wall time on 8 cores and 110 CPU-minutes (6,610 CPU-seconds). The eight trim runs (three corners and five mismatch samples) are most of it, at 556 to 592 CPU-seconds each. The model bench takes 76 to 103 CPU-seconds a corner and runs again under its planted fault, the span bench about 115, the noise bench about 30 a corner, and the flow about 65. An earlier clean-clone run of the same design, before the trim's short search schedule, took 128 CPU-minutes. On a machine with 2 cores the run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+The CI run above took 19.4 minutes of wall time on 8 cores, beside other runs on the same machine, and 107 CPU-minutes (6,395 CPU-seconds, user and system time of the whole `.ci/run`).
+
+| Part | CPU-minutes | How it was measured |
+|---|---|---|
+| kosvel, eight trim runs (three corners, five samples) | 77 | sum of the trims' own cpu_s, 561 to 599 CPU-seconds each |
+| kosvel, every other bench and the three planted faults | about 28 | the rest of the total less the two lines below |
+| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 1 | wall time of its checks, 38 s on one thread each |
+| build and tests | about 1 | wall time of make all and make test |
+
+On a machine with 2 cores the run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 

@@ -4,6 +4,21 @@ The three sign-off corners pair slow transistors with low supply and cold juncti
 
 The latest runs, under Results, are on the re-centred core of commit 54645b3: the merged extraction of the drawn core in the m form, the coil models with their substrate, turns and leads, 10.8 nH gate coils, 5.75 um bank units and four fixed tail units of 0.33 mA. The bias, buffer, detector and comparator are schematics. Earlier runs on the schematic and on the first extracted core follow for reference; their designs differ. No figure is from the model.
 
+## LO buffer on commit d4513d0
+
+The buffer was changed after the runs below: its followers are now AC-coupled into lo_p and lo_n, with the level set by a replica of the divider input. Its own bench (benches/buffer.sp, bias and buffer as schematics, a 0.8 Vpp drive standing in for the tank, the divider-input model as the load) ran once at each point with `signoff sim crossings/kosvel_crossings.toml buffer --corner CORNER --samples 0 -j 1`. The trim and the other benches were not rerun at the crossings on the new buffer, so their LO and idle-current figures below are of the earlier buffer.
+
+| Point | LO level, V | LO swing, Vpp | Divider tail, uA | Divider output, Vpp | Bias and buffer current with en low, uA |
+|---|---|---|---|---|---|
+| ss_1v32_0c | 0.632 | 0.568 | 142 | 0.408 | 135 |
+| ss_1v08_85c | 0.557 | 0.540 | 113 | 0.327 | 122 |
+| ff_1v08_85c | 0.460 | 0.541 | 142 | 0.326 | 132 |
+| ff_1v32_0c | 0.529 | 0.562 | 166 | 0.389 | 144 |
+| ss_bcs_1v32_0c | 0.622 | 0.564 | 147 | 0.355 | 135 |
+| ff_wcs_1v08_85c | 0.470 | 0.545 | 136 | 0.376 | 132 |
+
+The divider's output holds the project row's 0.30 Vpp at every point, with its least margin at 1.08 V and 85 C on either process.
+
 ## Points
 
 | Corner | Transistors | Supply | Junctions | Resistors and capacitors |

@@ -1,6 +1,6 @@
 # Kosvel datasheet
 
-Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. A cross-coupled sg13_lv NMOS pair drives a centre-tapped 2.5 nH tank coil. Each gate reaches the opposite drain through a 10.8 nH series coil that resonates the gate capacitance near 3.4 GHz, 1.4 times the carrier, so the gate swings about 2.4 times the drain at 2.44 GHz and the pair's negative conductance roughly doubles for the same tail current. A 5-bit cap_cmim bank tunes the frequency, and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider. A valley detector and a comparator raise a flag when the tank amplitude passes a threshold, and the controller kosvel_ctrl steps the tail code up until the flag is seen.
+Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillator of a body-area radio. A cross-coupled sg13_lv NMOS pair drives a centre-tapped 2.5 nH tank coil. Each gate reaches the opposite drain through a 10.8 nH series coil that resonates the gate capacitance near 3.4 GHz, 1.4 times the carrier, so the gate swings about 2.4 times the drain at 2.44 GHz and the pair's negative conductance roughly doubles for the same tail current. A 5-bit cap_cmim bank tunes the frequency, and a 3-bit tail trim sets the amplitude. A source-follower buffer drives the divider through coupling capacitors, with the LO's DC level set by a replica of the divider input. A valley detector and a comparator raise a flag when the tank amplitude passes a threshold, and the controller kosvel_ctrl steps the tail code up until the flag is seen.
 
 ```
                        vdd (centre tap)
@@ -18,7 +18,7 @@ Kosvel is a 2.44 GHz LC oscillator hard macro on IHP SG13G2, the local oscillato
       kosvel_buffer      outp, outn -> lo_p, lo_n -> divider
       kosvel_detector    outp, outn, vthr -> pk, rep
       kosvel_comparator  pk, rep -> flag
-      kosvel_ctrl        clk, rst_n, en, flag -> tail[2:0], done, fail
+      kosvel_ctrl        clk, rst_n, en, flag, test_en, test_tail[2:0] -> tail[2:0], done, fail
 ```
 
 The tank coil (Q 10) and the two gate coils (Q 8) are lumped models in models/coils.spice, described under Coils below. The core (pair, tail and bank) is drawn by layout/core.py. The bias, buffer, detector and comparator are schematics with estimated wire loads.
@@ -32,13 +32,27 @@ Macro (subcircuit kosvel):
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 25 uA reference current into the pin |
 | vthr | input | detector bias, 0.127 V |
-| en | input | enable, CMOS level. The bias and the tail's gate line stay up while en is low |
+| en | input | enable, CMOS level, shared with kosvel_ctrl. The bias and the tail's gate line stay up while en is low |
 | bank4 .. bank0 | input | bank code, 0 is every capacitor off (highest frequency) |
-| tail2 .. tail0 | input | tail code, tail current 0.33 mA x (4 + code) |
+| tail2 .. tail0 | input | tail code from kosvel_ctrl, tail current 0.33 mA x (4 + code) |
 | outp, outn | analog | tank nodes, the tank coil's ends and the gate coils' drain ends |
 | gp, gn | analog | pair gates, the gate coils' gate ends (ports of kosvel_core) |
-| lo_p, lo_n | output | buffered LO to the divider input |
-| flag | output | high while the tank amplitude is above the detector's trip |
+| lo_p, lo_n | output | LO to the divider input, described below |
+| flag | output | high while the tank amplitude is above the detector's trip, low while en is low |
+
+lo_p and lo_n are AC-coupled from the followers through 0.25 pF a side and biased inside through 8.9 kohm from a replica of the divider's input pair over a copy of its tail resistor. The level therefore follows the NMOS threshold and the rppd corner, not the supply.
+
+| lo_p, lo_n | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| DC level, V | 0.555 | 0.605 | 0.480 | benches/buffer.sp, schematic |
+| Level, five mismatch samples at typical, V | 0.556 to 0.561 | | | benches/buffer.sp |
+| Differential swing after the trim, Vpp | 0.544 | 0.546 | 0.553 | trim, CI run of d4513d0 |
+| Divider-input pair's own output swing, Vpp | 0.369 | 0.344 | 0.388 | trim, CI run of d4513d0 |
+| Divider-input pair's tail current, uA | 141 | 114 | 167 | benches/buffer.sp |
+| High-pass corner, MHz | 57 | 47 | 69 | benches/buffer.sp |
+| Level within 10 mV after en rises, ns | 16.8 | 20.9 | 12.9 | benches/buffer.sp |
+
+The load must be gates with no DC current, because 1 uA drawn from a pin moves its level by about 9 mV. With en low the replica has no current and the level falls to about 0.1 V, so the divider input is off.
 
 Controller (kosvel_ctrl, rtl/kosvel_ctrl.sv):
 
@@ -46,8 +60,10 @@ Controller (kosvel_ctrl, rtl/kosvel_ctrl.sv):
 |---|---|---|
 | clk | input | 32 MHz search clock |
 | rst_n | input | search reset, asserted low asynchronously, released on a clock edge |
-| en | input | enable, shared with the macro, synchronised on the falling edge |
+| en | input | the macro's en. Sampled on the falling edge, and any low pulse, however short, clears the sample at once and restarts the 7-clock wait |
 | flag | input | the macro's flag, synchronised on the falling edge |
+| test_en | input | production trim. While high, tail follows test_tail without a clock and the search is held cleared. Its fall starts a new search from code 0 |
+| test_tail[2:0] | input | the tail code forced while test_en is high |
 | tail[2:0] | output | tail code to the macro |
 | done | output | the search found a code whose flag is high |
 | fail | output | code 7 was reached without a flag |
@@ -78,7 +94,7 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit c29ca18 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
+Every figure below is from the `.ci/run` of commit d4513d0 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
@@ -86,41 +102,57 @@ Every figure below is from the `.ci/run` of commit c29ca18 on a clean clone, 202
 | Start-up margin of the drawn core alone | at least 2 | 2.47 | slow_cold, 85 C | 2.47 to 4.46 | extracted layout (Magic) |
 | Frequency with every bank capacitor on, GHz | at most 2.38 | 2.316 | fast_hot | 2.185 to 2.316 | extracted core |
 | Frequency with every bank capacitor off, GHz | at least 2.50 | 2.548 | slow_cold | 2.548 to 2.629 | extracted core |
-| Frequency error after trim, MHz | within 15 | +3.6 | slow_cold | -0.1 to +3.6 | extracted core |
-| Frequency error after trim, five mismatch samples, MHz | within 15 | -0.5 | typical | -0.5 to +0.2 | extracted core |
+| Frequency error after trim, MHz | within 15 | +3.6 | slow_cold | -0.2 to +3.6 | extracted core |
+| Frequency error after trim, five mismatch samples, MHz | within 15 | -0.6 | typical | -0.6 to +0.1 | extracted core |
 | Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.799 | fast_hot | 0.782 to 0.799 | extracted core |
 | Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.798 | typical | 0.756 to 0.798 | extracted core |
-| Start-up time to within 10%, ns | at most 150 | 10.5 | slow_cold | 7.8 to 10.5 | extracted core |
-| Start-up time after a later enable, code held, ns | at most 150 | 9.3 | slow_cold | 8.8 to 9.3 | extracted core |
-| Supply power at typical, mW | at most 12 | 3.24 | typical | | extracted core |
-| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.642 | typical | 0.642 to 0.656 | extracted core, logic in the loop |
-| Largest tone that is no harmonic, dBc | at most -30 | -87.5 | slow_cold | -93.8 to -87.5 | extracted core |
-| Bench current with en low (macro, bias and divider model), uA | at most 1000 | 914 | fast_hot | 359 to 914 | extracted core |
+| Start-up time to within 10%, from 1 mV of charge, ns | at most 150 | 9.6 | slow_cold | 8.9 to 9.6 | extracted core |
+| Start-up time after a later enable, code held, ns | at most 150 | 9.6 | slow_cold | 8.8 to 9.6 | extracted core |
+| Supply power at typical, mW | at most 12 | 3.40 | typical | | extracted core |
+| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.544 | typical | 0.544 to 0.553 | extracted core, logic in the loop |
+| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.344 | slow_cold | 0.344 to 0.388 | extracted core, logic in the loop |
+| Same, five mismatch samples, Vpp | at least 0.30 | 0.354 | typical | 0.354 to 0.399 | extracted core, logic in the loop |
+| Largest tone that is no harmonic, dBc | at most -30 | -88.2 | slow_cold | -93.9 to -88.2 | extracted core |
+| Bench current with en low (macro, bias and divider model), uA | at most 1000 | 171 | fast_hot | 147 to 171 | extracted core |
 | Detector trip amplitude, Vpp | 0.62 to 0.80 | 0.692 | slow_cold | 0.692 to 0.698 | schematic |
 | Detector trip amplitude, five mismatch samples, Vpp | 0.62 to 0.80 | 0.691 | typical | 0.691 to 0.726 | schematic |
-| Model against transistors, largest frequency error, % | at most 0.5 | 0.077 | fast_hot | 0.057 to 0.077 | model beside extracted core |
+| Model against transistors, largest frequency error, % | at most 0.5 | 0.076 | fast_hot | 0.056 to 0.076 | model beside extracted core |
 | Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -114.1 | fast_hot | -116.7 to -114.1 | model (Leeson estimate) |
-| Logic bench, failed checks (8 cases) | 0 | 0 | | | RTL through d_cosim around the model |
+| Logic bench, failed checks (10 cases) | 0 | 0 | | | RTL through d_cosim around the model |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| Setup slack, slow and fast, 5% derate, ns | at least 0 | 13.55 | slow | | routed logic |
+| Setup slack, slow and fast, 5% derate, ns | at least 0 | 13.50 | slow | | routed logic |
 | Hold slack, slow and fast, 5% derate, ns | at least 0 | 0.10 | fast | | routed logic |
 | Routing violations | 0 | 0 | | | routed logic |
 
-The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot, and every mismatch sample ended on bank 13 and tail 1. gneg gave a gate resonance of 1.38 to 1.41 times the carrier and a gate gain of 2.32 to 2.46 at 2.44 GHz and of 1.78 to 2.02 at the all-on frequency, over the three corners at 0, 27 and 85 C. The largest bank step (span) was 16.4 MHz at typical, 17.7 MHz at slow_cold and 15.1 MHz at fast_hot, each between codes 1 and 2 near the top of the band. Near 2.44 GHz the trim's neighbours gave steps from 7.0 MHz (codes 18 to 19 at fast_hot, a bit-0 step) to 17.6 MHz (codes 7 to 8 at slow_cold), because the bank's bits are not exactly binary (doc/layout.md). The CI run took 110 CPU-minutes and 17.1 minutes of wall time on 8 cores.
+The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot, and every mismatch sample ended on bank 13 and tail 1. Each seed put 1.68 fC on the tank in 10 ps, and the verify run read 1.24 to 1.26 mV right after it. The envelope's ripple over the settled 60 to 140 ns window was at most 0.027% (fast_hot). gneg gave a gate resonance of 1.38 to 1.41 times the carrier and a gate gain of 2.32 to 2.46 at 2.44 GHz and of 1.78 to 2.02 at the all-on frequency, over the three corners at 0, 27 and 85 C. The largest bank step (span) was 16.4 MHz at typical, 17.7 MHz at slow_cold and 15.1 MHz at fast_hot, each between codes 1 and 2 near the top of the band. The CI run took 107 CPU-minutes and 19.4 minutes of wall time on 8 cores, beside other runs.
+
+## Device voltages
+
+The trim's verify run prints the largest voltages across the pair and the off bank switches at the trimmed codes (CI run of d4513d0, extracted core). The kit's SG13G2 Process Specification (section 2.1, NMOS) rates the low-voltage MOS at VGS of at most 1.65 V at 125 C, and the headers of the kit's ngspice model files (sg13g2_moslv_parm.lib) give a maximum drain-source voltage of 1.5 V and safe-operating limits of 1.6 V for VGS, VGD, VGB, VDS, VDB and VSB.
+
+| Largest voltage, V | typical | slow_cold | fast_hot | Rating |
+|---|---|---|---|---|
+| Pair, gate to source | 0.755 | 0.784 | 0.745 | 1.65 |
+| Pair, gate to drain | 0.683 | 0.693 | 0.687 | 1.6 |
+| Pair, drain to source | 0.660 | 0.694 | 0.619 | 1.5 |
+| Off bank switch, drain to source | 0.276 | 0.289 | 0.267 | 1.5 |
+| Off bank switch, drain or source to its grounded gate | 1.346 | 1.233 | 1.465 | 1.6 |
+
+The pair's gates reach 1.81 V above vss at fast_hot (read from the same run's verify waveform), above the model's 1.6 V for gate to bulk. At that instant the device is on and its channel sits near its source, which swings from 0.79 to 1.08 V, so the gate oxide sees at most the 0.75 V above. The model's own limit checks are off by default (SWSOA = 0 in sg13g2_moslv_mod.lib) and were not turned on in these runs.
 
 ## Curves
 
-The curves below, the drift tables and the power by block come from the earlier core (fixed capacitor of 23.2 um, 6 um bank units, five fixed tail units of 0.257 mA, 17 nH gate coils with 8 fF across, and the first merge with ng fingers). They have not been rerun on the re-centred core yet, so they show the shape of each curve but not its figures.
+The curves come from `make model-sweep` and `make curves` on commit d4513d0 (model lines fitted at each corner, transistor points from the model bench at the same corners) and from the typical verify run of the CI run of d4513d0.
 
-Frequency against bank code at tail code 4 (model lines from `make model-sweep`, transistor points from the model bench at the same corners):
+Frequency against bank code at tail code 4:
 
 ![frequency against bank code](curve_frequency.png)
 
-Amplitude against tail code at the bank code nearest 2.44 GHz (model, `make model-sweep`). The grey band is the specification's 0.6 to 0.9 Vpp. The search stops at the first code whose amplitude passes the detector's trip, 0.69 to 0.73 Vpp.
+Amplitude against tail code at the bank code nearest 2.44 GHz (model). The grey band is the specification's 0.6 to 0.9 Vpp. The search stops at the first code whose amplitude passes the detector's trip, 0.69 to 0.73 Vpp.
 
 ![amplitude against tail code](curve_amplitude.png)
 
-Start-up at the trimmed codes at typical, from the trim's verify run of the CI run of commit 5c5cd17 (earlier core, extracted, en raised at t = 0 with 1 mV on the tank):
+Start-up at the trimmed codes at typical, en raised at t = 0 with 1.68 fC on the tank (extracted core):
 
 ![start-up](curve_startup.png)
 
@@ -132,42 +164,38 @@ The drawn core and the routed controller:
 
 ## Drift after a room-temperature trim
 
-The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the earlier extracted core, typical process, run of 2026-12-23, doc/drift.md).
+The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` on commit d4513d0 held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the extracted core, typical process, doc/drift.md).
 
 | Read at | Frequency error, MHz | Amplitude, Vpp |
 |---|---|---|
-| 0 C, 1.2 V | -4.8 | 0.882 |
-| 27 C, 1.2 V | -3.9 | 0.803 |
-| 85 C, 1.2 V | -10.3 | 0.654 |
-| 27 C, 1.08 V | -4.0 | 0.753 |
-| 27 C, 1.32 V | -3.9 | 0.846 |
+| 0 C, 1.2 V | +0.03 | 0.854 |
+| 27 C, 1.2 V | -0.20 | 0.782 |
+| 85 C, 1.2 V | -7.14 | 0.644 |
+| 27 C, 1.08 V | -1.23 | 0.730 |
+| 27 C, 1.32 V | +0.45 | 0.825 |
 
-A search at 27 C holds both the 15 MHz and the 0.6 to 0.9 Vpp limits from 0 to 85 C. A search at 0 C holds up to about 63 C and a search at 85 C down to about 29 C, both limited by the amplitude (the inner ends are interpolated). A part trimmed hot and then cooled reaches 0.99 Vpp at 0 C. We therefore trim at room temperature, and a search at every enable or a tail current that follows the coil's loss is left to a later mode.
-
-## Supply pushing
-
-On the earlier core, with the 27 C codes held, the frequency moves by less than 0.1 MHz from 1.08 to 1.32 V (about 0.3 MHz/V) and the amplitude from 0.753 to 0.846 Vpp (same run as above).
+This part holds both limits from 0 to 85 C. A part whose 27 C trim lands half the bank's largest step (17.6 MHz, codes 1 to 2) below 2.44 GHz reads -15.7 MHz at 85 C (first-order sum of the half step and the drift above) and misses 15 MHz, so we claim the 0 to 85 C hold only for parts that land within about 7.9 MHz below 2.44 GHz. Near 2.44 GHz the steps are 8.3 to 12.8 MHz, which keeps such parts inside. A search at 0 C or at 85 C holds the amplitude window only over part of the range (doc/drift.md), so we trim at room temperature. Temperature and supply together, other processes and mismatch were not read.
 
 ## Power by block
 
-`make power` on the earlier core, at its trimmed codes from the CI run of 1a91a3e (bank 13 and tail 1 at typical, bank 8 and tail 1 at slow_cold, bank 17 and tail 2 at fast_hot), transistors with the extracted core, run of 2026-12-23. Each block's vdd pin sits behind its own current probe in a generated copy of the top level.
+`make power` on commit d4513d0, at the trimmed codes of the CI run of d4513d0 (bank 13 and tail 1 at typical, bank 8 and tail 1 at slow_cold, bank 18 and tail 2 at fast_hot), transistors with the extracted core. Each block's vdd pin sits behind its own current probe in a generated copy of the top level.
 
 | Block | typical, mW | slow_cold, mW | fast_hot, mW |
 |---|---|---|---|
-| Oscillator core with tail (coil centre tap) | 1.932 | 1.547 | 2.722 |
-| Bias | 0.200 | 0.162 | 0.238 |
-| Buffer | 0.947 | 0.685 | 1.200 |
+| Oscillator core with tail (coil centre tap) | 2.000 | 1.598 | 2.891 |
+| Bias | 0.221 | 0.178 | 0.262 |
+| Buffer with its LO level replica | 1.114 | 0.807 | 1.412 |
 | Detector | 0.023 | 0.019 | 0.027 |
 | Comparator | 0.047 | 0.038 | 0.057 |
-| Macro total | 3.150 | 2.451 | 4.244 |
+| Macro total | 3.404 | 2.639 | 4.648 |
 
-With en low the macro draws 117, 107 and 126 uA at the three corners, nearly all of it in the bias block, which keeps the 64 uA tail reference and the mirror gate line up so that a later enable starts at once. On the re-centred core the trim's idle run gave 122, 134 and 144 uA at slow_cold, typical and fast_hot (CI run of c29ca18), with the tail reference at 82.5 uA. The bench supply for the drivers, the reference and the divider model is not included.
+With en low the macro draws 134, 122 and 144 uA at typical, slow_cold and fast_hot, nearly all of it in the bias block, which keeps the 82.5 uA tail reference and the mirror gate line up so that a later enable starts at once. The LO replica and the divider input are off with en low. The bench supply for the drivers, the reference and the divider model is not included.
 
 ## Phase noise (estimate, model)
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The bench noise therefore takes the noise current that drives the tank from .noise at the operating point, the loaded Q from .ac and the tank power from a short transient at the trimmed codes, and puts them into Leeson's formula (doc/noise.md). The figures are estimates and the row phase_noise is a stretch row that gates nothing.
 
-Bench noise in the CI run of c29ca18, at the trimmed codes of the re-centred core (kosvel/noise.py holds them from the trim runs of the same design):
+Bench noise in the CI run of d4513d0, at the trimmed codes (kosvel/noise.py holds them, and they are the codes that the same run's trim chose):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -191,24 +219,28 @@ The coils, bias, buffer, detector and comparator are not drawn yet, so the macro
 
 ## Trim procedure
 
-1. The bank is picked at tail code 4. Transients of 28 ns from a 0.2 V differential kick give the frequency by zero-crossing interpolation over the last 20 ns, and the code nearest 2.44 GHz is chosen.
-2. The search reset is released and en rises. kosvel_ctrl waits 7 clocks, then decides every 3 clocks, stepping the tail code up until the synchronised flag is high (done) or code 7 has no flag (fail). In the trim bench the enable drops 540 ns after it rose where done came early enough for the LO window, and a second search run with the drop at 1020 ns follows otherwise.
-3. The frequency is measured again at the searched tail code, and the bank steps one code at a time while the next code lands nearer 2.44 GHz.
-4. The bank code is stored. The tail code is held by kosvel_ctrl across later enables, and a new search follows a reset.
+On silicon the tester reaches only the macro's and the controller's own pins. The trim bench drives the same pins at each step.
 
-Step 2 takes up to 31 clocks (0.97 us) and needs no tester.
+| Step | What happens | Pins the tester drives | Pins it reads |
+|---|---|---|---|
+| 1 | The bank is picked at tail code 4. Each run measures the frequency over 20 ns by zero-crossing interpolation, and the code nearest 2.44 GHz is chosen | vdd, iref, vthr, en high, test_en high, test_tail = 4, bank[4:0] | lo_p, lo_n through the divider |
+| 2 | test_en falls and the search runs. kosvel_ctrl waits 7 clocks after its synchronised enable, then decides every 3 clocks, stepping the tail code up until the synchronised flag is high (done) or code 7 has no flag (fail) | clk at 32 MHz, rst_n high, en high, test_en low, bank[4:0] | done, fail |
+| 3 | The frequency is measured at the searched tail code, and the bank steps one code at a time while the next code lands nearer 2.44 GHz | bank[4:0], with the controller holding its code | lo_p, lo_n through the divider |
+| 4 | The bank code is stored. The tail code is held by kosvel_ctrl across later enables, and a new search follows a reset or a pulse of test_en | | |
+
+In the trim bench the frequency runs of steps 1 and 3 and the verify run set the tail code through test_en and test_tail, because each run starts from its own operating point. Step 2 runs the controller through d_cosim with test_en low. The enable drops 540 ns after it rose where done came early enough for the LO window, and a second search run with the drop at 1020 ns follows otherwise. Step 2 takes up to 31 clocks (0.97 us) from the synchronised enable.
 
 ## What the integrator supplies
 
 - iref, 25 uA into the pin, from a high-impedance source.
 - vthr, 0.127 V through up to 10 kohm.
-- The 32 MHz search clock, and rst_n for kosvel_ctrl.
-- en for the macro and the controller, from the same source.
+- The 32 MHz search clock, rst_n for kosvel_ctrl, and test_en and test_tail for production trim (test_en low in operation).
+- en for the macro and the controller, one net. Any en-low pulse restarts the controller's wait, so the detector's reset is never missed (doc/en_pulse.md).
 - Supply decoupling beyond the macro's own 10 pF, and the bank code from the trim's storage.
 - The tank coil and the two gate coils, matching the models under Coils, and the divider that loads lo_p and lo_n.
 
 ## Stability and start-up
 
 - The oscillator is the only loop. Its start-up is shown by the trim's verify run at every corner and sample (startup_time, restart_time), and its single mode by the spectra of the same run (single_mode).
-- No block has an amplifier in feedback. The buffer is a pair of open-loop source followers, the detector's followers are open loop, and the comparator is an open-loop preamplifier and gain stage.
+- No block has an amplifier in feedback. The buffer is a pair of open-loop source followers with a diode-connected level replica, the detector's followers are open loop, and the comparator is an open-loop preamplifier and gain stage.
 - No block is self-biased. The bias block mirrors iref, which the integrator supplies. The comparator has a bias-off default that holds flag low while its sink is off, and the trim's search run shows flag low while en is low and through the wait after enable (flag_while_disabled and flag_in_wait are 0 at every corner).

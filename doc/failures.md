@@ -169,3 +169,31 @@ With the leads drawn as separate 16 pH inductors between the core's ports and th
 
 - Cause: each lead's inductance and the capacitance between the spiral's turns formed a node that rings near 250 GHz with almost no damping, and the integrator cut its steps to follow it.
 - Fix: the leads add their inductance and resistance to the spiral's series arms (the tank's halves keep their mutual inductance), and the shunt elements sit at the ports. The run takes 28.1 CPU-seconds and its frequency moves by 0.3 MHz.
+
+## Divider input starved at slow_cold
+
+Every row passed, but at slow_cold the buffer's NMOS followers put lo_p and lo_n at 0.37 V, so the divider-input pair carried 11.5 uA and its own output swung 62 mVpp (benches/buffer.sp on the earlier buffer), against 121 uA and 0.343 Vpp at typical. lo_vpp reads the swing at the divider's gates and passed.
+
+- Cause: the followers' level is vdd minus an NMOS VGS with body effect, which is largest at ss, 1.08 V and 0 C, and the divider's tail resistor leaves it no room below that.
+- Fix: the followers are AC-coupled into lo_p and lo_n, and lo is biased from a replica of the divider pair over a copy of its tail resistor, so the level follows the NMOS threshold and the rppd corner instead of the supply. The row divider_swing now holds the pair's own output.
+
+## Replica at the divider's balance current set the level too low
+
+The first replica carried one side's balance current (66.7 uA) and still left the divider 19 to 35% below the current it aims for.
+
+- Cause: the replica's drains sit at its gates, near 0.55 V, while the divider's drains sit near vdd, and at the same gate voltage the short device carries more current at the higher drain voltage. Under the LO's swing the divider's mean tail current is a further 1.2 to 1.35 times its balance current.
+- Fix: the replica is fed 87.5 uA, sized for both effects at typical. The divider's current still spreads from 114 to 167 uA over the corners.
+
+## Short en pulse left the search one code high
+
+With a 15 ns en-low pulse between two falling clock edges at typical, the search ended at tail code 2 where it ends at code 1 without the pulse (make en-pulse on the earlier RTL).
+
+- Cause: the detector resets its hold nodes while en is low, so the flag dropped, but the controller samples en on clock edges and never saw the pulse. The next decision read the low flag and stepped once more.
+- Fix: en low clears the controller's en synchroniser at once, so every en-low pulse restarts the 7-clock wait from the held code, and the decision waits for the detector to recover.
+
+## Seed pulse of 100 ps left 0.67 mV
+
+The first charge seed put 1.68 fC on the tank over 100 ps, and the differential peaked at 0.67 mV instead of about 1 mV.
+
+- Cause: 100 ps is a quarter of the 2.44 GHz period, so the tank swung back while the charge was still arriving.
+- Fix: the same charge arrives in 10 ps, and the differential reads about 1.2 mV right after it, because the gate paths take their share of the charge only once their coils conduct.
