@@ -184,6 +184,20 @@ module tb_kosvel_ctrl;
       clocks = edges - start;
   endtask
 
+  // As wait_end, with the code moving by at most one step at each edge.
+  task automatic follow_search(input int start, output int clocks);
+    logic [2:0] held;
+    held = tail;
+    clocks = -1;
+    while (edges - start < TIMEOUT && done !== 1'b1 && fail !== 1'b1) begin
+      tick();
+      check(tail === held || tail === held + 3'd1, $sformatf("code jumped from %0d to %0d", held, tail));
+      held = tail;
+    end
+    if (done === 1'b1 || fail === 1'b1)
+      clocks = edges - start;
+  endtask
+
   task automatic wait_code(input int start, input int code, output int clocks);
     clocks = -1;
     while (edges - start < TIMEOUT && tail !== 3'(code))
@@ -364,14 +378,7 @@ module tb_kosvel_ctrl;
     pulse_reset();
     start = edges;
     check_result(0, 1'b0, 1'b0);
-    held_tail = 3'd0;
-    while (edges - start < TIMEOUT && done !== 1'b1 && fail !== 1'b1) begin
-      tick();
-      check(tail === held_tail || tail === held_tail + 3'd1,
-            $sformatf("code jumped from %0d to %0d", held_tail, tail));
-      held_tail = tail;
-    end
-    clocks = done === 1'b1 || fail === 1'b1 ? edges - start : -1;
+    follow_search(start, clocks);
     check_result(2, 1'b1, 1'b0);
     // Reset release takes two edges, then en passes its synchroniser.
     check(clocks == 10 + 3 * 2, $sformatf("fresh search ended %0d clocks after rst_n rose, expected %0d",
@@ -455,14 +462,7 @@ module tb_kosvel_ctrl;
     wait_code(start, 1, clocks);
     // Reset release takes two edges, then en passes its synchroniser.
     check(clocks == 10, $sformatf("first step %0d clocks after the release, expected 10", clocks));
-    held_tail = tail;
-    while (edges - start < TIMEOUT && done !== 1'b1 && fail !== 1'b1) begin
-      tick();
-      check(tail === held_tail || tail === held_tail + 3'd1,
-            $sformatf("code jumped from %0d to %0d", held_tail, tail));
-      held_tail = tail;
-    end
-    clocks = done === 1'b1 || fail === 1'b1 ? edges - start : -1;
+    follow_search(start, clocks);
     check_result(3, 1'b1, 1'b0);
     check(clocks == 10 + 3 * 3, $sformatf("search ended %0d clocks after the release, expected %0d",
                                           clocks, 10 + 3 * 3));
