@@ -1,3 +1,4 @@
+import json
 import os
 import pya
 
@@ -28,6 +29,7 @@ CAP_PITCH = 8.0
 BANK_ROW_UNITS = 8
 
 OUTPUT = "build/layout/kosvel_core.gds"
+TERMINALS = "build/layout/kosvel_core_terminals.json"
 STDCELL_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                            "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
@@ -67,6 +69,11 @@ class Core:
         self.spines = {}
         self.straps = {}
         self.wide = set()
+        self.terminals = []
+
+    def terminal(self, net, layer, box, **device):
+        self.terminals.append({"net": net, "layer": layer, "box": [round(v, 4) for v in box],
+                               "device": device})
 
     # PRIMITIVES
     def rect(self, layer, x1, y1, x2, y2):
@@ -210,6 +217,9 @@ class Core:
         for k in range(fingers + 1):
             net = even if k % 2 == 0 else odd
             cx = x + 0.15 + k * pitch
+            self.terminal(net, "M1", (cx - 0.08, y, cx + 0.08, y + finger), type="nmos", gate=gate,
+                          nets=sorted({even, odd}), finger=finger, length=length, fingers=fingers,
+                          origin=[round(x, 4), round(y, 4)])
             if sides[net] is None:
                 self.straps.setdefault(net, []).append(cx)
             elif net in self.wide:
@@ -514,6 +524,9 @@ def build():
                 core.stack("TM1", "TM2", center, cap_y + BANK_CAP / 2, top_cuts=2)
                 centers.append(center)
                 net = "%s%d" % (prefix, bit) if isinstance(bit, int) else (plate if bit is None else None)
+                if isinstance(bit, int):
+                    core.terminal(net, "M5", (x - 0.6, cap_y - 0.6, x + BANK_CAP + 0.6, cap_y + BANK_CAP + 0.6),
+                                  type="cmim", top=plate, size=BANK_CAP)
                 if net is None and k == 0 and plate in nets:
                     net = plate
                 if net:
@@ -611,8 +624,14 @@ def label_ports(core, plan, edge):
             ["bank%d" % b for b in range(BANK_BITS)]:
         spine = core.spines[net]
         core.label(net, "M3", spine["x"], sum(spine["span"]) / 2)
+        if net in ("vdd", "vss"):
+            half = spine["width"] / 2
+            core.terminal(net, "M3", (spine["x"] - half, spine["span"][0], spine["x"] + half, spine["span"][1]),
+                          type="pin")
     core.label("outp", "TM2", -plan["riser_x"], edge + 1.0)
     core.label("outn", "TM2", plan["riser_x"], edge + 1.0)
+    for net, x in (("outp", -plan["riser_x"]), ("outn", plan["riser_x"])):
+        core.terminal(net, "TM2", (x - 2.0, edge, x + 2.0, edge + 2.0), type="port")
     core.label("gp", "TM2", plan["pair_left"] - 9.5, edge + 1.0)
     core.label("gn", "TM2", plan["pair_right"] + 9.5, edge + 1.0)
 
@@ -624,6 +643,9 @@ def main():
     label_ports(core, plan, edge)
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     core.layout.write(OUTPUT)
+    with open(TERMINALS, "w") as stream:
+        json.dump({"generated": "layout/core.py", "cell": "kosvel_core", "terminals": core.terminals},
+                  stream, indent=1)
 
 
 main()
