@@ -23,10 +23,11 @@ BIAS_LENGTH = 40.0
 # FLOORPLAN
 MIDDLE = 30.0                        # half width of the bank's middle column
 SPINES = 12.0                        # width of the bank's spine zone on either side
-ARRAY_COLUMNS = 4                    # without the ring of dummies
-ARRAY_ROWS = 8
-CAP_PITCH = 8.0
 BANK_ROW_UNITS = 8
+UNIT_PITCH = 7.5                     # bank slot, a capacitor above and below each switch
+BANK_UPPER = 13.8                    # upper capacitor of a bank row over its lower one
+BANK_ROW_PITCH = 21.2
+VSS_BUS = 3.0                        # 6 mA on Metal2, lifted to TopMetal1
 
 OUTPUT = "build/layout/kosvel_core.gds"
 TERMINALS = "build/layout/kosvel_core_terminals.json"
@@ -246,24 +247,31 @@ class Core:
         self.column(x + TIE / 2, y0 + TIE / 2, channel, "vss", width=0.26)
         return TIE
 
-    def row(self, name, y, finger, length, elements, top, bottom, sides, center=0.0):
+    def row(self, name, y, finger, length, elements, top, bottom, sides, center=0.0, positions=None):
         """Places a row of nmos and ties centred on x=center with its own top and bottom channels.
 
-        sides maps a diffusion net to "top", "bottom" or None (a strap over the devices)."""
+        sides maps a diffusion net to "top", "bottom" or None (a strap over the devices).
+        positions, if given, holds the centre of every element instead of packing them."""
         self.row_channels = {"top": name + "_top", "bottom": name + "_bottom"}
         top_end = self.channel(name + "_top", y + finger + MARGIN - TRACK / 2 - 0.15, top, 1)
         bottom_end = self.channel(name + "_bottom", y - MARGIN + TRACK / 2 + 0.15, bottom, -1)
         resolved = {net: (self.row_channels[side] if side else None) for net, side in sides.items()}
         self.straps = {}
+        self.centers = []
         x = center - row_width(elements, length) / 2
         previous = None
-        for element in elements:
-            if previous is not None:
+        for index, element in enumerate(elements):
+            if positions is not None:
+                size = TIE if element[0] == "tie" else device_width(element[1], length)
+                x = positions[index] - size / 2
+            elif previous is not None:
                 x += TIE_GAP if "tie" in (element[0], previous) else GAP
             if element[0] == "tie":
+                self.centers.append(x + TIE / 2)
                 x += self.tie(x, y, finger, resolved["vss"])
             else:
                 _, fingers, even, odd, gate, gate_side = element
+                self.centers.append(x + device_width(fingers, length) / 2)
                 x += self.nmos(x, y, finger, length, fingers, even, odd, gate, gate_side, resolved)
             previous = element[0]
         return top_end, bottom_end
@@ -303,28 +311,129 @@ def symmetric_order(counts, center):
     return half + middle + list(reversed(half))
 
 
-def centroid_grid(columns, rows, counts):
-    """Bits on an array in point-symmetric pairs; the smallest bit takes one cell of the
-    central pair and a dummy (None) the other."""
-    cx, cy = (columns - 1) / 2, (rows - 1) / 2
-    cells = sorted(((c, r) for r in range(rows) for c in range(columns)),
-                   key=lambda p: ((p[0] - cx) ** 2 + (p[1] - cy) ** 2, p[1], p[0]))
-    pairs, seen = [], set()
-    for cell in cells:
-        if cell not in seen:
-            other = (columns - 1 - cell[0], rows - 1 - cell[1])
-            seen.update([cell, other])
-            pairs.append((cell, other))
-    names = sorted(counts, key=lambda n: counts[n])
-    grid = {pairs[0][0]: names[0], pairs[0][1]: None}
-    quota = {n: counts[n] // 2 for n in names[1:]}
-    taken = {n: 0 for n in quota}
-    for pair in pairs[1:]:
-        open_names = [n for n in quota if taken[n] < quota[n]]
-        name = max(open_names, key=lambda n: ((quota[n] - taken[n]) / quota[n], quota[n]))
-        taken[name] += 1
-        grid[pair[0]] = grid[pair[1]] = name
-    return grid
+def channel_height(nets):
+    return sum(width + PITCH - TRACK for _, width in nets)
+
+
+def link(core, x, low, high, width=0.8):
+    """Two tracks on Metal2 joined by a Metal3 strap with two cuts at each end."""
+    core.rect("M3", x - width / 2, low["y"] - 0.15, x + width / 2, high["y"] + 0.15)
+    for dx in (-0.24, 0.24):
+        core.cut("M2", x + dx, low["y"])
+        core.cut("M2", x + dx, high["y"])
+    low["xs"].append(x)
+    high["xs"].append(x)
+
+
+def via_bar(core, x1, y1, x2, y2, top="M5"):
+    """A Metal2 bar lifted to the given metal with full via arrays."""
+    layers = METALS[1:METALS.index(top) + 1]
+    for layer in layers:
+        core.rect(layer, x1, y1, x2, y2)
+    for lower in layers[:-1]:
+        core.array(CUTS[lower], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.19, 0.29)
+
+
+def wide_strip(core, x, y_from, y_bar, bar, width=0.74):
+    """A switch strip widened beyond the device and landed on its Metal2 bar with a Via1 array."""
+    up = bar[0] > y_from
+    edge = y_from + (0.25 if up else -0.75)
+    far = bar[1] if up else bar[0]
+    core.rect("M1", x - 0.08, y_from + (-0.2 if up else 0.2), x + 0.08, edge)
+    core.rect("M1", x - width / 2, edge, x + width / 2, far)
+    low, high = (max(edge, bar[0]), bar[1]) if up else (bar[0], min(edge, bar[1]))
+    core.array("Via1", x - width / 2 + 0.06, low + 0.06, x + width / 2 - 0.06, high - 0.06, 0.19, 0.22)
+
+
+def bank_row(core, y0, flip, slots, index):
+    """One row of bank units, each a switch between its two capacitors stacked above and below it.
+
+    A slot holds a bit number or None for a dummy, whose plates are tied to the top-plate net."""
+    lower_plate, upper_plate = ("outp", "outn") if flip else ("outn", "outp")
+    lower_prefix, upper_prefix = ("a", "b") if flip else ("b", "a")
+    present = sorted({b for b in slots if b is not None}, reverse=True)
+    lower_name, upper_name = "bankrow%d_low" % index, "bankrow%d_high" % index
+    lower_nets = ["vss"] + ["bank%d" % b for b in present] + [lower_prefix + str(b) for b in present]
+    for k, net in enumerate(lower_nets):
+        core.tracks[(lower_name, net)] = {"y": y0 + 0.45 + k * PITCH, "width": TRACK, "xs": [], "layer": "M2"}
+    for k, b in enumerate(present):
+        core.tracks[(upper_name, upper_prefix + str(b))] = {"y": y0 + BANK_UPPER + 0.3 + k * PITCH,
+                                                          "width": TRACK, "xs": [], "layer": "M2"}
+    switch_y = y0 + 8.7
+    lower_bar = (y0 + 6.45, y0 + 8.05)
+    upper_bar = (y0 + 11.55, y0 + 13.15)
+    for slot, bit in enumerate(slots):
+        cx = (slot - (len(slots) - 1) / 2) * UNIT_PITCH
+        for cap_y, plate, prefix in ((y0, lower_plate, lower_prefix), (y0 + BANK_UPPER, upper_plate, upper_prefix)):
+            x = cx - BANK_CAP / 2
+            core.place("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, x, cap_y)
+            core.stack("TM1", "TM2", cx, cap_y + BANK_CAP / 2, top_cuts=2)
+            if bit is not None:
+                core.terminal(prefix + str(bit), "M5", (x - 0.6, cap_y - 0.6, x + BANK_CAP + 0.6, cap_y + BANK_CAP + 0.6),
+                              type="cmim", top=plate, size=BANK_CAP)
+
+        # substrate tie in every slot
+        tie_x = cx - 3.67
+        core.place("ptap1", {"w": um(TIE), "l": um(TIE)}, tie_x, switch_y + 1.25 - TIE / 2)
+        core.column(tie_x + TIE / 2, switch_y + 1.25, lower_name, "vss", width=0.26)
+
+        if bit is None:
+            # the stacks' TopMetal1 keeps 0.6 um from the capacitor edges (MIM.e)
+            for stack_y, plate_edge, cap_y in ((y0 + 7.6, y0 + 6.3, y0), (y0 + 12.0, y0 + 13.25, y0 + BANK_UPPER)):
+                core.rect("M5", cx - 1.3, min(stack_y, plate_edge), cx + 1.3, max(stack_y, plate_edge) + 0.8)
+                core.stack("M5", "TM1", cx, stack_y)
+                core.rect("TM1", cx - 1.3, min(stack_y - 1.3, cap_y + 1.0), cx + 1.3,
+                          max(stack_y + 1.3, cap_y + BANK_CAP - 1.0))
+            continue
+
+        # switch, even strips up and odd strips down
+        left = cx - device_width(BANK_SWITCH_FINGERS, MIN_LENGTH) / 2
+        core.place("nmos", {"w": um(BANK_SWITCH_FINGER * BANK_SWITCH_FINGERS), "l": um(MIN_LENGTH),
+                            "ng": str(BANK_SWITCH_FINGERS)}, left, switch_y)
+        for k in range(BANK_SWITCH_FINGERS + 1):
+            x = left + 0.15 + k * (MIN_LENGTH + 0.38)
+            net = (upper_prefix if k % 2 == 0 else lower_prefix) + str(bit)
+            core.terminal(net, "M1", (x - 0.08, switch_y, x + 0.08, switch_y + BANK_SWITCH_FINGER), type="nmos",
+                          gate="bank%d" % bit, nets=sorted({"a%d" % bit, "b%d" % bit}), finger=BANK_SWITCH_FINGER,
+                          length=MIN_LENGTH, fingers=BANK_SWITCH_FINGERS, origin=[round(left, 4), round(switch_y, 4)])
+            if k % 2 == 0:
+                wide_strip(core, x, switch_y + BANK_SWITCH_FINGER, None, upper_bar)
+            else:
+                wide_strip(core, x, switch_y, None, lower_bar)
+        for bar, plate_edge in ((lower_bar, y0 + 6.3), (upper_bar, y0 + BANK_UPPER - 0.55)):
+            via_bar(core, cx - 2.6, bar[0], cx + 2.6, bar[1])
+            core.rect("M5", cx - 2.6, min(bar[0], plate_edge), cx + 2.6, max(bar[1], plate_edge))
+
+        # bias links on Metal3 stubs
+        lower_track = core.track(lower_name, lower_prefix + str(bit))
+        core.rect("M3", cx - 2.2, lower_track["y"] - 0.15, cx - 1.8, lower_bar[0] + 0.1)
+        core.cut("M2", cx - 2.0, lower_track["y"])
+        lower_track["xs"].append(cx - 2.0)
+        upper_track = core.track(upper_name, upper_prefix + str(bit))
+        core.rect("M3", cx - 2.2, upper_bar[1] - 0.1, cx - 1.8, upper_track["y"] + 0.15)
+        core.cut("M2", cx - 2.0, upper_track["y"])
+        upper_track["xs"].append(cx - 2.0)
+
+        # gate bar under the device, contacted beyond its last strip
+        width = device_width(BANK_SWITCH_FINGERS, MIN_LENGTH)
+        bar = (switch_y - 0.48, switch_y - 0.18)
+        contact_x, contact_y = left + width + 0.33, (bar[0] + bar[1]) / 2
+        core.rect("GatPoly", left + 0.34, bar[0], contact_x + 0.15, bar[1])
+        core.rect("Cont", contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
+        core.rect("M1", contact_x - 0.13, contact_y - 0.13, contact_x + 0.13, contact_y + 0.13)
+        core.column(contact_x, contact_y, lower_name, "bank%d" % bit, width=0.2)
+
+
+def bank_slots():
+    """Four rows of eight units, half of every bit in each pair of rows, bits 1 and 0 near the centre."""
+    rows = []
+    for index in range(4):
+        counts = {"4": 4, "3": 2, "2": 1, ("1" if index in (1, 2) else ("0" if index == 0 else "x")): 1}
+        order = symmetric_order(counts, [])
+        if index >= 2:
+            order = list(reversed(order))
+        rows.append([None] + [None if name == "x" else int(name) for name in order] + [None])
+    return rows
 
 
 def build():
@@ -334,19 +443,38 @@ def build():
     leg_list = ["f", "t2", "t1", "t0"]
     bits = list(range(BANK_BITS))
 
+    # TAIL ORDER
+    order = symmetric_order(legs, ["diode"])
+    names = ["tie", "dummy"]
+    for index, name in enumerate(order):
+        names.append(name)
+        if index % 4 == 3 and index < len(order) - 1:
+            names.append("tie")
+    names += ["dummy", "tie"]
+    mirror = []
+    for name in names:
+        if name == "tie":
+            mirror.append(("tie",))
+        elif name == "dummy":
+            mirror.append(("nmos", 1, "vss", "vss", "vss", "bottom"))
+        elif name == "diode":
+            mirror.append(("nmos", 1, "s0", "itail", "itail", "bottom"))
+        else:
+            mirror.append(("nmos", TAIL_UNIT_FINGERS, "c" + name, "src", "itail", "bottom"))
+    tail_half = row_width(mirror, TAIL_LENGTH) / 2
+
     # SPINES
-    tail_x = -MIDDLE - SPINES - 20.0
-    bank_x = -MIDDLE - SPINES + 0.6
-    tail_nets = ["itail", "en", "tail0", "tail1", "tail2", "s0", "r0"] + \
-        ["c" + leg for leg in leg_list] + ["e" + leg for leg in leg_list]
-    for index, net in enumerate(tail_nets):
-        core.spine(net, tail_x + index * PITCH * 1.2)
-    core.spine("vss", bank_x, width=1.0)
-    core.spine("vdd", bank_x + 1.4, width=1.0)
+    vss_x = -tail_half - 2.5
+    vdd_x = vss_x + 1.3
+    core.spine("vss", vss_x, width=1.0)
+    core.spine("vdd", vdd_x, width=1.0)
+    for index, net in enumerate(["itail", "en", "tail0", "tail1", "tail2"]):
+        core.spine(net, vss_x - 1.5 - index * 0.72)
+    edge_x = vss_x - 1.5 - 4 * 0.72 - 1.0
     for bit in bits:
-        core.spine("bank%d" % bit, bank_x + 2.6 + bit * 0.8)
-        core.spine("a%d" % bit, bank_x + 6.6 + bit * 0.8)
-        core.spine("b%d" % bit, MIDDLE + SPINES - 0.6 - bit * 0.8)
+        core.spine("bank%d" % bit, -38.4 - 0.8 * bit)
+        core.spine("a%d" % bit, -38.4 - 0.8 * (bit + BANK_BITS))
+        core.spine("b%d" % bit, 38.4 + 0.8 * bit)
 
     # PAIR
     pair = [("tie",), ("nmos", 2, "vss", "vss", "vss", "top")]
@@ -361,91 +489,106 @@ def build():
     pair += [("nmos", 2, "vss", "vss", "vss", "top"), ("tie",)]
     pair_y = 5.0
     core.wide = {"outp", "outn"}
+    # gn has a vss track beside it as gp has, so both gate lines see the same neighbours
     pair_top, _ = core.row("pair", pair_y, PAIR_FINGER, MIN_LENGTH, pair,
-                           [("outp", 2.0), ("gp", TRACK), ("vss", TRACK)], [("outn", 2.0), ("gn", TRACK)],
+                           [("outp", 2.0), ("gp", TRACK), ("vss", TRACK)],
+                           [("outn", 2.0), ("gn", TRACK), ("vss", TRACK)],
                            {"src": None, "outp": "top", "outn": "bottom", "vss": "top"})
     core.wide = set()
-    src_y = pair_y + PAIR_FINGER / 2
-    core.strap("pair_src", "src", src_y, PAIR_FINGER - 1.2)
     pair_left = -row_width(pair, MIN_LENGTH) / 2
     pair_right = -pair_left
+    core.track("pair_bottom", "vss")["xs"].extend([pair_left, pair_right])
+    src_y = pair_y + PAIR_FINGER / 2
+    core.strap("pair_src", "src", src_y, PAIR_FINGER - 1.2)
     riser_x = pair_right + 3.0
 
-    # TAIL: MIRROR, LEG SWITCHES, ENABLES
-    order = symmetric_order(legs, ["diode"])
-    mirror = [("tie",), ("nmos", 1, "vss", "vss", "vss", "top")]
-    for index, name in enumerate(order):
-        if name == "diode":
-            mirror.append(("nmos", 1, "s0", "itail", "itail", "top"))
-        else:
-            mirror.append(("nmos", TAIL_UNIT_FINGERS, "c" + name, "src", "itail", "top"))
-        if index % 4 == 3 and index < len(order) - 1:
-            mirror.append(("tie",))
-    mirror += [("nmos", 1, "vss", "vss", "vss", "top"), ("tie",)]
-    mirror_bottom = [("c" + leg, TRACK) for leg in leg_list] + [("s0", TRACK)]
-    mirror_y = pair_top + 3.0 + MARGIN + len(mirror_bottom) * PITCH
-    sides = {"src": None, "s0": "bottom", "itail": "top", "vss": "top"}
-    sides.update({"c" + leg: "bottom" for leg in leg_list})
-    mirror_top, _ = core.row("mirror", mirror_y, TAIL_FINGER, TAIL_LENGTH, mirror,
-                             [("itail", TRACK), ("vss", TRACK)], mirror_bottom, sides)
+    # TAIL: MIRROR, LEG SWITCHES, ENABLES, ONE UNIT ABOVE ANOTHER
+    # Each unit's current runs straight up through its own switch and enable to the vss bus; the tracks
+    # between the rows join a leg's units for LVS and carry almost nothing.
+    mirror_top = [("c" + leg, 0.6) for leg in leg_list] + [("s0", TRACK)]
+    mirror_bottom = [("itail", TRACK), ("vss", TRACK)]
+    mirror_y = pair_top + 3.0 + MARGIN + channel_height(mirror_bottom)
+    sides = {"src": None, "s0": "top", "itail": "bottom", "vss": "bottom"}
+    sides.update({"c" + leg: "top" for leg in leg_list})
+    mirror_end, _ = core.row("mirror", mirror_y, TAIL_FINGER, TAIL_LENGTH, mirror, mirror_top, mirror_bottom, sides)
+    centers = list(core.centers)
     mirror_src = mirror_y + TAIL_FINGER / 2
     core.strap("mirror_src", "src", mirror_src, TAIL_FINGER - 1.2)
 
-    switch = [("tie",), ("nmos", 2, "vss", "vss", "vss", "top")]
-    for leg in leg_list:
-        switch.append(("nmos", TAIL_UNIT_FINGERS * legs[leg], "e" + leg, "c" + leg,
-                       leg_gates[leg], "bottom"))
-    switch += [("nmos", 1, "r0", "s0", "vdd", "bottom"), ("nmos", 2, "vss", "vss", "vss", "top"), ("tie",)]
-    switch_top = [("c" + leg, TRACK) for leg in leg_list] + [("s0", TRACK), ("vss", TRACK)]
-    switch_bottom = [("e" + leg, TRACK) for leg in leg_list] + \
-        [("r0", TRACK), ("vdd", TRACK), ("tail2", TRACK), ("tail1", TRACK), ("tail0", TRACK)]
-    switch_y = mirror_top + 1.0 + MARGIN + len(switch_bottom) * PITCH
-    sides = {"vss": "top", "s0": "top", "r0": "bottom"}
-    sides.update({"c" + leg: "top" for leg in leg_list})
-    sides.update({"e" + leg: "bottom" for leg in leg_list})
-    switch_end, _ = core.row("switch", switch_y, SWITCH_FINGER, MIN_LENGTH, switch,
-                             switch_top, switch_bottom, sides)
-
-    enable = [("tie",), ("nmos", 2, "vss", "vss", "vss", "bottom")]
-    for leg in leg_list:
-        enable.append(("nmos", TAIL_UNIT_FINGERS * legs[leg], "vss", "e" + leg, "en", "bottom"))
-    enable += [("nmos", 1, "vss", "r0", "vdd", "bottom"), ("nmos", 2, "vss", "vss", "vss", "bottom"),
-               ("tie",)]
-    enable_top = [("e" + leg, TRACK) for leg in leg_list] + [("r0", TRACK)]
-    enable_bottom = [("vss", TRACK), ("en", TRACK), ("vdd", TRACK)]
-    enable_y = switch_end + 1.0 + MARGIN + len(enable_bottom) * PITCH
-    sides = {"vss": "bottom", "r0": "top"}
-    sides.update({"e" + leg: "top" for leg in leg_list})
-    tail_end, _ = core.row("enable", enable_y, SWITCH_FINGER, MIN_LENGTH, enable,
-                           enable_top, enable_bottom, sides)
-
-    # BANK SWITCHES
-    rows = []
-    units = [b for b in reversed(bits) if 2 ** b >= BANK_ROW_UNITS for _ in range(2 ** b)]
-    while units:
-        rows.append(units[:BANK_ROW_UNITS])
-        units = units[BANK_ROW_UNITS:]
-    small = {b: 2 ** b for b in bits if 2 ** b < BANK_ROW_UNITS}
-    rows.append([int(n) for n in symmetric_order({str(b): c for b, c in small.items()}, [])])
-    y = tail_end + 2.0
-    for number, units in enumerate(rows):
-        present = sorted(set(units), reverse=True)
-        elements = [("tie",), ("nmos", 2, "vss", "vss", "vss", "top")]
-        for index, bit in enumerate(units):
-            elements.append(("nmos", BANK_SWITCH_FINGERS, "a%d" % bit, "b%d" % bit, "bank%d" % bit, "top"))
-            if index == len(units) // 2 - 1 and len(units) > 4:
+    def unit_row(kind):
+        elements = []
+        for name in names:
+            if name == "tie":
                 elements.append(("tie",))
-        elements += [("nmos", 2, "vss", "vss", "vss", "top"), ("tie",)]
-        top = [("a%d" % b, TRACK) for b in present] + [("bank%d" % b, TRACK) for b in present] + \
-            [("vss", TRACK)]
-        bottom = [("b%d" % b, TRACK) for b in present]
-        sides = {"vss": "top"}
-        sides.update({"a%d" % b: "top" for b in present})
-        sides.update({"b%d" % b: "bottom" for b in present})
-        row_y = y + MARGIN + len(bottom) * PITCH
-        y, _ = core.row("bank%d" % number, row_y, BANK_SWITCH_FINGER, MIN_LENGTH, elements, top, bottom, sides)
-        y += 1.0
-    switches_end = y
+            elif name == "dummy":
+                elements.append(("nmos", 1, "vss", "vss", "vss", "top"))
+            elif kind == "switch":
+                elements.append(("nmos", 1, "r0", "s0", "vdd", "top") if name == "diode" else
+                                ("nmos", TAIL_UNIT_FINGERS, "e" + name, "c" + name, leg_gates[name], "top"))
+            else:
+                elements.append(("nmos", 1, "vss", "r0", "vdd", "top") if name == "diode" else
+                                ("nmos", TAIL_UNIT_FINGERS, "vss", "e" + name, "en", "top"))
+        return elements
+
+    switch_bottom = [("c" + leg, 0.6) for leg in leg_list] + [("s0", TRACK)]
+    switch_top = [("e" + leg, 0.6) for leg in leg_list] + [("r0", TRACK), ("tail2", TRACK), ("tail1", TRACK),
+                                                          ("tail0", TRACK), ("vdd", TRACK), ("vss", TRACK)]
+    switch_y = mirror_end + 1.0 + MARGIN + channel_height(switch_bottom)
+    sides = {"vss": "top", "s0": "bottom", "r0": "top"}
+    sides.update({"c" + leg: "bottom" for leg in leg_list})
+    sides.update({"e" + leg: "top" for leg in leg_list})
+    switch_end, _ = core.row("switch", switch_y, SWITCH_FINGER, MIN_LENGTH, unit_row("switch"),
+                             switch_top, switch_bottom, sides, positions=centers)
+
+    enable_bottom = [("e" + leg, 0.6) for leg in leg_list] + [("r0", TRACK)]
+    enable_top = [("vss", VSS_BUS), ("en", TRACK), ("vdd", TRACK)]
+    enable_y = switch_end + 1.0 + MARGIN + channel_height(enable_bottom)
+    sides = {"vss": "top", "r0": "bottom"}
+    sides.update({"e" + leg: "bottom" for leg in leg_list})
+    tail_end, _ = core.row("enable", enable_y, SWITCH_FINGER, MIN_LENGTH, unit_row("enable"),
+                           enable_top, enable_bottom, sides, positions=centers)
+
+    for name, x in zip(names, centers):
+        if name in ("tie", "dummy"):
+            continue
+        lower, upper = ("s0", "r0") if name == "diode" else ("c" + name, "e" + name)
+        link(core, x, core.track("mirror_top", lower), core.track("switch_bottom", lower))
+        link(core, x, core.track("switch_top", upper), core.track("enable_bottom", upper))
+
+    # vss bus lifted to TopMetal1 over the enable row and taken to the cell's edge
+    bus = core.track("enable_top", "vss")
+    bus_left, bus_right = min(bus["xs"]) - 0.4, max(bus["xs"]) + 0.4
+    half = VSS_BUS / 2
+    core.tower(bus_left, bus["y"] - half, bus_right, bus["y"] + half, top="TM1", height=VSS_BUS - 0.4)
+    core.rect("TM1", edge_x, bus["y"] - half + 0.2, bus_left + 1.0, bus["y"] + half - 0.2)
+    vss_pin = (edge_x, bus["y"] - half + 0.2, edge_x + 2.0, bus["y"] + half - 0.2)
+    vdd_y = bus["y"] + half + 3.5
+    core.stack("M3", "TM1", vdd_x, vdd_y, columns=2, rows=4)
+    core.rect("TM1", edge_x, vdd_y - half + 0.2, vdd_x + 0.8, vdd_y + half - 0.2)
+    core.tracks[("vdd_rail", "vdd")] = {"y": vdd_y, "width": TRACK, "xs": [vdd_x], "layer": "M2"}
+    vdd_pin = (edge_x, vdd_y - half + 0.2, edge_x + 2.0, vdd_y + half - 0.2)
+
+    # BANK
+    array_y = vdd_y + half + 3.0
+    rows = bank_slots()
+    for index, slots in enumerate(rows):
+        bank_row(core, array_y + index * BANK_ROW_PITCH, index % 2 == 1, slots, index)
+
+    # top plates of every capacitor row joined on TopMetal2, outp out to the left riser and outn to the right
+    array_half = len(rows[0]) * UNIT_PITCH / 2
+    cap_rows = []
+    for index in range(len(rows)):
+        y0 = array_y + index * BANK_ROW_PITCH
+        flip = index % 2 == 1
+        cap_rows.append((y0 + BANK_CAP / 2, "outp" if flip else "outn"))
+        cap_rows.append((y0 + BANK_UPPER + BANK_CAP / 2, "outn" if flip else "outp"))
+    for position, (y, net) in enumerate(cap_rows):
+        x1, x2 = (-riser_x - 2.0, array_half - 0.5) if net == "outp" else (-array_half + 0.5, riser_x + 2.0)
+        core.rect("TM2", x1, y - 2.0, x2, y + 2.0)
+        if position + 1 < len(cap_rows) and cap_rows[position + 1][1] == net:
+            core.rect("TM2", x1, y, x2, cap_rows[position + 1][0])
+    array_top = array_y + len(rows) * BANK_ROW_PITCH
+    switches_end = array_top
 
     # BIT DRIVERS AND BIAS RESISTORS
     drivers = pya.Layout()
@@ -492,68 +635,7 @@ def build():
     fixed_y = switches_end + 3.0
     core.place("cmim", {"w": um(FIXED_CAP), "l": um(FIXED_CAP)}, fixed_x, fixed_y)
 
-    # CAPACITOR ARRAYS
-    # A ring of dummies has both plates on the side's own plate net, so LVS drops them as shorted.
-    counts = {b: 2 ** b for b in bits}
-    grid = centroid_grid(ARRAY_COLUMNS, ARRAY_ROWS, counts)
-    columns, rows = ARRAY_COLUMNS + 2, ARRAY_ROWS + 2
-    array_inner = MIDDLE + SPINES + 8.0
-    array_y = tail_end + 4.0
-    row_pitch = BANK_CAP + 2.0
-    cap_rows = [array_y + 0.6 + row * row_pitch for row in range(rows)]
-    for sign, prefix, plate in ((-1, "a", "outp"), (1, "b", "outn")):
-        for row, cap_y in enumerate(cap_rows):
-            cells = {}
-            for k in range(columns):
-                inside = 1 <= k <= ARRAY_COLUMNS and 1 <= row <= ARRAY_ROWS
-                cells[k] = grid[(k - 1, row - 1)] if inside else "dummy"
-            present = sorted({b for b in cells.values() if isinstance(b, int)}, reverse=True)
-            nets = ["%s%d" % (prefix, b) for b in present]
-            if None in cells.values():
-                nets.append(plate)
-            name = "%sarray%d" % (prefix, row)
-            for index, net in enumerate(nets):
-                core.tracks[(name, net)] = {"y": cap_y + 0.9 + index * 1.2, "width": TRACK, "xs": [],
-                                            "layer": "M4", "local": net == plate}
-            centers = []
-            for k, bit in cells.items():
-                offset = array_inner + k * CAP_PITCH
-                x = offset if sign > 0 else -offset - BANK_CAP
-                core.place("cmim", {"w": um(BANK_CAP), "l": um(BANK_CAP)}, x, cap_y)
-                center = x + BANK_CAP / 2
-                core.stack("TM1", "TM2", center, cap_y + BANK_CAP / 2, top_cuts=2)
-                centers.append(center)
-                net = "%s%d" % (prefix, bit) if isinstance(bit, int) else (plate if bit is None else None)
-                if isinstance(bit, int):
-                    core.terminal(net, "M5", (x - 0.6, cap_y - 0.6, x + BANK_CAP + 0.6, cap_y + BANK_CAP + 0.6),
-                                  type="cmim", top=plate, size=BANK_CAP)
-                if net is None and k == 0 and plate in nets:
-                    net = plate
-                if net:
-                    track = core.track(name, net)
-                    core.cut("M4", center, track["y"])
-                    track["xs"].append(center)
-
-            # dummy bottom plates tied to the top-plate bar beside the array
-            for k, direction in ((0, -sign), (columns - 1, sign)):
-                center = centers[k]
-                edge = center + direction * (BANK_CAP / 2 + 0.6)
-                stack_x = center + direction * (BANK_CAP / 2 + 2.6)
-                core.rect("M5", edge, cap_y + BANK_CAP / 2 - 1.0, stack_x, cap_y + BANK_CAP / 2 + 1.0)
-                core.stack("M5", "TM1", stack_x, cap_y + BANK_CAP / 2)
-                core.rect("TM1", min(stack_x, center), cap_y + 1.0, max(stack_x, center), cap_y + BANK_CAP - 1.0)
-            if not 1 <= row <= ARRAY_ROWS:
-                core.rect("M5", min(centers) - BANK_CAP / 2 - 0.6, cap_y - 0.6,
-                          max(centers) + BANK_CAP / 2 + 0.6, cap_y + BANK_CAP + 0.6)
-
-            # top plates of a row joined on TopMetal2 out to the riser
-            far = array_inner + (columns - 1) * CAP_PITCH + BANK_CAP / 2 + 2.0
-            near = riser_x
-            x1, x2 = (-far, -near) if sign < 0 else (near, far)
-            # 4 um tall at least, so the TopVia2 landings never stick out of the bar
-            half = max(BANK_CAP / 2 - 1.0, 2.0)
-            core.rect("TM2", x1, cap_y + BANK_CAP / 2 - half, x2, cap_y + BANK_CAP / 2 + half)
-    array_top = cap_rows[-1] + BANK_CAP + 1.0
+    riser_top = max(array_top, fixed_y + FIXED_CAP / 2 + 2.0)
 
     plan = {name: value for name, value in locals().items() if not name.startswith("_")}
     return core, plan
@@ -582,8 +664,7 @@ def feeds(core, plan):
     core.rect("TM2", left + 2.5, edge, right + 5.0, outp_bottom - 2.0)
 
     # common source: towers into TopMetal1 on both straps, one TopMetal1 run between them
-    # the mirror's tower stays inside the spines
-    for track, reach in ((src, right), (mirror, MIDDLE - 3.0)):
+    for track, reach in ((src, right), (mirror, plan["tail_half"])):
         low, high = max(min(track["xs"]) - 0.3, -reach), min(max(track["xs"]) + 0.3, reach)
         half = track["width"] / 2
         core.tower(low, track["y"] - half, high, track["y"] + half, top="TM1")
@@ -603,11 +684,11 @@ def feeds(core, plan):
 
     # drains up to the capacitor arrays and the fixed capacitor
     riser_x = plan["riser_x"]
-    top = plan["array_top"]
+    top = plan["riser_top"]
     core.rect("TM2", -riser_x - 2.0, edge, -riser_x + 2.0, top)
     core.rect("TM2", riser_x - 2.0, edge, riser_x + 2.0, top)
-    core.rect("TM2", -riser_x - 4.0, plan["mirror_y"], -riser_x + 2.0, top)
-    core.rect("TM2", riser_x - 2.0, plan["mirror_y"], riser_x + 4.0, top)
+    core.rect("TM2", -riser_x - 4.0, plan["mirror_y"] + 4.0, -riser_x + 2.0, top)
+    core.rect("TM2", riser_x - 2.0, plan["mirror_y"] + 4.0, riser_x + 4.0, top)
     fixed_x, fixed_y = plan["fixed_x"], plan["fixed_y"]
     center_y = fixed_y + FIXED_CAP / 2
     core.stack("TM1", "TM2", fixed_x + FIXED_CAP / 2, center_y, top_cuts=2)
@@ -620,14 +701,13 @@ def feeds(core, plan):
 
 
 def label_ports(core, plan, edge):
-    for net in ["vdd", "vss", "itail", "en", "tail2", "tail1", "tail0"] + \
-            ["bank%d" % b for b in range(BANK_BITS)]:
+    for net in ["itail", "en", "tail2", "tail1", "tail0"] + ["bank%d" % b for b in range(BANK_BITS)]:
         spine = core.spines[net]
         core.label(net, "M3", spine["x"], sum(spine["span"]) / 2)
-        if net in ("vdd", "vss"):
-            half = spine["width"] / 2
-            core.terminal(net, "M3", (spine["x"] - half, spine["span"][0], spine["x"] + half, spine["span"][1]),
-                          type="pin")
+    for net in ("vss", "vdd"):
+        box = plan[net + "_pin"]
+        core.label(net, "TM1", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        core.terminal(net, "TM1", box, type="pin")
     core.label("outp", "TM2", -plan["riser_x"], edge + 1.0)
     core.label("outn", "TM2", plan["riser_x"], edge + 1.0)
     for net, x in (("outp", -plan["riser_x"]), ("outn", plan["riser_x"])):
