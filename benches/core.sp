@@ -22,7 +22,8 @@ Rdet idet vss 1meg
 * SUPPLY AND REFERENCES
 Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
-XDEC vdd 0 cap_cmim w=81u l=81u
+XDEC0 vdd 0 cap_cmim w=57.3u l=57.3u
+XDEC1 vdd 0 cap_cmim w=57.3u l=57.3u
 Vthr thr 0 0.127
 Rthr thr vthr 10k
 Ven enx 0 {vdd}

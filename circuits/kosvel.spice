@@ -16,8 +16,9 @@ XDET vdd vss en outp outn vthr idet pk rep kosvel_detector
 XCMP vdd vss pk rep icmp flag kosvel_comparator
 
 * DECOUPLING
-* 10 pF holds the 2f ripple of the tail under 5 mV
-XDEC vdd vss cap_cmim w=81u l=81u
+* 10 pF holds the 2f ripple of the tail under 5 mV, as two devices because one MIM may cover at most 5625 um2 (MIM.g)
+XDEC0 vdd vss cap_cmim w=57.3u l=57.3u
+XDEC1 vdd vss cap_cmim w=57.3u l=57.3u
 
 * WIRE LOADS
 * estimates for the routing between blocks

@@ -22,14 +22,14 @@ SUPPLY = "i(Vsup)"
 # centre tap (core_tap) and not through the drawn core's own vdd pin (core_cell).
 PROBED = {
     "kosvel_inner": {"XOSC": "core", "XBIAS": "bias", "XBUF": "buffer", "XDET": "detector",
-                     "XCMP": "comparator", "XDEC": "decoupling"},
+                     "XCMP": "comparator", "XDEC0": "decoupling", "XDEC1": "decoupling"},
     "kosvel_oscillator": {"XLT": "core_tap", "XCORE": "core_cell"},
 }
 SOURCES = {"kosvel_inner": ROOT / "circuits" / "kosvel.spice",
            "kosvel_oscillator": ROOT / "circuits" / "kosvel_oscillator.spice"}
 PATHS = {"kosvel_inner": "xdut.xin", "kosvel_oscillator": "xdut.xin.xosc"}  # instance paths in the fixture
-BLOCKS = list(PROBED["kosvel_inner"].values())
-CORE_PARTS = list(PROBED["kosvel_oscillator"].values())
+BLOCKS = list(dict.fromkeys(PROBED["kosvel_inner"].values()))
+CORE_PARTS = list(dict.fromkeys(PROBED["kosvel_oscillator"].values()))
 
 
 class RewriteError(Exception):
@@ -106,8 +106,8 @@ def check_same_instances(before, after, added):
 def split_supply(text, subckt, blocks, supply="vdd"):
     """The .subckt of text with each listed instance's supply pin on a net of its own.
 
-    blocks maps instance names to block names. Every node of a listed instance named supply
-    moves to supply_BLOCK, which the 0 V source Vprobe_BLOCK feeds from supply. The plus
+    blocks maps instance names to block names, several instances may share a block. Every
+    node of a listed instance named supply moves to supply_BLOCK, which the 0 V source Vprobe_BLOCK feeds from supply. The plus
     side of each probe faces its block, as the bench supply's does, so both read negative.
     """
     lines = _logical_lines(text)
@@ -141,9 +141,10 @@ def split_supply(text, subckt, blocks, supply="vdd"):
     if missing:
         raise RewriteError(f"no instance {', '.join(missing)} in {subckt}")
 
-    probes = [f"Vprobe_{block} {supply}_{block} {supply} 0" for block in blocks.values()]
+    names = list(dict.fromkeys(blocks.values()))
+    probes = [f"Vprobe_{block} {supply}_{block} {supply} 0" for block in names]
     rewritten += ["", "* SUPPLY PROBES"] + probes
-    check_same_instances(body, rewritten, [f"Vprobe_{block}" for block in blocks.values()])
+    check_same_instances(body, rewritten, [f"Vprobe_{block}" for block in names])
     return "\n".join([header, *rewritten, lines[end]]) + "\n"
 
 

@@ -27,6 +27,9 @@ BANK_ROW_UNITS = 8
 UNIT_PITCH = 7.5                     # bank slot, a capacitor above and below each switch
 BANK_UPPER = 13.8                    # upper capacitor of a bank row over its lower one
 BANK_ROW_PITCH = 21.2
+RISER = 7.0                          # outer edge of the drain risers above the tail, past their centre
+GATE_TRACK = 0.8
+GATE_PORT_X = 52.5
 VSS_BUS = 3.0                        # 6 mA on Metal2, lifted to TopMetal1
 
 OUTPUT = "build/layout/kosvel_core.gds"
@@ -70,6 +73,7 @@ class Core:
         self.spines = {}
         self.straps = {}
         self.wide = set()
+        self.double_gate = False
         self.terminals = []
 
     def terminal(self, net, layer, box, **device):
@@ -239,6 +243,13 @@ class Core:
         self.rect("Cont", contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
         self.rect("M1", contact_x - 0.13, contact_y - 0.13, contact_x + 0.13, contact_y + 0.13)
         self.column(contact_x, contact_y, self.row_channels[gate_side], gate, width=0.2)
+        if self.double_gate:
+            # second contact at the near end halves the bar and contact resistance in series with the gate
+            near_x = x - 0.33
+            self.rect("GatPoly", near_x - 0.15, bar[0], x + 0.34, bar[1])
+            self.rect("Cont", near_x - 0.08, contact_y - 0.08, near_x + 0.08, contact_y + 0.08)
+            self.rect("M1", near_x - 0.13, contact_y - 0.13, near_x + 0.13, contact_y + 0.13)
+            self.column(near_x, contact_y, self.row_channels[gate_side], gate, width=0.2)
         return width + 0.48
 
     def tie(self, x, y, finger, channel):
@@ -470,7 +481,7 @@ def build():
     core.spine("vdd", vdd_x, width=1.0)
     for index, net in enumerate(["itail", "en", "tail0", "tail1", "tail2"]):
         core.spine(net, vss_x - 1.5 - index * 0.72)
-    edge_x = vss_x - 1.5 - 4 * 0.72 - 1.0
+    edge_x = min(vss_x - 1.5 - 4 * 0.72 - 1.0, -GATE_PORT_X - 2.0)
     for bit in bits:
         core.spine("bank%d" % bit, -38.4 - 0.8 * bit)
         core.spine("a%d" % bit, -38.4 - 0.8 * (bit + BANK_BITS))
@@ -489,12 +500,14 @@ def build():
     pair += [("nmos", 2, "vss", "vss", "vss", "top"), ("tie",)]
     pair_y = 5.0
     core.wide = {"outp", "outn"}
+    core.double_gate = True
     # gn has a vss track beside it as gp has, so both gate lines see the same neighbours
     pair_top, _ = core.row("pair", pair_y, PAIR_FINGER, MIN_LENGTH, pair,
-                           [("outp", 2.0), ("gp", TRACK), ("vss", TRACK)],
-                           [("outn", 2.0), ("gn", TRACK), ("vss", TRACK)],
+                           [("outp", 2.0), ("gp", GATE_TRACK), ("vss", TRACK)],
+                           [("outn", 2.0), ("gn", GATE_TRACK), ("vss", TRACK)],
                            {"src": None, "outp": "top", "outn": "bottom", "vss": "top"})
     core.wide = set()
+    core.double_gate = False
     pair_left = -row_width(pair, MIN_LENGTH) / 2
     pair_right = -pair_left
     core.track("pair_bottom", "vss")["xs"].extend([pair_left, pair_right])
@@ -670,33 +683,42 @@ def feeds(core, plan):
         core.tower(low, track["y"] - half, high, track["y"] + half, top="TM1")
     core.rect("TM1", -2.8, src["y"], 2.8, mirror["y"])
 
-    # gate ports at the bottom edge
-    gp = core.track("pair_top", "gp")
-    gn = core.track("pair_bottom", "gn")
-    gp_x = left - 9.5
-    gn_x = right + 9.5
-    gp["xs"].append(gp_x)
-    gn["xs"].append(gn_x)
-    core.stack("M2", "TM2", gp_x, gp["y"], columns=2, rows=2)
-    core.stack("M2", "TM2", gn_x, gn["y"], columns=2, rows=2)
-    core.rect("TM2", gp_x - 1.0, edge, gp_x + 1.0, gp["y"] + 1.0)
-    core.rect("TM2", gn_x - 1.0, edge, gn_x + 1.0, gn["y"] + 1.0)
+    # gate ports at the bottom edge, reached through full via arrays; Metal3 doubles each gate track
+    for name, net, x in (("pair_top", "gp", -GATE_PORT_X), ("pair_bottom", "gn", GATE_PORT_X)):
+        track = core.track(name, net)
+        half = GATE_TRACK / 2
+        low, high = min(track["xs"]), max(track["xs"])
+        core.rect("M3", low, track["y"] - half, high, track["y"] + half)
+        core.array("Via2", low, track["y"] - half + 0.06, high, track["y"] + half - 0.06, 0.19, 0.29)
+        track["xs"].append(x)
+        middle = max(track["y"], edge + 2.0)
+        box = (x - 2.0, middle - 2.0, x + 2.0, middle + 2.0)
+        via_bar(core, *box)
+        core.rect("TM1", *box)
+        core.array("TopVia1", box[0] + 0.5, box[1] + 0.5, box[2] - 0.5, box[3] - 0.5, 0.42, 0.42)
+        core.array("TopVia2", box[0] + 0.5, box[1] + 0.5, box[2] - 0.5, box[3] - 0.5, 0.9, 1.06)
+        core.rect("TM2", box[0], edge, box[2], box[3])
 
     # drains up to the capacitor arrays and the fixed capacitor
     riser_x = plan["riser_x"]
     top = plan["riser_top"]
     core.rect("TM2", -riser_x - 2.0, edge, -riser_x + 2.0, top)
     core.rect("TM2", riser_x - 2.0, edge, riser_x + 2.0, top)
-    core.rect("TM2", -riser_x - 4.0, plan["mirror_y"] + 4.0, -riser_x + 2.0, top)
-    core.rect("TM2", riser_x - 2.0, plan["mirror_y"] + 4.0, riser_x + 4.0, top)
+    core.rect("TM2", -riser_x - RISER, plan["mirror_y"] + 4.0, -riser_x + 2.0, top)
+    core.rect("TM2", riser_x - 2.0, plan["mirror_y"] + 4.0, riser_x + RISER, top)
     fixed_x, fixed_y = plan["fixed_x"], plan["fixed_y"]
-    center_y = fixed_y + FIXED_CAP / 2
-    core.stack("TM1", "TM2", fixed_x + FIXED_CAP / 2, center_y, top_cuts=2)
-    core.rect("TM2", -riser_x, center_y - 2.0, fixed_x + FIXED_CAP / 2, center_y + 2.0)
-    plate_x = fixed_x + FIXED_CAP + 2.0
-    core.rect("M5", fixed_x + FIXED_CAP, center_y - 1.5, plate_x + 1.0, center_y + 1.5)
-    core.stack("M5", "TM2", plate_x + 0.5, center_y, columns=1, rows=1)
-    core.rect("TM2", plate_x - 0.5, center_y - 2.0, riser_x, center_y + 2.0)
+    fixed_right = fixed_x + FIXED_CAP
+    # the whole tank current of the fixed capacitor crosses these joins, so both plates get full arrays
+    patch = (fixed_x + 0.355, fixed_y + 0.355, fixed_right - 0.355, fixed_y + FIXED_CAP - 0.355)
+    core.rect("TM2", patch[0], patch[1], patch[2], patch[3])
+    core.array("TopVia2", patch[0] + 0.5, patch[1] + 0.5, patch[2] - 0.5, patch[3] - 0.5, 0.9, 1.06)
+    core.rect("TM2", -riser_x, fixed_y + 2.0, patch[0] + 1.0, fixed_y + FIXED_CAP - 2.0)
+    plate = (fixed_right + 0.5, fixed_y + 0.5, fixed_right + 7.0, fixed_y + FIXED_CAP - 0.5)
+    core.rect("M5", plate[0] - 0.6, plate[1], plate[2], plate[3])
+    core.rect("TM1", plate[0] + 1.5, plate[1], plate[2], plate[3])
+    core.array("TopVia1", plate[0] + 2.0, plate[1] + 0.5, plate[2] - 0.5, plate[3] - 0.5, 0.42, 0.42)
+    core.rect("TM2", fixed_right + 2.1, plate[1], riser_x, plate[3])
+    core.array("TopVia2", fixed_right + 2.6, plate[1] + 0.5, plate[2] - 0.5, plate[3] - 0.5, 0.9, 1.06)
     return edge
 
 
@@ -712,8 +734,8 @@ def label_ports(core, plan, edge):
     core.label("outn", "TM2", plan["riser_x"], edge + 1.0)
     for net, x in (("outp", -plan["riser_x"]), ("outn", plan["riser_x"])):
         core.terminal(net, "TM2", (x - 2.0, edge, x + 2.0, edge + 2.0), type="port")
-    core.label("gp", "TM2", plan["pair_left"] - 9.5, edge + 1.0)
-    core.label("gn", "TM2", plan["pair_right"] + 9.5, edge + 1.0)
+    core.label("gp", "TM2", -GATE_PORT_X, edge + 1.0)
+    core.label("gn", "TM2", GATE_PORT_X, edge + 1.0)
 
 
 def main():
