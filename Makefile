@@ -113,6 +113,11 @@ build/layout/kosvel_core.gds: layout/core.py
 layout-png: build/layout/kosvel_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
 
+# Wiring resistance and current density of the drawn core at 85 C, from the GDS and its terminals.
+.PHONY: wiring
+wiring: build/layout/kosvel_core.gds
+	$(PYTHON) -m kosvel.wiring
+
 # ROUTED LOGIC
 # Generates doc/kosvel_ctrl_routed.png, the OpenROAD flow's own picture of the routed block.
 .PHONY: flow-png

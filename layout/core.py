@@ -29,6 +29,7 @@ BANK_UPPER = 13.8                    # upper capacitor of a bank row over its lo
 BANK_ROW_PITCH = 21.2
 RISER = 7.0                          # outer edge of the drain risers above the tail, past their centre
 GATE_TRACK = 0.8
+TAIL_TRACK = 1.0                     # room for a 2 by 2 Via1 array under every strip of a tail unit
 GATE_PORT_X = 52.5
 VSS_BUS = 3.0                        # 6 mA on Metal2, lifted to TopMetal1
 
@@ -74,6 +75,8 @@ class Core:
         self.straps = {}
         self.wide = set()
         self.double_gate = False
+        self.wide_width = 1.3
+        self.gate_offset = 0.33
         self.terminals = []
 
     def terminal(self, net, layer, box, **device):
@@ -178,6 +181,7 @@ class Core:
         self.array("Via1", x - width / 2 + 0.06, track["y"] - half + 0.06, x + width / 2 - 0.06,
                    track["y"] + half - 0.06, 0.19, 0.22)
         track["xs"].append(x)
+        track["reach"] = max(track.get("reach", 0.25), width / 2)
 
     def riser(self, x, y_from, channel, net, vertical=False):
         """A pin taken up to Metal3 and down again on its track."""
@@ -205,7 +209,8 @@ class Core:
                 spine["ys"].append(y)
                 self.cut("M2" if track["layer"] == "M2" else "M3", spine["x"], y)
             half = track["width"] / 2
-            self.rect(track["layer"], min(xs) - 0.25, y - half, max(xs) + 0.25, y + half)
+            reach = track.get("reach", 0.25)
+            self.rect(track["layer"], min(xs) - reach, y - half, max(xs) + reach, y + half)
         for net, spine in self.spines.items():
             if not spine["ys"]:
                 raise ValueError("spine %s has no track" % net)
@@ -228,7 +233,7 @@ class Core:
             if sides[net] is None:
                 self.straps.setdefault(net, []).append(cx)
             elif net in self.wide:
-                self.wide_column(cx, y, finger, sides[net], net)
+                self.wide_column(cx, y, finger, sides[net], net, width=self.wide_width)
             else:
                 self.column(cx, y + finger / 2, sides[net], net)
 
@@ -237,7 +242,7 @@ class Core:
             bar = (y + finger + 0.18, y + finger + 0.48)
         else:
             bar = (y - 0.48, y - 0.18)
-        contact_x = x + width + 0.33
+        contact_x = x + width + self.gate_offset
         contact_y = (bar[0] + bar[1]) / 2
         self.rect("GatPoly", x + 0.34, bar[0], contact_x + 0.15, bar[1])
         self.rect("Cont", contact_x - 0.08, contact_y - 0.08, contact_x + 0.08, contact_y + 0.08)
@@ -326,14 +331,18 @@ def channel_height(nets):
     return sum(width + PITCH - TRACK for _, width in nets)
 
 
-def link(core, x, low, high, width=0.8):
-    """Two tracks on Metal2 joined by a Metal3 strap with two cuts at each end."""
-    core.rect("M3", x - width / 2, low["y"] - 0.15, x + width / 2, high["y"] + 0.15)
-    for dx in (-0.24, 0.24):
-        core.cut("M2", x + dx, low["y"])
-        core.cut("M2", x + dx, high["y"])
-    low["xs"].append(x)
-    high["xs"].append(x)
+def link(core, x, low, high, width=2.0):
+    """Two tracks on Metal2 joined by a Metal3 strap with a Via2 array at each end."""
+    core.rect("M3", x - width / 2, low["y"] - low["width"] / 2, x + width / 2, high["y"] + high["width"] / 2)
+    for track in (low, high):
+        half = track["width"] / 2
+        if width < 1.0:
+            core.cut("M2", x, track["y"])
+        else:
+            core.array("Via2", x - width / 2 + 0.06, track["y"] - half + 0.06, x + width / 2 - 0.06,
+                       track["y"] + half - 0.06, 0.19, 0.29)
+        track["xs"].append(x)
+        track["reach"] = max(track.get("reach", 0.25), width / 2)
 
 
 def via_bar(core, x1, y1, x2, y2, top="M5"):
@@ -382,6 +391,8 @@ def bank_row(core, y0, flip, slots, index):
             if bit is not None:
                 core.terminal(prefix + str(bit), "M5", (x - 0.6, cap_y - 0.6, x + BANK_CAP + 0.6, cap_y + BANK_CAP + 0.6),
                               type="cmim", top=plate, size=BANK_CAP)
+                core.terminal(plate, "TM1", (x + 0.355, cap_y + 0.355, x + BANK_CAP - 0.355, cap_y + BANK_CAP - 0.355),
+                              type="tank", size=BANK_CAP)
 
         # substrate tie in every slot
         tie_x = cx - 3.67
@@ -518,11 +529,13 @@ def build():
     # TAIL: MIRROR, LEG SWITCHES, ENABLES, ONE UNIT ABOVE ANOTHER
     # Each unit's current runs straight up through its own switch and enable to the vss bus; the tracks
     # between the rows join a leg's units for LVS and carry almost nothing.
-    mirror_top = [("c" + leg, 0.6) for leg in leg_list] + [("s0", TRACK)]
+    mirror_top = [("c" + leg, TAIL_TRACK) for leg in leg_list] + [("s0", TAIL_TRACK)]
     mirror_bottom = [("itail", TRACK), ("vss", TRACK)]
     mirror_y = pair_top + 3.0 + MARGIN + channel_height(mirror_bottom)
     sides = {"src": None, "s0": "top", "itail": "bottom", "vss": "bottom"}
     sides.update({"c" + leg: "top" for leg in leg_list})
+    core.wide = {"c" + leg for leg in leg_list} | {"s0"}
+    core.wide_width = 1.0
     mirror_end, _ = core.row("mirror", mirror_y, TAIL_FINGER, TAIL_LENGTH, mirror, mirror_top, mirror_bottom, sides)
     centers = list(core.centers)
     mirror_src = mirror_y + TAIL_FINGER / 2
@@ -543,30 +556,42 @@ def build():
                                 ("nmos", TAIL_UNIT_FINGERS, "vss", "e" + name, "en", "top"))
         return elements
 
-    switch_bottom = [("c" + leg, 0.6) for leg in leg_list] + [("s0", TRACK)]
-    switch_top = [("e" + leg, 0.6) for leg in leg_list] + [("r0", TRACK), ("tail2", TRACK), ("tail1", TRACK),
+    switch_bottom = [("c" + leg, TAIL_TRACK) for leg in leg_list] + [("s0", TAIL_TRACK)]
+    switch_top = [("e" + leg, TAIL_TRACK) for leg in leg_list] + [("r0", TAIL_TRACK), ("tail2", TRACK), ("tail1", TRACK),
                                                           ("tail0", TRACK), ("vdd", TRACK), ("vss", TRACK)]
     switch_y = mirror_end + 1.0 + MARGIN + channel_height(switch_bottom)
     sides = {"vss": "top", "s0": "bottom", "r0": "top"}
     sides.update({"c" + leg: "bottom" for leg in leg_list})
     sides.update({"e" + leg: "top" for leg in leg_list})
+    # every strip of the switches leaves on a widened finger with a Via1 array, so the gate
+    # contact steps further out
+    core.wide = {"c" + leg for leg in leg_list} | {"e" + leg for leg in leg_list} | {"s0", "r0"}
+    core.wide_width = 0.7
+    core.gate_offset = 0.6
     switch_end, _ = core.row("switch", switch_y, SWITCH_FINGER, MIN_LENGTH, unit_row("switch"),
                              switch_top, switch_bottom, sides, positions=centers)
 
-    enable_bottom = [("e" + leg, 0.6) for leg in leg_list] + [("r0", TRACK)]
+    enable_bottom = [("e" + leg, TAIL_TRACK) for leg in leg_list] + [("r0", TAIL_TRACK)]
     enable_top = [("vss", VSS_BUS), ("en", TRACK), ("vdd", TRACK)]
     enable_y = switch_end + 1.0 + MARGIN + channel_height(enable_bottom)
     sides = {"vss": "top", "r0": "bottom"}
     sides.update({"e" + leg: "bottom" for leg in leg_list})
+    core.wide = {"e" + leg for leg in leg_list} | {"r0", "vss"}
     tail_end, _ = core.row("enable", enable_y, SWITCH_FINGER, MIN_LENGTH, unit_row("enable"),
                            enable_top, enable_bottom, sides, positions=centers)
+    core.wide = set()
+    core.wide_width = 1.3
+    core.gate_offset = 0.33
 
     for name, x in zip(names, centers):
         if name in ("tie", "dummy"):
             continue
         lower, upper = ("s0", "r0") if name == "diode" else ("c" + name, "e" + name)
-        link(core, x, core.track("mirror_top", lower), core.track("switch_bottom", lower))
-        link(core, x, core.track("switch_top", upper), core.track("enable_bottom", upper))
+        # The diode's straps take one cut a side, about four times the resistance of a unit's
+        # eight, so its source drop matches a unit's at a quarter of the current.
+        width = 0.5 if name == "diode" else 2.0
+        link(core, x, core.track("mirror_top", lower), core.track("switch_bottom", lower), width)
+        link(core, x, core.track("switch_top", upper), core.track("enable_bottom", upper), width)
 
     # vss bus lifted to TopMetal1 over the enable row and taken to the cell's edge
     bus = core.track("enable_top", "vss")
@@ -710,6 +735,9 @@ def feeds(core, plan):
     fixed_right = fixed_x + FIXED_CAP
     # the whole tank current of the fixed capacitor crosses these joins, so both plates get full arrays
     patch = (fixed_x + 0.355, fixed_y + 0.355, fixed_right - 0.355, fixed_y + FIXED_CAP - 0.355)
+    core.terminal("outp", "TM1", patch, type="tank", size=FIXED_CAP)
+    core.terminal("outn", "M5", (fixed_x - 0.6, fixed_y - 0.6, fixed_right + 0.6, fixed_y + FIXED_CAP + 0.6),
+                  type="tank", size=FIXED_CAP)
     core.rect("TM2", patch[0], patch[1], patch[2], patch[3])
     core.array("TopVia2", patch[0] + 0.5, patch[1] + 0.5, patch[2] - 0.5, patch[3] - 0.5, 0.9, 1.06)
     core.rect("TM2", -riser_x, fixed_y + 2.0, patch[0] + 1.0, fixed_y + FIXED_CAP - 2.0)
