@@ -16,7 +16,7 @@ BANK_BITS = 5
 BANK_SWITCH_FINGERS = 8              # 20 um per unit
 BANK_SWITCH_FINGER = 2.5
 BANK_CAP = 5.75
-FIXED_CAP = 21.9
+FIXED_CAP = 21.4
 BIAS_WIDTH = 0.5
 BIAS_LENGTH = 40.0
 
@@ -29,6 +29,7 @@ BANK_UPPER = 13.8                    # upper capacitor of a bank row over its lo
 BANK_ROW_PITCH = 21.2
 RISER = 7.0                          # outer edge of the drain risers above the tail, past their centre
 GATE_TRACK = 0.8
+RISER_PLATE = 25.0                   # inner edge of the riser plates over the tail
 TAIL_TRACK = 1.0                     # room for a 2 by 2 Via1 array under every strip of a tail unit
 GATE_PORT_X = 52.5
 VSS_BUS = 3.0                        # 6 mA on Metal2, lifted to TopMetal1
@@ -249,11 +250,18 @@ class Core:
         self.rect("M1", contact_x - 0.13, contact_y - 0.13, contact_x + 0.13, contact_y + 0.13)
         self.column(contact_x, contact_y, self.row_channels[gate_side], gate, width=0.2)
         if self.double_gate:
-            # second contact at the near end halves the bar and contact resistance in series with the gate
+            # Both finger ends are barred and contacted at both device ends, so the gate sees a
+            # quarter of the finger's poly resistance and half of the bar's.
             near_x = x - 0.33
+            other = (y - 0.48, y - 0.18) if gate_side == "top" else (y + finger + 0.18, y + finger + 0.48)
+            other_y = (other[0] + other[1]) / 2
             self.rect("GatPoly", near_x - 0.15, bar[0], x + 0.34, bar[1])
-            self.rect("Cont", near_x - 0.08, contact_y - 0.08, near_x + 0.08, contact_y + 0.08)
-            self.rect("M1", near_x - 0.13, contact_y - 0.13, near_x + 0.13, contact_y + 0.13)
+            self.rect("GatPoly", near_x - 0.15, other[0], contact_x + 0.15, other[1])
+            for cx in (near_x, contact_x):
+                for cy in (contact_y, other_y):
+                    self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+                    self.rect("M1", cx - 0.13, cy - 0.13, cx + 0.13, cy + 0.13)
+                self.rect("M1", cx - 0.1, min(contact_y, other_y), cx + 0.1, max(contact_y, other_y))
             self.column(near_x, contact_y, self.row_channels[gate_side], gate, width=0.2)
         return width + 0.48
 
@@ -729,8 +737,13 @@ def feeds(core, plan):
     top = plan["riser_top"]
     core.rect("TM2", -riser_x - 2.0, edge, -riser_x + 2.0, top)
     core.rect("TM2", riser_x - 2.0, edge, riser_x + 2.0, top)
-    core.rect("TM2", -riser_x - RISER, plan["mirror_y"] + 4.0, -riser_x + 2.0, top)
-    core.rect("TM2", riser_x - 2.0, plan["mirror_y"] + 4.0, riser_x + RISER, top)
+    # over the tail the risers widen into plates, because the whole tank current climbs them to the bank
+    plate_low = outp_bottom + bar + 2.5
+    plate_high = plan["array_y"] - 1.5
+    core.rect("TM2", -riser_x - RISER, plate_low, -riser_x + 2.0, top)
+    core.rect("TM2", riser_x - 2.0, plate_low, riser_x + RISER, top)
+    core.rect("TM2", -riser_x - RISER, plate_low, -RISER_PLATE, plate_high)
+    core.rect("TM2", RISER_PLATE, plate_low, riser_x + RISER, plate_high)
     fixed_x, fixed_y = plan["fixed_x"], plan["fixed_y"]
     fixed_right = fixed_x + FIXED_CAP
     # the whole tank current of the fixed capacitor crosses these joins, so both plates get full arrays
