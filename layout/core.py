@@ -250,18 +250,11 @@ class Core:
         self.rect("M1", contact_x - 0.13, contact_y - 0.13, contact_x + 0.13, contact_y + 0.13)
         self.column(contact_x, contact_y, self.row_channels[gate_side], gate, width=0.2)
         if self.double_gate:
-            # Both finger ends are barred and contacted at both device ends, so the gate sees a
-            # quarter of the finger's poly resistance and half of the bar's.
+            # second contact at the near end halves the bar and contact resistance in series with the gate
             near_x = x - 0.33
-            other = (y - 0.48, y - 0.18) if gate_side == "top" else (y + finger + 0.18, y + finger + 0.48)
-            other_y = (other[0] + other[1]) / 2
             self.rect("GatPoly", near_x - 0.15, bar[0], x + 0.34, bar[1])
-            self.rect("GatPoly", near_x - 0.15, other[0], contact_x + 0.15, other[1])
-            for cx in (near_x, contact_x):
-                for cy in (contact_y, other_y):
-                    self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-                    self.rect("M1", cx - 0.13, cy - 0.13, cx + 0.13, cy + 0.13)
-                self.rect("M1", cx - 0.1, min(contact_y, other_y), cx + 0.1, max(contact_y, other_y))
+            self.rect("Cont", near_x - 0.08, contact_y - 0.08, near_x + 0.08, contact_y + 0.08)
+            self.rect("M1", near_x - 0.13, contact_y - 0.13, near_x + 0.13, contact_y + 0.13)
             self.column(near_x, contact_y, self.row_channels[gate_side], gate, width=0.2)
         return width + 0.48
 
