@@ -114,9 +114,17 @@ layout-png: build/layout/kosvel_core.gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/plot.py
 
 # Wiring resistance and current density of the drawn core at 85 C, from the GDS and its terminals.
-.PHONY: wiring
+.PHONY: wiring rc-gneg
 wiring: build/layout/kosvel_core.gds
 	$(PYTHON) -m kosvel.wiring
+
+# gneg at slow_cold on signoff's resistance extraction of the core (Magic, finger by finger), about
+# 40 CPU-minutes. The configuration is signoff/kosvel.toml with the core's cell set to parasitics = "rc".
+rc-gneg: build/layout/kosvel_core.gds
+	mkdir -p build/rc
+	sed 's|^extracted = "build/layout/kosvel_core_merged.spice"|parasitics = "rc"|' signoff/kosvel.toml > build/rc/kosvel_rc.toml
+	grep -q '^parasitics = "rc"' build/rc/kosvel_rc.toml
+	signoff sim build/rc/kosvel_rc.toml gneg --corner slow_cold
 
 # ROUTED LOGIC
 # Generates doc/kosvel_ctrl_routed.png, the OpenROAD flow's own picture of the routed block.

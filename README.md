@@ -29,7 +29,7 @@ The tank coil (2.5 nH, Q 10) and the gate coils (10.8 nH, Q 8) are lumped models
 
 ## Drawn core
 
-The core (pair, tail trim and bank, 29,074 um2, 198.8 um by 146.25 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching and the hand check of the feeds.
+The core (pair, tail trim and bank, 23,931 um2, 109.0 um by 219.55 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching, the wiring check and the start-up margin on the resistance extraction.
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 

@@ -212,7 +212,7 @@ The estimate leaves out tail noise near 2f0, the pair's switching noise and flic
 
 | Block | Size | Area |
 |---|---|---|
-| kosvel_core (pair, tail trim, bank), drawn | 198.8 um x 146.25 um | 29,074 um2 |
+| kosvel_core (pair, tail trim, bank), drawn | 109.0 um x 219.55 um | 23,931 um2 |
 | kosvel_ctrl, routed by the stock flow | die 141.12 um x 147.42 um, 40 cells | cells 983 um2 |
 
 The coils, bias, buffer, detector and comparator are not drawn yet, so the macro's outline is not known.

@@ -1,6 +1,6 @@
 # Drawn core
 
-The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.py with klayout.db and the kit's SG13_dev PCells, placed one at a time, plus five sg13g2_inv_1 cells copied from the kit's standard-cell GDS. `make layout` writes build/layout/kosvel_core.gds and `make layout-png` renders doc/kosvel_core_layout.png. The cell is 198.8 um by 146.25 um (29,074 um2).
+The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.py with klayout.db and the kit's SG13_dev PCells, placed one at a time, plus five sg13g2_inv_1 cells copied from the kit's standard-cell GDS. `make layout` writes build/layout/kosvel_core.gds and `make layout-png` renders doc/kosvel_core_layout.png. The cell is 109.0 um by 219.55 um (23,931 um2).
 
 ![kosvel_core](kosvel_core_layout.png)
 
@@ -8,68 +8,68 @@ The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.p
 
 From the bottom edge up:
 
-- The pair, one row of 2-finger units of 4 um, with the coil ports below it.
-- The tail: the mirror row, the leg switches and the enable switches, each row with its own routing channels above and below.
-- The bank: the outp capacitor array on the left and the outn array on the right as mirror images, and between them the bank switches, the bit drivers, the bias resistors and the fixed capacitor.
+- The pair, one row of 2-finger units of 4 um, with the coil and gate ports below it.
+- The tail, three rows one above another: the mirror, the code switches and the enable switches. Every mirror unit has its own code switch and enable switch straight above it, so its current climbs its own short column to the vss bus over the enable row.
+- The vss and vdd rails, on TopMetal1 from the tail to the left edge of the cell.
+- The bank: four rows of eight units, each unit a bank switch between its two capacitors, one above and one below, with a dummy unit at both ends of every row.
+- The bit drivers, the bias resistors and the fixed capacitor.
 
-Signals between rows run on Metal2 tracks in the channels and on vertical Metal3 spines at the left of the tail and of the bank middle column. The bank's bottom plates run on Metal4 tracks under the capacitors to the a and b spines beside the middle column. Each top plate goes up through TopVia2 onto one TopMetal2 bar per capacitor row, and the bars join the drain risers at the inner edge of the arrays.
+The tank nodes leave the pair's drains on TopMetal2 bars and climb two risers at the sides of the cell. Over the tail each riser widens into a TopMetal2 plate 27 um wide, because the whole tank current runs up it from the coil port to the bank. Every capacitor row has a TopMetal2 bar over its top plates, and neighbouring rows on the same net share one bar.
 
 ## Matching
 
-- Pair: 14 units per side in ABBA order (ABBA repeated 7 times), a 2-finger dummy at each end with gate, drain and source on vss, and ptap ties at both ends and between every 7 units. Drains leave upwards for outp and downwards for outn, so the two sides see the same drain wiring mirrored about the row.
-- Tail mirror: the 11 units of 4 fingers (16 um by 1 um) and the diode are in one row, in an order made from the leg counts: half of each leg on either side of the diode and the odd units next to it. With 4 fixed units the row reads f t1 t2 f t2 diode t0 t2 f t2 t1 f. A dummy sits at each end and a tie after every 4 units. The leg and enable switches are one multi-finger device per leg.
-- Bank capacitors: each side has 31 units of 5.75 um in a 4 by 8 core where every bit except bit 0 sits in point-symmetric pairs. Bit 0 and one dummy share the central pair. A ring of 28 dummies surrounds the core. Every dummy has both plates on the side's plate net (outp or outn), so LVS drops it as a shorted device. The right array is the left one mirrored.
-- Bank switches: grouped per bit in 4 rows of 8 units (bit 4 twice, bit 3, then bits 2, 1 and 0 in a symmetric order), with dummies and ties at the row ends and a tie in the middle of the full rows. They are not interleaved across bits.
+- Pair: 14 units per side in ABBA order, a 2-finger dummy at each end and ptap ties at both ends and between every 7 units. Drains leave upwards for outp and downwards for outn, and each side's gate track has a vss track beside it, so the two sides see the same wiring mirrored about the row. Each unit's gate bar is contacted at both ends.
+- Tail: the 11 mirror units of 4 fingers (16 um by 1 um) and the diode are in one row, in an order made from the leg counts (f t1 t2 f t2 diode t0 t2 f t2 t1 f with four fixed units), with a dummy at each end and a tie after every 4 units. The code and enable switches are drawn one unit of 4 fingers (8 um) per mirror unit, at the mirror unit's own x, and LVS joins the units of a leg into the schematic's device.
+- Bank: a unit is a 20 um switch of 8 fingers with its outp-side capacitor on one side and its outn-side capacitor on the other. Each row holds four units of bit 4, two of bit 3, one of bit 2, and bit 1 (middle rows) or bit 0 and a spare (outer rows), in an order symmetric about the row's centre, and the lower two rows repeat the upper two turned about the array's centre. Rows alternate which side is on top, so every bit has as many units with its outp capacitor above the switch as below it. The dummies at the row ends have both plates on the row's top-plate net, so LVS drops them.
 
-The number of fixed tail units is the constant FIXED_UNITS, now 4 (it was 7 when the core was first drawn, then 5). The script gave a DRC-clean and LVS-matched core with each, against the schematic of its time. The bank unit (BANK_CAP, now 5.75 um) and the fixed capacitor (FIXED_CAP, now 21.9 um) are constants too. Each row's TopMetal2 bar is at least 4 um tall, so that the TopVia2 landings of units under 6 um stay inside it.
+Every bank unit has the same wiring: both plates reach the switch through a Metal2 bar lifted to Metal5 with full via arrays, and each strip of the switch lands on its bar with a Via1 array. The units of a bit are joined for their bias only, on a Metal2 track under the capacitors and a Metal3 stub from each bar, and by symmetry no signal current flows there.
 
-## Feeds
+The constants FIXED_UNITS (4 fixed tail units), BANK_CAP (bank unit, 5.75 um) and FIXED_CAP (fixed capacitor, 21.4 um) set the sizes. The script gives a DRC-clean and LVS-matched core with each value tried.
 
-Extraction is capacitance only, so the series resistance of the feeds is checked by hand. The sheet and via resistances are the kit's typical values from libs.tech/parasitics/itf/sg13g2_typ.itf, and the lengths and widths are those the script draws.
+## Wiring and current density
 
-| Layer | Sheet or cut | Value |
+The sign-off netlists are capacitance-only, so the resistance of the wiring is checked by the project's own script. `make wiring`, and `make test` through tests/test_wiring.py, run kosvel/wiring.py on the drawn GDS. It flattens the layout, joins Metal1 to TopMetal2 through the vias only (the transistors' Metal1 strips are the ports), takes the terminals of every device from the list that layout/core.py writes beside the GDS, and solves KLayout's resistor network (klayout.pex) of each net. Sheet and cut values are the kit's typical ones from sg13g2_typ.itf (process specification sections 2.13 and 2.14), raised to 85 C with the specification's temperature coefficients, and the current-density limits are those of section 2.15 (11 years at 105 C). The script fails when a bound is broken or when a net can't be read or solved.
+
+The figures below come from `make wiring` on commit bcdbc83 (drawn layout, 85 C, tail at 5 mA, the highest current the tail is sized for).
+
+| Path | Figure | Bound |
 |---|---|---|
-| TopMetal2 | sheet | 0.011 ohm/sq (the LEF gives 0.0145) |
-| TopMetal1 | sheet | 0.018 ohm/sq |
-| Metal1 | sheet | 0.110 ohm/sq |
-| Via1 to Via4 | per cut | 9 ohm |
-| TopVia1 | per cut | 2.2 ohm |
-| TopVia2 | per cut | 1.1 ohm |
+| Tail unit, source drop from mirror strip to vss pin | 8.73 to 8.95 mV, diode 9.41 mV (spread 0.68 mV) | 2 mV spread |
+| vss, pin to the farthest device | 1.94 mV at 5.1 mA | 10 mV |
+| Bank bottom plates, bit 4 per side | 0.092 ohm | 0.383 ohm |
+| Bank bottom plates, bit 0 per side | 1.33 / 1.63 ohm | 6.1 ohm |
+| Bank unit, worst to best plate within a bit | 1.31 to 1.62 ohm | none |
+| Pair drains to the coil port | 0.258 / 0.250 ohm (outp / outn) | 0.3 ohm |
+| Tank capacitors to the coil port, loss-equivalent | 0.131 / 0.156 ohm | 0.3 ohm |
+| Common source, pair to mirror | 0.415 ohm | none |
+| Highest current density against its limit | 0.99, pair drain strips on Metal1 with all 5 mA on one side | 1 |
 
-Each drain leaves its finger on a 1.3 um Metal1 strip with 15 Via1 onto a 2 um Metal2 track. A via tower along the track (full Via2 to Via4 arrays, TopVia1 into TopMetal1, TopVia2 into TopMetal2) lifts the track into a 7 um TopMetal2 bar over the row. The outp bar ends in a 6 um leg down to the bottom edge at the left. The outn bar lies along the bottom edge and ends at the right. The coil ports outp and outn are labelled on TopMetal2 at those two corners, with gp and gn beside them.
+The diode's straps take one Via2 cut a side where a unit's take eight, so the diode's source path has about four times a unit's resistance at a quarter of its current, and the source drops match within 0.7 mV. The vss current leaves the enable row on a 3 um Metal2 bus lifted to TopMetal1 along its length.
 
-For a bar that collects current evenly over the tower (from a to b) and delivers it at x_r, the resistance is (|a - x_r| + (b - a)/3) / W squares.
+## Start-up margin with the wiring's resistance
 
-| Part | outp | outn |
-|---|---|---|
-| TopMetal2 bar | 7.14 + 75.5/3 um over 7 um: 4.62 sq | 10.22 + 70.3/3 um over 7.55 um: 4.46 sq |
-| TopMetal2 leg | 12.05 um over 6 um: 2.01 sq | none (the bar is on the edge) |
-| Top metals | 0.073 ohm | 0.049 ohm |
-| Top metals at the LEF sheet value | 0.096 ohm | 0.065 ohm |
-| Via1 (210 cuts) | 0.043 ohm | 0.043 ohm |
-| Via2 to Via4 (628 and 584 cuts each) | 0.043 ohm | 0.046 ohm |
-| TopVia1 (152 and 140 cuts) | 0.014 ohm | 0.016 ohm |
-| TopVia2 (32 and 30 cuts) | 0.034 ohm | 0.037 ohm |
-| Drain Metal1 outside the device | 0.013 ohm | 0.013 ohm |
-| From the drain metal to the port | 0.22 ohm | 0.20 ohm |
+signoff's own Magic extraction with resistance was run on a copy of signoff/kosvel.toml whose kosvel_core cell sets `parasitics = "rc"` instead of naming the merged netlist (`make rc-gneg`, which writes that copy into build/). gneg then runs on Magic's netlist with its resistors, finger by finger.
 
-The pair and its feeds have not changed since the first drawn core, so these figures still hold. The top-metal feed of each side is under 0.1 ohm. The via stacks roughly double it, so the whole path from the drain metal to the coil port is about 0.2 ohm per side. Taking the margin as linear in the drain resistance (0.41 ohm per side moves the slow_cold margin from 2.21 to 2.0), this costs about 0.1 of margin, which the extracted netlist does not show. A gneg run at slow_cold with 0.22 ohm and 0.20 ohm put in series at the outp and outn ports of the merged extraction, so that the bank's current also crosses them, gave a worst margin of 2.10 at 85 C against 2.24 without them (five fixed tail units). The feed is therefore under 0.1 ohm per side on the top metals only, and about 0.2 ohm per side from the drain metal to the port.
+| Core | gneg margin at slow_cold, 0 / 27 / 85 C | Pair current at 85 C | Tank loss at 85 C |
+|---|---|---|---|
+| Earlier core (commit 04808d2), resistance extraction | 1.59 / 1.46 / 1.20 | 1.61 mA | 7.20 mS |
+| This core, resistance extraction | MARGIN_RC | PAIR_RC | LOSS_RC |
+| This core, capacitance-only merged netlist | MARGIN_C | PAIR_C | LOSS_C |
 
-The common source is lifted the same way into a 1.7 um TopMetal1 bar over the pair, which meets a 5.6 um TopMetal1 run to the mirror row. The bar gives 0.067 ohm (76 um fed from its middle), the run 0.048 ohm and the vias 0.085 ohm. This resistance is in series with the tail's output, and the pair's differential current closes locally between neighbouring A and B units. The risers from the pair to the capacitor arrays are 6 um of TopMetal2, about 0.14 ohm from the pair to the middle of an array.
+The steps that brought the margin there are in doc/failures.md.
 
 ## Checks
 
-The results below come from the clean-clone CI run of commit c29ca18, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault. The commands in the first column run the same checks one at a time.
+The results below come from the clean-clone CI run of commit CI_COMMIT, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault.
 
 | Command | Result |
 |---|---|
 | `signoff run signoff/kosvel_core.toml --only drc` | PASS, zero errors in the kit's KLayout deck |
-| `signoff run signoff/kosvel_core.toml --only lvs` | PASS; kosvel_core.area_um2 = 29074 |
-| `signoff run signoff/kosvel_core.toml --only pex` | PASS, 1493 fF of wiring (kosvel_core.wiring_fF) |
-| `signoff extract signoff/kosvel_core.toml kosvel_core` | build/extracted/kosvel_core.spice: 479 transistor fingers, 121 cap_cmim (58 of them dummies), 10 rhigh and 436 wiring capacitors |
+| `signoff run signoff/kosvel_core.toml --only lvs` | PASS; kosvel_core.area_um2 = 23931 |
 | `signoff run signoff/kosvel_core.toml --only faults` | PASS, tests/faults/bias_resistors_one_side.patch fails LVS |
+| `make wiring` | PASS, every bound met |
 
-The core's own row in signoff/kosvel_core.toml is judged on Magic's netlist, finger by finger, as signoff extracts it. Its bench gave a worst margin of 2.47 at slow_cold and 85 C in the same CI run.
+The core's own row in signoff/kosvel_core.toml is judged on Magic's netlist, finger by finger, as signoff extracts it.
 
 ## Merged netlist
 
