@@ -2,7 +2,7 @@
 
 * FIXED CAPACITANCE
 * centres the span on 2.44 GHz at typical on the extracted core, with the gate path as a resonator
-XCF outp outn cap_cmim w=20.2u l=20.2u
+XCF outp outn cap_cmim w=19.4u l=19.4u
 
 * BIT DRIVERS
 XI0 bitb0 bank0 vdd vss sg13g2_inv_1

@@ -443,3 +443,52 @@ Review of the complete design
        settled window.
      - the model bench's amplitude beside the transistors
      - not yet run
+   * - 52
+     - Bank bottom plates reached their switches over single vias and 0.3
+       to 0.4 um tracks, 12.8 to 52.5 ohm a side, so a bit's branch Q fell
+       far below its switch's, and the small bits carried more wiring per
+       unit than the large ones.
+     - serious
+     - Each bank switch sits between its two capacitors, both plates on
+       Metal2 bars lifted to Metal5 with full via arrays, every unit with
+       the same wiring. Bit 4 is 0.092 ohm a side and bit 0 1.3 to 1.6 ohm
+       at 85 C.
+     - kosvel/wiring.py in make test (bank bottom plates per bit and side);
+       make rc-gneg (doc/layout.md)
+     - run
+   * - 53
+     - Tail legs on single Via2 cuts and 0.3 um Metal2, the diode not, so
+       the mirror ratio collapsed on the resistance extraction, and the
+       whole tail left through one Via2 at up to 9.8 times its limit.
+     - serious
+     - Each tail unit has its own code and enable switch straight above it,
+       on Via1 and Via2 arrays, into a 3 um vss bus lifted to TopMetal1.
+       The diode's straps take one cut where a unit's take eight, so the
+       source drops agree within 0.7 mV at 5 mA.
+     - kosvel/wiring.py in make test (source drop of every unit and the
+       diode, current density of every tail net at 5 mA); make rc-gneg
+     - run
+   * - 54
+     - vdd and vss were labels on Metal3 spines inside the core, and the
+       10 pF decoupling was one 81 um cap_cmim, above the largest MIM that
+       the rules allow.
+     - serious (integration)
+     - vdd and vss run on 2.6 um TopMetal1 rails to the left edge, with
+       pin labels there. The decoupling is two 57.3 um devices in
+       circuits/kosvel.spice. The datasheet gives each supply pin's layer,
+       width, current and IR budget.
+     - kosvel/wiring.py (vss drop 1.94 mV at 5.1 mA against 10 mV); the
+       datasheet's pin table
+     - run
+   * - 55
+     - The digital inputs are bare gates with no abstract declaring their
+       area, the dummy capacitors put Metal5 plates on outp and outn, gp and
+       gn pass the antenna rule by hand, and the datasheet did not say that
+       the coils are on-chip and unpadded.
+     - minor
+     - The datasheet says that the coils are on-chip and need no ESD path.
+       The bank now has 16 dummy capacitors (58 before), at the row ends.
+       No LEF is written yet, so the gate areas are not declared; that
+       stays open until the macro is abstracted.
+     - the datasheet's pin table; the LEF, not yet written
+     - open (LEF)

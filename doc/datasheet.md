@@ -40,6 +40,17 @@ Macro (subcircuit kosvel):
 | lo_p, lo_n | output | LO to the divider input, described below |
 | flag | output | high while the tank amplitude is above the detector's trip, low while en is low |
 
+The coils are on-chip and connect to the core's TopMetal2 ports, so outp, outn, gp and gn are never bonded out and need no ESD path. A coil brought to a pad would need one.
+
+Supply pins of the drawn core (kosvel_core), from layout/core.py and `make wiring` at 85 C:
+
+| Pin | Layer and shape | DC current | Peak current | IR budget, pin to farthest device |
+|---|---|---|---|---|
+| vss | TopMetal1, 2.6 um wide, at the left edge | the tail, 0.33 mA x (4 + code), 3.6 mA nominal at code 7 | sized for 5 mA (15 mA/um limit on TopMetal1: 39 mA) | 10 mV; 1.94 mV at 5.1 mA |
+| vdd | TopMetal1, 2.6 um wide, at the left edge | the bank's gate drivers only, no DC | the drivers' switching current | 10 mV; no DC drop |
+
+The pair's current enters through the tank coil's centre tap from the macro's vdd, not through the core's vdd pin. The bias, buffer, detector and comparator are not drawn yet, so their supply pins have no layer.
+
 lo_p and lo_n are AC-coupled from the followers through 0.25 pF a side and biased inside through 8.9 kohm from a replica of the divider's input pair over a copy of its tail resistor. The level therefore follows the NMOS threshold and the rppd corner, not the supply.
 
 | lo_p, lo_n | typical | slow_cold | fast_hot | Source |

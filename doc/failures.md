@@ -197,3 +197,31 @@ The first charge seed put 1.68 fC on the tank over 100 ps, and the differential 
 
 - Cause: 100 ps is a quarter of the 2.44 GHz period, so the tank swung back while the charge was still arriving.
 - Fix: the same charge arrives in 10 ps, and the differential reads about 1.2 mV right after it, because the gate paths take their share of the charge only once their coils conduct.
+
+## Start-up margin 1.20 on the resistance extraction
+
+The core drawn with the one-enable macro (commit 04808d2) met every row on its capacitance-only extraction, but gneg at slow_cold on signoff's extraction with resistance (`make rc-gneg`) gave a margin of 1.59, 1.46 and 1.20 at 0, 27 and 85 C, with 1.61 mA in the pair and 7.20 mS of tank loss at 85 C, against 2.27 mA and 4.94 mS without the resistance.
+
+- Cause: the bank's bottom plates reached their switches over single vias and 0.3 to 0.4 um tracks, up to 60 ohm a side at 85 C for bit 0 and 15 ohm for bit 4 (kosvel/wiring.py on that core). Every tail leg ran through single Via2 cuts and 0.3 um Metal2 while the diode did not, so the legs were degenerated and the mirror ratio fell, and the whole tail left through one Via2 at 12.8 times its current-density limit.
+- Fix: the core was redrawn with each bank switch between its two capacitors on via arrays, each tail unit stacked on its own switches over a TopMetal1 vss bus, and vss and vdd rails to the cell's edge. On that first redraw the margin was 2.73, 2.41 and 1.87, and attributing the rest by shorting one group of Magic's resistors at a time showed the gate nets and the tank feeds as the largest parts.
+
+## Gate port through one via stack
+
+On the first redraw the resistance extraction put 21.8 ohm between each gate port and the pair's gates, with 16 ohm of it in the port's via stack, against about 20 ohm for the gate coil's own series resistance. Shorting the gate nets alone in that netlist raised the margin at slow_cold and 85 C from 1.87 to 2.05.
+
+- Cause: the gate port went from the Metal2 gate track to TopMetal2 through one 2 by 2 via stack, and each unit's gate bar had one contact at its far end.
+- Fix: the ports sit on full via arrays (4 um by 4 um from Metal2 to TopMetal2), each gate track is 0.8 um of Metal2 doubled on Metal3, and each unit's bar is contacted at both ends. The gate nets now measure 4.7 to 4.9 ohm in the same extraction.
+
+## Second gate bar pulled the band down
+
+Barring the pair's fingers at both ends as well cut the gate resistance further, but it added 30 fF to each gate node, the gate resonance fell from 3.17 to 2.95 GHz and the span at typical fell from 2.56 to 2.41 GHz, under the 2.5 GHz that span_high needs.
+
+- Cause: the second bar and the Metal1 lines that join the two bars run beside the whole device, against the common source and the substrate.
+- Fix: the second bar was taken out again. The fixed capacitor was then cut from 21.9 um to 19.4 um to restore the band after the wider gate tracks and the riser plates.
+
+## Diode path lighter than a unit's
+
+With the tail units on Via1 and Via2 arrays, kosvel/wiring.py still gave every unit's source path 8.7 to 8.9 mV at 5 mA against 5.0 mV for the diode, 4 mV apart against the 2 mV bound, and the pair carried 2.19 mA on the resistance extraction against 2.27 mA without it.
+
+- Cause: the diode's straps had the same eight cuts as a unit's while it carries a quarter of a unit's current, so its source drop was smaller.
+- Fix: the diode's straps take one cut a side. The drops agree within 0.7 mV and the pair carries 2.25 mA on the resistance extraction.

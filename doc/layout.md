@@ -24,7 +24,7 @@ The tank nodes leave the pair's drains on TopMetal2 bars and climb two risers at
 
 Every bank unit has the same wiring: both plates reach the switch through a Metal2 bar lifted to Metal5 with full via arrays, and each strip of the switch lands on its bar with a Via1 array. The units of a bit are joined for their bias only, on a Metal2 track under the capacitors and a Metal3 stub from each bar, and by symmetry no signal current flows there.
 
-The constants FIXED_UNITS (4 fixed tail units), BANK_CAP (bank unit, 5.75 um) and FIXED_CAP (fixed capacitor, 21.4 um) set the sizes. The script gives a DRC-clean and LVS-matched core with each value tried.
+The constants FIXED_UNITS (4 fixed tail units), BANK_CAP (bank unit, 5.75 um) and FIXED_CAP (fixed capacitor, 19.4 um) set the sizes. The script gives a DRC-clean and LVS-matched core with each value tried.
 
 ## Wiring and current density
 
