@@ -112,13 +112,15 @@ Recorded runs outside CI:
 | make power | supply power by block at the trimmed codes |
 | make curves | the datasheet's curves, with requirements-doc.txt |
 | make layout-png, make flow-png | the pictures of the drawn core and the routed logic |
+| make wiring | the drawn core's wiring resistance and current density at 85 C (also run by make test) |
+| make rc-gneg | gneg at slow_cold on signoff's resistance extraction of the core, about 40 CPU-minutes (doc/layout.md) |
 | make mode-sweep | coupling sweep of the tank coil (doc/mode_sweep.md) |
 
 The whole sign-off, as CI runs it, is `.ci/run`.
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy and pytest. Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
+The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy, pytest and the klayout package (its resistance extractor, klayout.pex, serves the wiring check). Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
 The CI run above took 19.4 minutes of wall time on 8 cores, beside other runs on the same machine, and 107 CPU-minutes (6,395 CPU-seconds, user and system time of the whole `.ci/run`).
 
