@@ -541,7 +541,9 @@ def fit_gate_path(hz, susceptance, coil, resistance):
         model = w[1] * cd + gate_path_admittance(hz[1], coil, r, cg).imag
         return (model - susceptance[1]) / w[1]
 
-    trial_r = [r for r in np.linspace(0.05, 2.0, 40) * resistance if ends(r) is not None]
+    # wide enough for a gate path whose resonance sits 1.3 times the carrier, where the
+    # middle frequency is met far from the coil's own resistance
+    trial_r = [r for r in np.linspace(0.02, 4.0, 200) * resistance if ends(r) is not None]
     signs = [middle(r) > 0 for r in trial_r]
     change = [index for index in range(len(trial_r) - 1) if signs[index] != signs[index + 1]]
     if not change:

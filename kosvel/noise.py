@@ -14,7 +14,7 @@ OFFSET_HZ = 1e6
 
 # Bank and tail codes that the trim chose on the re-centred core, in the trim runs at each
 # corner recorded in doc/datasheet.md. Benches share no results, so the codes are held here.
-TRIMMED = {"typical": (13, 1), "slow_cold": (8, 1), "fast_hot": (18, 2)}
+TRIMMED = {"typical": (11, 2), "slow_cold": (8, 2), "fast_hot": (16, 3)}
 
 # Amplitude run: a kick near the final swing, so the window is settled after 10 ns
 KICK_MV = 700
