@@ -33,11 +33,13 @@ The core (pair, tail trim and bank, 23,931 um2, 109.0 um by 219.55 um) is drawn 
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 
+The sign-off netlists are capacitance-only, so `make test` also runs the project's wiring check, kosvel/wiring.py. It computes every critical path's resistance and every segment's current density on the drawn geometry at 85 C, with the tail at 5 mA, against the kit's sheet, via and current-density values (process specification sections 2.13 to 2.15), and fails on a broken bound. `make rc-gneg` runs gneg at slow_cold on signoff's extraction with resistance. On this core it gives a margin of 3.53, 3.09 and 2.35 at 0, 27 and 85 C (commit f58f6c2), where the core before the redraw gave 1.59, 1.46 and 1.20.
+
 Magic extracts every finger as its own device (479 transistor fingers), which makes the span bench about 4.3 times slower than on a merged netlist. layout/merge.py therefore merges each device's fingers into one finger of the same width with m = N and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names that netlist as the core's `extracted`. signoff checks that it matches the schematic and keeps Magic's capacitance. The kit's MOS model divides its fringe capacitance by ng, so an earlier merge that wrote ng fingers gave the pair a third less gate capacitance. The m form gives one side of the pair the same 133.34 fF as Magic's netlist (tests/test_merge_capacitance.py), and the span bench at slow_cold the same frequencies and largest step on both netlists (doc/layout.md). The core's own row, core_startup_margin, is judged on Magic's netlist as signoff extracts it.
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit d4513d0 on a clean clone, 2026-12-23, with an empty HOME:
+Both configurations pass in the `.ci/run` of commit 9962910 on a clean clone, 2026-12-23, with an empty HOME:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -48,20 +50,20 @@ signoff/pending lists only the 400 MHz band, which is not built yet. Every row o
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| startup_margin | at least 2 | 2.29 | slow_cold, 85 C | extracted core, .ac |
-| core_startup_margin | at least 2 | 2.47 | slow_cold, 85 C | extracted layout (Magic) |
-| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.316 / 2.548 GHz | fast_hot / slow_cold | extracted core |
-| trimmed_frequency (and mismatch) | within 15 MHz | +3.6 (-0.6) MHz | slow_cold (typical) | extracted core |
-| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.799 (0.798) Vpp | fast_hot (typical) | extracted core |
-| startup_time, restart_time | at most 150 ns | 9.6, 9.6 ns | slow_cold | extracted core, 1 mV of charge |
-| power | at most 12 mW | 3.40 mW | typical | extracted core |
+| startup_margin | at least 2 | 2.49 | slow_cold, 85 C | extracted core, .ac |
+| core_startup_margin | at least 2 | 2.68 | slow_cold, 85 C | extracted layout (Magic) |
+| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.317 / 2.527 GHz | fast_hot / slow_cold | extracted core |
+| trimmed_frequency (and mismatch) | within 15 MHz | -5.0 (-2.4) MHz | fast_hot (typical) | extracted core |
+| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.798 (0.700 to 0.802) Vpp | slow_cold (typical) | extracted core |
+| startup_time, restart_time | at most 150 ns | 9.7, 8.9 ns | slow_cold, fast_hot | extracted core, 1 mV of charge |
+| power | at most 12 mW | 3.81 mW | typical | extracted core |
 | function_typical, function | at least 0.3 Vpp | 0.544 Vpp | typical | extracted core, logic in the loop |
-| divider_swing (and mismatch) | at least 0.30 Vpp | 0.344 (0.354) Vpp | slow_cold (typical) | extracted core, logic in the loop |
-| single_mode | at most -30 dBc | -88.2 dBc | slow_cold | extracted core |
+| divider_swing (and mismatch) | at least 0.30 Vpp | 0.350 (0.361) Vpp | slow_cold (typical) | extracted core, logic in the loop |
+| single_mode | at most -30 dBc | -90.3 dBc | typical | extracted core |
 | disabled_current | at most 1000 uA | 171 uA | fast_hot | extracted core |
 | detector_trip (and mismatch) | 0.62 to 0.80 Vpp | 0.692 (0.691) Vpp | slow_cold (typical) | schematic |
-| model_agreement | at most 0.5% | 0.076% | fast_hot | model beside extracted core |
-| phase_noise (stretch) | at most -110 dBc/Hz | -114.1 dBc/Hz | fast_hot | model (Leeson estimate) |
+| model_agreement | at most 0.5% | 0.147% | slow_cold | model beside extracted core |
+| phase_noise (stretch) | at most -110 dBc/Hz | -113.5 dBc/Hz | fast_hot | model (Leeson estimate) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 10 cases | | RTL through d_cosim around the model |
 | logic_reset | 0 | 0 | | RTL in Icarus |
 | flow_setup, flow_hold | at least 0 ns | 13.50, 0.10 ns | slow, fast | routed logic |
@@ -122,16 +124,16 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy, pytest and the klayout package (its resistance extractor, klayout.pex, serves the wiring check). Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run above took 19.4 minutes of wall time on 8 cores, beside other runs on the same machine, and 107 CPU-minutes (6,395 CPU-seconds, user and system time of the whole `.ci/run`).
+The CI run of 0b64c50, with the same core and trim, took 25.4 minutes of wall time on 8 cores, beside other runs on the same machine, and 119 CPU-minutes (7,116 CPU-seconds, user and system time of the whole `.ci/run`). The trim at fast_hot now takes the long search schedule, because its search ends at tail code 3.
 
 | Part | CPU-minutes | How it was measured |
 |---|---|---|
-| kosvel, eight trim runs (three corners, five samples) | 77 | sum of the trims' own cpu_s, 561 to 599 CPU-seconds each |
-| kosvel, every other bench and the three planted faults | about 28 | the rest of the total less the two lines below |
+| kosvel, eight trim runs (three corners, five samples) | about 87 | the trims' own cpu_s in the run of 0b64c50, 600 to 629 CPU-seconds each and 970 at fast_hot |
+| kosvel, every other bench and the three planted faults | about 30 | the rest of the total less the two lines below |
 | kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 1 | wall time of its checks, 38 s on one thread each |
 | build and tests | about 1 | wall time of make all and make test |
 
-On a machine with 2 cores the run needs about 55 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+On a machine with 2 cores the run needs about 65 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 

@@ -57,8 +57,8 @@ lo_p and lo_n are AC-coupled from the followers through 0.25 pF a side and biase
 |---|---|---|---|---|
 | DC level, V | 0.555 | 0.605 | 0.480 | benches/buffer.sp, schematic |
 | Level, five mismatch samples at typical, V | 0.556 to 0.561 | | | benches/buffer.sp |
-| Differential swing after the trim, Vpp | 0.544 | 0.546 | 0.553 | trim, CI run of d4513d0 |
-| Divider-input pair's own output swing, Vpp | 0.369 | 0.344 | 0.388 | trim, CI run of d4513d0 |
+| Differential swing after the trim, Vpp | 0.544 | 0.549 | 0.544 | trim, CI run of 0b64c50 |
+| Divider-input pair's own output swing, Vpp | 0.374 | 0.350 | 0.388 | trim, CI run of 0b64c50 |
 | Divider-input pair's tail current, uA | 141 | 114 | 167 | benches/buffer.sp |
 | High-pass corner, MHz | 57 | 47 | 69 | benches/buffer.sp |
 | Level within 10 mV after en rises, ns | 16.8 | 20.9 | 12.9 | benches/buffer.sp |
@@ -88,7 +88,7 @@ The macro was designed and signed off with the lumped coils of models/coils.spic
 | Tank | outp to outn, centre tap to vdd | 2.5 nH differential, halves coupled with k = 0.6 | 10, across the ends with the tap grounded | 13 fF | 45.7 fF oxide, then 2.46 kohm with 21.4 fF | 80 um of 20 um TopMetal2 at each port: 16 pH, 0.053 ohm | 3 turns, w 10 um, s 2 um, inner diameter 135 um |
 | Gate, two | outn to gp, outp to gn | 10.8 nH | 8, at one end with the other grounded | 5.4 fF | 37.4 fF oxide, then 2.79 kohm with 18.9 fF | 80 um of 10 um TopMetal2 at each end: 16 pH, 0.106 ohm | 8 turns, w 4 um, s 2 um, inner diameter 87 um |
 
-The gate coils set the gate resonance at 1.38 to 1.42 times the carrier over the corners and temperatures (gneg). The macro has not been simulated with coils other than these models, so coils that differ from them must be simulated with the macro before use.
+The gate coils set the gate resonance at 1.28 to 1.31 times the carrier over the corners and temperatures, with a gate gain of 2.88 to 3.08 at 2.44 GHz (gneg, CI run of 0b64c50). The wider gate tracks of the redrawn core added about 30 fF to each gate node and brought the resonance down from about 1.4 times the carrier. The macro has not been simulated with coils other than these models, so coils that differ from them must be simulated with the macro before use.
 
 ## Operating conditions
 
@@ -105,55 +105,56 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit d4513d0 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations). Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. Verdicts: `SIGNOFF PASS kosvel` and `SIGNOFF PASS kosvel_core`.
+Every figure below is from the `.ci/run` of commit 0b64c50 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations), unless the row says otherwise. That run gave SIGNOFF PASS kosvel_core and failed kosvel on one row only: the model bench found no gate path resistance at fast_hot, so model_agreement had no value there and the planted fault on it could not be judged. Commit 9962910 widened the fit's search and moved the noise bench to this core's trimmed codes, and its own clean-clone `.ci/run` gave the model and phase-noise rows below. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
-| Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.29 | slow_cold, 85 C | 2.29 to 4.65 | extracted core, .ac |
-| Start-up margin of the drawn core alone | at least 2 | 2.47 | slow_cold, 85 C | 2.47 to 4.46 | extracted layout (Magic) |
-| Frequency with every bank capacitor on, GHz | at most 2.38 | 2.316 | fast_hot | 2.185 to 2.316 | extracted core |
-| Frequency with every bank capacitor off, GHz | at least 2.50 | 2.548 | slow_cold | 2.548 to 2.629 | extracted core |
-| Frequency error after trim, MHz | within 15 | +3.6 | slow_cold | -0.2 to +3.6 | extracted core |
-| Frequency error after trim, five mismatch samples, MHz | within 15 | -0.6 | typical | -0.6 to +0.1 | extracted core |
-| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.799 | fast_hot | 0.782 to 0.799 | extracted core |
-| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.798 | typical | 0.756 to 0.798 | extracted core |
-| Start-up time to within 10%, from 1 mV of charge, ns | at most 150 | 9.6 | slow_cold | 8.9 to 9.6 | extracted core |
-| Start-up time after a later enable, code held, ns | at most 150 | 9.6 | slow_cold | 8.8 to 9.6 | extracted core |
-| Supply power at typical, mW | at most 12 | 3.40 | typical | | extracted core |
-| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.544 | typical | 0.544 to 0.553 | extracted core, logic in the loop |
-| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.344 | slow_cold | 0.344 to 0.388 | extracted core, logic in the loop |
-| Same, five mismatch samples, Vpp | at least 0.30 | 0.354 | typical | 0.354 to 0.399 | extracted core, logic in the loop |
-| Largest tone that is no harmonic, dBc | at most -30 | -88.2 | slow_cold | -93.9 to -88.2 | extracted core |
+| Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.49 | slow_cold, 85 C | 2.49 to 4.82 | extracted core, .ac |
+| Same on signoff's resistance extraction of the core | at least 2.2 (project) | 2.35 | slow_cold, 85 C | 2.35 to 3.53 at slow_cold | `make rc-gneg` on f58f6c2 |
+| Start-up margin of the drawn core alone | at least 2 | 2.68 | slow_cold, 85 C | 2.68 to 4.64 | extracted layout (Magic) |
+| Frequency with every bank capacitor on, GHz | at most 2.38 | 2.317 | fast_hot | 2.214 to 2.317 | extracted core |
+| Frequency with every bank capacitor off, GHz | at least 2.50 | 2.527 | slow_cold | 2.527 to 2.572 | extracted core |
+| Frequency error after trim, MHz | within 15 | -5.0 | fast_hot | -5.0 to +1.4 | extracted core |
+| Frequency error after trim, five mismatch samples, MHz | within 15 | -2.4 | typical | -2.4 to +1.8 | extracted core |
+| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.798 | slow_cold | 0.785 to 0.798 | extracted core |
+| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.802 | typical | 0.700 to 0.802 | extracted core |
+| Start-up time to within 10%, from 1 mV of charge, ns | at most 150 | 9.7 | slow_cold | 8.8 to 9.7 | extracted core |
+| Start-up time after a later enable, code held, ns | at most 150 | 8.9 | fast_hot | 8.4 to 8.9 | extracted core |
+| Supply power at typical, mW | at most 12 | 3.81 | typical | | extracted core |
+| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.544 | fast_hot | 0.544 to 0.549 | extracted core, logic in the loop |
+| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.350 | slow_cold | 0.350 to 0.388 | extracted core, logic in the loop |
+| Same, five mismatch samples, Vpp | at least 0.30 | 0.361 | typical | 0.361 to 0.395 | extracted core, logic in the loop |
+| Largest tone that is no harmonic, dBc | at most -30 | -90.3 | typical | -95.1 to -90.3 | extracted core |
 | Bench current with en low (macro, bias and divider model), uA | at most 1000 | 171 | fast_hot | 147 to 171 | extracted core |
 | Detector trip amplitude, Vpp | 0.62 to 0.80 | 0.692 | slow_cold | 0.692 to 0.698 | schematic |
 | Detector trip amplitude, five mismatch samples, Vpp | 0.62 to 0.80 | 0.691 | typical | 0.691 to 0.726 | schematic |
-| Model against transistors, largest frequency error, % | at most 0.5 | 0.076 | fast_hot | 0.056 to 0.076 | model beside extracted core |
-| Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -114.1 | fast_hot | -116.7 to -114.1 | model (Leeson estimate) |
+| Model against transistors, largest frequency error, % | at most 0.5 | 0.147 | slow_cold | 0.123 to 0.147 | model beside extracted core, CI run of 9962910 |
+| Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -113.5 | fast_hot | -116.4 to -113.5 | model (Leeson estimate), CI run of 9962910 |
 | Logic bench, failed checks (10 cases) | 0 | 0 | | | RTL through d_cosim around the model |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | Setup slack, slow and fast, 5% derate, ns | at least 0 | 13.50 | slow | | routed logic |
 | Hold slack, slow and fast, 5% derate, ns | at least 0 | 0.10 | fast | | routed logic |
 | Routing violations | 0 | 0 | | | routed logic |
 
-The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot, and every mismatch sample ended on bank 13 and tail 1. Each seed put 1.68 fC on the tank in 10 ps, and the verify run read 1.24 to 1.26 mV right after it. The envelope's ripple over the settled 60 to 140 ns window was at most 0.027% (fast_hot). gneg gave a gate resonance of 1.38 to 1.41 times the carrier and a gate gain of 2.32 to 2.46 at 2.44 GHz and of 1.78 to 2.02 at the all-on frequency, over the three corners at 0, 27 and 85 C. The largest bank step (span) was 16.4 MHz at typical, 17.7 MHz at slow_cold and 15.1 MHz at fast_hot, each between codes 1 and 2 near the top of the band. The CI run took 107 CPU-minutes and 19.4 minutes of wall time on 8 cores, beside other runs.
+The same run's trim picked bank 11 and tail code 2 at typical, bank 8 and tail 2 at slow_cold, and bank 16 and tail 3 at fast_hot, and every mismatch sample ended on bank 11. The search ends one tail code higher than on the earlier core, so the supply power rose from 3.40 to 3.81 mW. Each seed put 1.68 fC on the tank in 10 ps, and the verify run read 1.37 to 1.42 mV right after it. The envelope's ripple over the settled window was at most 0.025% (typical). The largest bank step (span) was 18.7 MHz at typical, 20.2 MHz at slow_cold and 17.2 MHz at fast_hot, each between codes 7 and 8. The CI run took 119 CPU-minutes and 25.4 minutes of wall time on 8 cores, beside other runs.
 
 ## Device voltages
 
-The trim's verify run prints the largest voltages across the pair and the off bank switches at the trimmed codes (CI run of d4513d0, extracted core). The kit's SG13G2 Process Specification (section 2.1, NMOS) rates the low-voltage MOS at VGS of at most 1.65 V at 125 C, and the headers of the kit's ngspice model files (sg13g2_moslv_parm.lib) give a maximum drain-source voltage of 1.5 V and safe-operating limits of 1.6 V for VGS, VGD, VGB, VDS, VDB and VSB.
+The trim's verify run prints the largest voltages across the pair and the off bank switches at the trimmed codes (CI run of 0b64c50, extracted core). The kit's SG13G2 Process Specification (section 2.1, NMOS) rates the low-voltage MOS at VGS of at most 1.65 V at 125 C, and the headers of the kit's ngspice model files (sg13g2_moslv_parm.lib) give a maximum drain-source voltage of 1.5 V and safe-operating limits of 1.6 V for VGS, VGD, VGB, VDS, VDB and VSB.
 
 | Largest voltage, V | typical | slow_cold | fast_hot | Rating |
 |---|---|---|---|---|
-| Pair, gate to source | 0.755 | 0.784 | 0.745 | 1.65 |
-| Pair, gate to drain | 0.683 | 0.693 | 0.687 | 1.6 |
-| Pair, drain to source | 0.660 | 0.694 | 0.619 | 1.5 |
-| Off bank switch, drain to source | 0.276 | 0.289 | 0.267 | 1.5 |
-| Off bank switch, drain or source to its grounded gate | 1.346 | 1.233 | 1.465 | 1.6 |
+| Pair, gate to source | 0.809 | 0.827 | 0.800 | 1.65 |
+| Pair, gate to drain | 0.757 | 0.767 | 0.750 | 1.6 |
+| Pair, drain to source | 0.639 | 0.675 | 0.598 | 1.5 |
+| Off bank switch, drain to source | 0.259 | 0.274 | 0.261 | 1.5 |
+| Off bank switch, drain or source to its grounded gate | 1.343 | 1.229 | 1.466 | 1.6 |
 
-The pair's gates reach 1.81 V above vss at fast_hot (read from the same run's verify waveform), above the model's 1.6 V for gate to bulk. At that instant the device is on and its channel sits near its source, which swings from 0.79 to 1.08 V, so the gate oxide sees at most the 0.75 V above. The model's own limit checks are off by default (SWSOA = 0 in sg13g2_moslv_mod.lib) and were not turned on in these runs.
+On the earlier core (CI run of d4513d0) the pair's gates reached 1.81 V above vss at fast_hot (read from that run's verify waveform, not reread on this core), above the model's 1.6 V for gate to bulk. At that instant the device is on and its channel sits near its source, which swings from 0.79 to 1.08 V, so the gate oxide sees at most the 0.75 V above. The model's own limit checks are off by default (SWSOA = 0 in sg13g2_moslv_mod.lib) and were not turned on in these runs.
 
 ## Curves
 
-The curves come from `make model-sweep` and `make curves` on commit d4513d0 (model lines fitted at each corner, transistor points from the model bench at the same corners) and from the typical verify run of the CI run of d4513d0.
+The curves were made on the earlier core, before the redraw of the core's wiring, and were not remade on this core. They come from `make model-sweep` and `make curves` on commit d4513d0 (model lines fitted at each corner, transistor points from the model bench at the same corners) and from the typical verify run of the CI run of d4513d0.
 
 Frequency against bank code at tail code 4:
 
@@ -175,7 +176,7 @@ The drawn core and the routed controller:
 
 ## Drift after a room-temperature trim
 
-The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` on commit d4513d0 held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the extracted core, typical process, doc/drift.md).
+The figures of this section were measured on the earlier core (commit d4513d0) and `make drift` was not rerun on the redrawn core, whose largest bank step is now 20.2 MHz at slow_cold (span). The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` on commit d4513d0 held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the extracted core, typical process, doc/drift.md).
 
 | Read at | Frequency error, MHz | Amplitude, Vpp |
 |---|---|---|
@@ -189,7 +190,7 @@ This part holds both limits from 0 to 85 C. A part whose 27 C trim lands half th
 
 ## Power by block
 
-`make power` on commit d4513d0, at the trimmed codes of the CI run of d4513d0 (bank 13 and tail 1 at typical, bank 8 and tail 1 at slow_cold, bank 18 and tail 2 at fast_hot), transistors with the extracted core. Each block's vdd pin sits behind its own current probe in a generated copy of the top level.
+Measured on the earlier core and not rerun on the redrawn one, whose trim ends one tail code higher (3.81 mW at typical in the CI run of 0b64c50). `make power` on commit d4513d0, at the trimmed codes of the CI run of d4513d0 (bank 13 and tail 1 at typical, bank 8 and tail 1 at slow_cold, bank 18 and tail 2 at fast_hot), transistors with the extracted core. Each block's vdd pin sits behind its own current probe in a generated copy of the top level.
 
 | Block | typical, mW | slow_cold, mW | fast_hot, mW |
 |---|---|---|---|
@@ -206,7 +207,7 @@ With en low the macro draws 134, 122 and 144 uA at typical, slow_cold and fast_h
 
 ngspice has no periodic noise analysis and its devices are silent in a transient. The bench noise therefore takes the noise current that drives the tank from .noise at the operating point, the loaded Q from .ac and the tank power from a short transient at the trimmed codes, and puts them into Leeson's formula (doc/noise.md). The figures are estimates and the row phase_noise is a stretch row that gates nothing.
 
-Bench noise in the CI run of d4513d0, at the trimmed codes (kosvel/noise.py holds them, and they are the codes that the same run's trim chose):
+Bench noise in the CI run of d4513d0 on the earlier core (the run of 9962910 on this core gives -116.4 to -113.5 dBc/Hz at 1 MHz, and the rest of this table was not redone), at that core's trimmed codes (kosvel/noise.py holds them, and they are the codes that the same run's trim chose):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|

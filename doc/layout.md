@@ -53,14 +53,14 @@ signoff's own Magic extraction with resistance was run on a copy of signoff/kosv
 | Core | gneg margin at slow_cold, 0 / 27 / 85 C | Pair current at 85 C | Tank loss at 85 C |
 |---|---|---|---|
 | Earlier core (commit 04808d2), resistance extraction | 1.59 / 1.46 / 1.20 | 1.61 mA | 7.20 mS |
-| This core, resistance extraction | MARGIN_RC | PAIR_RC | LOSS_RC |
-| This core, capacitance-only merged netlist | MARGIN_C | PAIR_C | LOSS_C |
+| This core (commit f58f6c2), resistance extraction | 3.53 / 3.09 / 2.35 | 2.25 mA | 5.41 mS |
+| This core, capacitance-only merged netlist (CI run of 0b64c50) | 3.78 / 3.30 / 2.49 | 2.27 mA | 5.21 mS |
 
-The steps that brought the margin there are in doc/failures.md.
+The run took 37 CPU-minutes. The steps that brought the margin there are in doc/failures.md. The resistance extraction is not part of CI, because signoff's sign-off netlists stay capacitance-only and the run is long.
 
 ## Checks
 
-The results below come from the clean-clone CI run of commit CI_COMMIT, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault.
+The results below come from the clean-clone `.ci/run` of commit 0b64c50, whose core is the one of this document, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault (SIGNOFF PASS kosvel_core). Its core bench gave a worst margin of 2.68 at slow_cold and 85 C.
 
 | Command | Result |
 |---|---|
@@ -83,19 +83,17 @@ One side of the pair, as tests/test_merge_capacitance.py measures it (.ac at 100
 | one finger of 4 um with m = 28, as merge.py writes it | 133.34 fF |
 | one device of 112 um with ng = 28 and pre_layout = 0, the first merge | 90.25 fF |
 
-The same two netlists in the whole span bench at slow_cold, with the core of commit 54645b3, which c29ca18 keeps unchanged:
+The same two netlists in the whole span bench at slow_cold, with the core of commit f58f6c2, which 9962910 keeps unchanged:
 
-| Core netlist | All off, GHz | All on, GHz | Largest step, MHz | CPU of the bench |
-|---|---|---|---|---|
-| Magic's, finger by finger (`signoff sim` with the `extracted` key removed) | 2.5485 | 2.1854 | 17.749 | 500 s |
-| merged by layout/merge.py (`signoff sim`, the same figures as the CI run of c29ca18) | 2.5485 | 2.1854 | 17.749 | 117 s |
+| Core netlist | All off, GHz | All on, GHz | Largest step, MHz |
+|---|---|---|---|
+| Magic's, finger by finger (`signoff sim` on a copy of signoff/kosvel.toml with the `extracted` key removed) | 2.5270 | 2.2139 | 20.237 |
+| merged by layout/merge.py (the CI run of 0b64c50) | 2.5270 | 2.2139 | 20.237 |
 
 In the design review's runs on the earlier core (commit a98eafe), the first merge with ng fingers gave 2.152 and 2.562 GHz at slow_cold, where Magic's netlist gave 2.083 and 2.382 GHz. The core was then re-centred on the m form: gate coils of 10.8 nH for a gate resonance near 1.4 times the carrier, a fixed capacitor of 21.9 um instead of 23.2 um, bank units of 5.75 um instead of 6 um, and four fixed tail units of 0.33 mA instead of five of 0.257 mA.
 
 ## Bank steps
 
-The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. The largest step lies between codes 1 and 2, near the top of the band, and comes to 16.4, 17.7 and 15.1 MHz at typical, slow_cold and fast_hot (CI run). With 6 um units the step near the top of the band had reached 20 MHz at the crossings.
-
-The steps are not binary. The bottom plates of the small bits carry more wiring for each unit than those of the large bits (about 39 fF a unit for bit 0 and 9 to 10 fF for bit 4, from the extracted netlist), much of it on Metal4 tracks under the neighbouring units. The off-state capacitance of a small-bit unit is therefore larger, and codes where small bits turn off as a larger bit turns on take a larger step. Near 2.44 GHz the trim's neighbours show 17.6 MHz between codes 7 and 8 at slow_cold and only 7.0 MHz for the bit-0 step from code 18 to 19 at fast_hot (CI run of c29ca18). The bottom-plate routing is not changed yet, so the step is not yet even over the band.
+The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. On this core it lies between codes 7 and 8 at every corner and comes to 18.7, 20.2 and 17.2 MHz at typical, slow_cold and fast_hot (`signoff sim signoff/kosvel.toml span` on commit f58f6c2, extracted layout). Every bank unit now has the same bottom-plate wiring, yet the steps are still not binary: the code 8 step is about twice the mean step of 10 MHz. Its cause is not found yet, and the earlier core's 17.7 MHz largest step was not bettered.
 
 Not checked here: antenna rules and the density rules, which signoff runs only for cells with density = true.
