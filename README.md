@@ -124,7 +124,7 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy, pytest and the klayout package (its resistance extractor, klayout.pex, serves the wiring check). Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run of 0b64c50, with the same core and trim, took 25.4 minutes of wall time on 8 cores, beside other runs on the same machine, and 119 CPU-minutes (7,116 CPU-seconds, user and system time of the whole `.ci/run`). The trim at fast_hot now takes the long search schedule, because its search ends at tail code 3.
+The CI run of 9962910 took 31.7 minutes of wall time on 8 cores, beside other runs on the same machine, and 163 CPU-minutes (9,802 CPU-seconds, user and system time of the whole `.ci/run`), over the 140 CPU-minutes that the architecture's CI budget allows. The run of 0b64c50, whose model bench stopped early at fast_hot, took 119. The trim at fast_hot now takes the long search schedule, because its search ends at tail code 3, and the trims and faults take longer than on the earlier core. The budget is not met, and the split below is from the run of 0b64c50.
 
 | Part | CPU-minutes | How it was measured |
 |---|---|---|
@@ -133,7 +133,7 @@ The CI run of 0b64c50, with the same core and trim, took 25.4 minutes of wall ti
 | kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 1 | wall time of its checks, 38 s on one thread each |
 | build and tests | about 1 | wall time of make all and make test |
 
-On a machine with 2 cores the run needs about 65 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+On a machine with 2 cores the run needs about 85 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
 
 ## Files
 
