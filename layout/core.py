@@ -21,9 +21,7 @@ BIAS_WIDTH = 0.5
 BIAS_LENGTH = 40.0
 
 # FLOORPLAN
-MIDDLE = 30.0                        # half width of the bank's middle column
-SPINES = 12.0                        # width of the bank's spine zone on either side
-BANK_ROW_UNITS = 8
+MIDDLE = 30.0                        # half width of the driver and fixed-capacitor region
 UNIT_PITCH = 7.5                     # bank slot, a capacitor above and below each switch
 BANK_UPPER = 13.8                    # upper capacitor of a bank row over its lower one
 BANK_ROW_PITCH = 21.2
