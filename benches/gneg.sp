@@ -36,7 +36,38 @@ XB vdd 0 irefb vthr en bit bit bit bit bit bit low low pb nb lopb lonb flagb 0 k
 XLB vdd 0 lopb lonb kosvel_divider_input
 Iacb nb pb dc 0 ac 1
 
+* HEADROOM PROBE
+* One tail unit and its two switches, as in every leg, on copy A's gate line
+* with its drain held at copy A's pair source, so that the model reports a
+* leg's saturation voltage whichever core netlist the bench runs.
+Ehold hsrc 0 xa.xosc.xcore.src 0 1
+XHM hsrc itaila hc 0 sg13_lv_nmos w=24u l=1.5u ng=2
+XHS hc vdd he 0 sg13_lv_nmos w=8u l=0.13u ng=4
+XHE he en 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+
 * MEASUREMENT
 * shared with the drawn core's own bench
 .include benches/margin.control
+
+.control
+* HEADROOM AT TAIL CODES 4 AND 7
+op
+let supply = v(vdd)
+foreach code 4 7
+  if $code = 7
+    alter vlow dc=$&supply
+    op
+  end
+  let src_v = v(xa.xosc.xcore.src)
+  let leg_vds = @n.xhm.nsg13_lv_nmos[vds]
+  let leg_vdsat = @n.xhm.nsg13_lv_nmos[vdss]
+  let leg_headroom = leg_vds - leg_vdsat
+  let tail_ma = 1000*@r.xa.xosc.xlt.rlc[i]
+  echo "src_v_code$code = $&src_v"
+  echo "leg_vds_code$code = $&leg_vds"
+  echo "leg_vdsat_code$code = $&leg_vdsat"
+  echo "leg_headroom_code$code = $&leg_headroom"
+  echo "pair_ma_code$code = $&tail_ma"
+end
+.endc
 .end

@@ -58,9 +58,9 @@ CUT_LIMITS = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4
 
 # CURRENTS
 TAIL_CURRENT = 5e-3                  # highest tail code at 85 C
-LEGS = {"f": 4, "t2": 4, "t1": 2, "t0": 1}   # mirror units a leg
+LEGS = {"f": 7, "t2": 4, "t1": 2, "t0": 1}   # mirror units a leg
 UNIT_CURRENT = TAIL_CURRENT / sum(LEGS.values())
-DIODE_CURRENT = UNIT_CURRENT / 4
+DIODE_CURRENT = UNIT_CURRENT / 2
 FREQUENCY = 2.44e9
 SERIES_CAP = 27.5e-15                # two 55 fF plates in series
 SWING = 0.4                          # amplitude of one side, 0.8 Vpp differential

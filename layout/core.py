@@ -3,12 +3,13 @@ import os
 import pya
 
 # SIZES FROM THE SCHEMATIC
-FIXED_UNITS = 4                      # fixed tail units, 16 um of mirror each
+FIXED_UNITS = 7                      # fixed tail units, 24 um of mirror each
 TRIM_UNITS = {"t0": 1, "t1": 2, "t2": 4}
-TAIL_FINGER = 4.0
-TAIL_LENGTH = 1.0
-TAIL_UNIT_FINGERS = 4
+TAIL_FINGER = 12.0
+TAIL_LENGTH = 1.5
+TAIL_UNIT_FINGERS = 2
 SWITCH_FINGER = 2.0                  # leg and enable switches, 8 um per unit
+SWITCH_UNIT_FINGERS = 4
 PAIR_UNITS = 14                      # per side, 2 fingers of 4 um each
 PAIR_FINGER = 4.0
 MIN_LENGTH = 0.13
@@ -549,10 +550,10 @@ def build():
                 elements.append(("nmos", 1, "vss", "vss", "vss", "top"))
             elif kind == "switch":
                 elements.append(("nmos", 1, "r0", "s0", "vdd", "top") if name == "diode" else
-                                ("nmos", TAIL_UNIT_FINGERS, "e" + name, "c" + name, leg_gates[name], "top"))
+                                ("nmos", SWITCH_UNIT_FINGERS, "e" + name, "c" + name, leg_gates[name], "top"))
             else:
                 elements.append(("nmos", 1, "vss", "r0", "vdd", "top") if name == "diode" else
-                                ("nmos", TAIL_UNIT_FINGERS, "vss", "e" + name, "en", "top"))
+                                ("nmos", SWITCH_UNIT_FINGERS, "vss", "e" + name, "en", "top"))
         return elements
 
     switch_bottom = [("c" + leg, TAIL_TRACK) for leg in leg_list] + [("s0", TAIL_TRACK)]
@@ -586,9 +587,9 @@ def build():
         if name in ("tie", "dummy"):
             continue
         lower, upper = ("s0", "r0") if name == "diode" else ("c" + name, "e" + name)
-        # The diode's straps take one cut a side, about four times the resistance of a unit's
-        # eight, so its source drop matches a unit's at a quarter of the current.
-        width = 0.5 if name == "diode" else 2.0
+        # The diode's straps take four cuts a side where a unit's take eight, so its source
+        # drop matches a unit's at half of the current.
+        width = 1.0 if name == "diode" else 2.0
         link(core, x, core.track("mirror_top", lower), core.track("switch_bottom", lower), width)
         link(core, x, core.track("switch_top", upper), core.track("enable_bottom", upper), width)
 
