@@ -23,13 +23,13 @@ A 5-bit cap_cmim bank sets the frequency and a 3-bit tail trim sets the amplitud
    kosvel_ctrl     clk, rst_n, en, flag, test_en, test_tail[2:0] -> tail[2:0], done, fail
 ```
 
-The tail current is 0.33 mA times (4 + code), so 1.32 mA at code 0, 2.64 mA at code 4 and 3.63 mA at code 7. The bias feeds 82.5 uA into the tail's diode and keeps it and the mirror gate line biased while en is low, so a later enable starts the legs at once.
+The tail current is 0.2 mA times (7 + code) at 27 C, so 1.4 mA at code 0, 2.2 mA at code 4 and 2.8 mA at code 7, and one code step is at most 8/7. The current rises about 3.5e-3/K, close to the lumped coils' series resistance (+3.9e-3/K), so the tail current times the tank's parallel resistance, and with it the amplitude at a held code, stays nearly put from 0 to 85 C. The bias takes it from iref through the ratio of a silicided resistor to an rppd and rhigh resistor held by an amplifier, and the diode's switch copies cancel the legs' own rise with the supply. The tail then moves within -1.4 to +0.7% from 1.08 to 1.32 V, where it moved 13.6% before (DC sweeps, circuits/kosvel_bias.spice). The bias keeps the diode and the mirror gate line up while en is low, so a later enable starts the legs at once.
 
 The tank coil (2.5 nH, Q 10) and the gate coils (10.8 nH, Q 8) are lumped models in models/coils.spice. Each carries the oxide and substrate branches of a stated TopMetal2 spiral at both ends, the capacitance between its turns and the inductance and resistance of 80 um leads to the core, with the series resistance set for the specification's Q at 2.44 GHz. The datasheet lists what the integrator's coils must match.
 
 ## Drawn core
 
-The core (pair, tail trim and bank, 23,931 um2, 109.0 um by 219.55 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching, the wiring check and the start-up margin on the resistance extraction.
+The core (pair, tail trim and bank, 24,803 um2, 109.0 um by 227.55 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching, the wiring check and the start-up margin on the resistance extraction.
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 

@@ -34,7 +34,7 @@ Macro (subcircuit kosvel):
 | vthr | input | detector bias, 0.127 V |
 | en | input | enable, CMOS level, shared with kosvel_ctrl. The bias and the tail's gate line stay up while en is low |
 | bank4 .. bank0 | input | bank code, 0 is every capacitor off (highest frequency) |
-| tail2 .. tail0 | input | tail code from kosvel_ctrl, tail current 0.33 mA x (4 + code) |
+| tail2 .. tail0 | input | tail code from kosvel_ctrl, tail current 0.2 mA x (7 + code) at 27 C, rising about 3.5e-3/K |
 | outp, outn | analog | tank nodes, the tank coil's ends and the gate coils' drain ends |
 | gp, gn | analog | pair gates, the gate coils' gate ends (ports of kosvel_core) |
 | lo_p, lo_n | output | LO to the divider input, described below |
@@ -46,7 +46,7 @@ Supply pins of the drawn core (kosvel_core), from layout/core.py and `make wirin
 
 | Pin | Layer and shape | DC current | Peak current | IR budget, pin to farthest device |
 |---|---|---|---|---|
-| vss | TopMetal1, 2.6 um wide, at the left edge | the tail, 0.33 mA x (4 + code), 3.6 mA nominal at code 7 | sized for 5 mA (15 mA/um limit on TopMetal1: 39 mA) | 10 mV; 1.94 mV at 5.1 mA |
+| vss | TopMetal1, 2.6 um wide, at the left edge | the tail, 0.2 mA x (7 + code) at 27 C, 3.7 mA at code 7, ff and 85 C | sized for 5 mA (15 mA/um limit on TopMetal1: 39 mA) | 10 mV; 1.89 mV at 5.2 mA |
 | vdd | TopMetal1, 2.6 um wide, at the left edge | the bank's gate drivers only, no DC | the drivers' switching current | 10 mV; no DC drop |
 
 The pair's current enters through the tank coil's centre tap from the macro's vdd, not through the core's vdd pin. The bias, buffer, detector and comparator are not drawn yet, so their supply pins have no layer.
@@ -224,7 +224,7 @@ The estimate leaves out tail noise near 2f0, the pair's switching noise and flic
 
 | Block | Size | Area |
 |---|---|---|
-| kosvel_core (pair, tail trim, bank), drawn | 109.0 um x 219.55 um | 23,931 um2 |
+| kosvel_core (pair, tail trim, bank), drawn | 109.0 um x 227.55 um | 24,803 um2 |
 | kosvel_ctrl, routed by the stock flow | die 141.12 um x 147.42 um, 40 cells | cells 983 um2 |
 
 The coils, bias, buffer, detector and comparator are not drawn yet, so the macro's outline is not known.

@@ -225,3 +225,44 @@ With the tail units on Via1 and Via2 arrays, kosvel/wiring.py still gave every u
 
 - Cause: the diode's straps had the same eight cuts as a unit's while it carries a quarter of a unit's current, so its source drop was smaller.
 - Fix: the diode's straps take one cut a side. The drops agree within 0.7 mV and the pair carries 2.25 mA on the resistance extraction.
+
+## Widlar reference moved 2.6% with the supply
+
+The first tail reference with a temperature slope was a Widlar stage off the iref diode (K = 4, rppd and rhigh in its source), mirrored to the core by a PMOS pair. Its current rose 3.8% from 1.08 to 1.32 V at L = 4 um and still 2.6% at L = 8 um with a low-VSG PMOS load (DC sweeps at tt, 27 C).
+
+- Cause: the stage's current is set by the difference of two gate voltages of about 0.1 V, and the output device's drain follows vdd while the diode's does not, so a millivolt of drain-induced threshold shift moves the current by about 1%.
+- Fix: an amplifier holds iref times a resistor across a second resistor (circuits/kosvel_bias.spice). The ratio sets the slope, and the amplifier's output device sees no change of the difference voltage.
+
+## The shared source resistor carried supply-dependent current
+
+With every NMOS mirror device of the bias on one source resistor, the reference voltage rose 6% from 1.08 to 1.32 V and the tail reference 10%.
+
+- Cause: the 50 uA and 10 uA mirror outputs have their drains on nodes that follow vdd, and their current added to iref in the resistor.
+- Fix: XN0 alone returns through XR1, so the reference voltage is iref times XR1. The other mirror devices share their own resistor of the same drop (XR1B), and the detector and comparator sinks are steered to vdd while en is low so that its current does not change with en.
+
+## Output mirror diode left the amplifier's output device in triode
+
+The first output mirror (4 um by 4 um PMOS at 10 uA) needed 0.95 V of source-gate voltage at ss and 85 C, so the amplifier's output device had 0.13 V across it at 1.08 V and the reference moved 5% with the supply there.
+
+- Cause: W/L of 1 at 10 uA is deep in strong inversion for the slow PMOS.
+- Fix: W/L of 4 at L = 4 um. The reference then moves 1.1 to 1.8% from 1.08 to 1.32 V at every corner, before the tail.
+
+## Longer legs did not hold the tail current
+
+Tail legs at the old W/L and 2, 3 and 4 um length carried 3.5, 3.1 and 2.9% more current with 0.24 V more across them (legs alone, tt, 27 C, gate line held).
+
+- Cause: the legs' output conductance at these lengths is mostly drain-induced barrier lowering, which a longer channel reduces only slowly, and the legs' drain follows the pair's source while the diode's is its own gate.
+- Fix: the diode's two switch copies have half the width that half a unit takes. Their larger drop falls as the supply rises, so the tail moves -1.4 to +0.7% from 1.08 to 1.32 V over the corners (DC sweeps of bias, tail and pair, codes 0, 4 and 7).
+
+## Tail row of 16 um fingers shorted gp to vss
+
+The first redraw of the tail with 2 um long units of two 16 um fingers failed LVS with gp and vss shorted.
+
+- Cause: fourteen units and the diode made the mirror row about 107 um wide, and the vss spine beside it ran into the gate port at 52.5 um.
+- Fix: units of two 12 um fingers at L = 1.5 um (W/L 16, as before), which fit the cell's width. The cell grew from 23,931 to 24,803 um2.
+
+## Reference loop with 34 degrees of phase margin
+
+With 0.6 pF on the amplifier's output the reference loop crossed unity gain near 3 MHz, close to the pole of the output mirror's gate node (about 4.5 pF of PMOS gate against 1/gm of about 10 kohm), and its phase margin was 34 to 52 degrees (.ac of the loop broken at the amplifier's input, ss 0 C, tt 27 C, ff 85 C, 1.08 V).
+
+- Fix: 2.4 pF on the amplifier's output (40 um cap_cmim). The loop crosses near 1.2 MHz with 56 to 73 degrees.

@@ -1,6 +1,6 @@
 # Drawn core
 
-The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.py with klayout.db and the kit's SG13_dev PCells, placed one at a time, plus five sg13g2_inv_1 cells copied from the kit's standard-cell GDS. `make layout` writes build/layout/kosvel_core.gds and `make layout-png` renders doc/kosvel_core_layout.png. The cell is 109.0 um by 219.55 um (23,931 um2).
+The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.py with klayout.db and the kit's SG13_dev PCells, placed one at a time, plus five sg13g2_inv_1 cells copied from the kit's standard-cell GDS. `make layout` writes build/layout/kosvel_core.gds and `make layout-png` renders doc/kosvel_core_layout.png. The cell is 109.0 um by 227.55 um (24,803 um2).
 
 ![kosvel_core](kosvel_core_layout.png)
 
@@ -19,7 +19,7 @@ The tank nodes leave the pair's drains on TopMetal2 bars and climb two risers at
 ## Matching
 
 - Pair: 14 units per side in ABBA order, a 2-finger dummy at each end and ptap ties at both ends and between every 7 units. Drains leave upwards for outp and downwards for outn, and each side's gate track has a vss track beside it, so the two sides see the same wiring mirrored about the row. Each unit's gate bar is contacted at both ends.
-- Tail: the 11 mirror units of 4 fingers (16 um by 1 um) and the diode are in one row, in an order made from the leg counts (f t1 t2 f t2 diode t0 t2 f t2 t1 f with four fixed units), with a dummy at each end and a tie after every 4 units. The code and enable switches are drawn one unit of 4 fingers (8 um) per mirror unit, at the mirror unit's own x, and LVS joins the units of a leg into the schematic's device.
+- Tail: the 14 mirror units of 2 fingers (12 um by 1.5 um) and the diode (one such finger, half a unit) are in one row, in an order made from the leg counts (seven fixed units, then 1, 2 and 4), with a dummy at each end and a tie after every 4 units. The code and enable switches are drawn one unit of 4 fingers (8 um) per mirror unit, at the mirror unit's own x, and LVS joins the units of a leg into the schematic's device.
 - Bank: a unit is a 20 um switch of 8 fingers with its outp-side capacitor on one side and its outn-side capacitor on the other. Each row holds four units of bit 4, two of bit 3, one of bit 2, and bit 1 (middle rows) or bit 0 and a spare (outer rows), in an order symmetric about the row's centre, and the lower two rows repeat the upper two turned about the array's centre. Rows alternate which side is on top, so every bit has as many units with its outp capacitor above the switch as below it. The dummies at the row ends have both plates on the row's top-plate net, so LVS drops them.
 
 Every bank unit has the same wiring: both plates reach the switch through a Metal2 bar lifted to Metal5 with full via arrays, and each strip of the switch lands on its bar with a Via1 array. The units of a bit are joined for their bias only, on a Metal2 track under the capacitors and a Metal3 stub from each bar, and by symmetry no signal current flows there.
@@ -30,12 +30,12 @@ The constants FIXED_UNITS (4 fixed tail units), BANK_CAP (bank unit, 5.75 um) an
 
 The sign-off netlists are capacitance-only, so the resistance of the wiring is checked by the project's own script. `make wiring`, and `make test` through tests/test_wiring.py, run kosvel/wiring.py on the drawn GDS. It flattens the layout, joins Metal1 to TopMetal2 through the vias only (the transistors' Metal1 strips are the ports), takes the terminals of every device from the list that layout/core.py writes beside the GDS, and solves KLayout's resistor network (klayout.pex) of each net. Sheet and cut values are the kit's typical ones from sg13g2_typ.itf (process specification sections 2.13 and 2.14), raised to 85 C with the specification's temperature coefficients, and the current-density limits are those of section 2.15 (11 years at 105 C). The script fails when a bound is broken or when a net can't be read or solved.
 
-The figures below come from `make wiring` on commit bcdbc83 (drawn layout, 85 C, tail at 5 mA, the highest current the tail is sized for).
+The figures below come from `make wiring` on commit 93d64c3 (drawn layout, 85 C, tail at 5 mA, the highest current the tail is sized for; bank and drain rows unchanged from commit bcdbc83).
 
 | Path | Figure | Bound |
 |---|---|---|
-| Tail unit, source drop from mirror strip to vss pin | 8.73 to 8.95 mV, diode 9.41 mV (spread 0.68 mV) | 2 mV spread |
-| vss, pin to the farthest device | 1.94 mV at 5.1 mA | 10 mV |
+| Tail unit, source drop from mirror strip to vss pin | 7.37 to 7.50 mV, diode 8.10 mV (spread 0.73 mV) | 2 mV spread |
+| vss, pin to the farthest device | 1.89 mV at 5.2 mA | 10 mV |
 | Bank bottom plates, bit 4 per side | 0.092 ohm | 0.383 ohm |
 | Bank bottom plates, bit 0 per side | 1.33 / 1.63 ohm | 6.1 ohm |
 | Bank unit, worst to best plate within a bit | 1.31 to 1.62 ohm | none |
