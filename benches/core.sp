@@ -24,7 +24,7 @@ Vsup sup 0 {vdd}
 Rsup sup vdd 0.5
 XDEC0 vdd 0 cap_cmim w=57.3u l=57.3u
 XDEC1 vdd 0 cap_cmim w=57.3u l=57.3u
-Vthr thr 0 0.127
+Vthr thr 0 0.128
 Rthr thr vthr 10k
 Ven enx 0 {vdd}
 Xen en enx vdd 0 sg13g2_buf_1

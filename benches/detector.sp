@@ -1,6 +1,6 @@
 Kosvel amplitude detector and comparator bench
 
-.param vthr=0.127
+.param vthr=0.128
 .param fosc=2.44e9
 .param a0=0.58 t1=200n r1=960n a1=0.82 t2=1160n r2=960n a2=0.58
 

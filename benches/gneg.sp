@@ -17,7 +17,7 @@ Crefa vdd irefa 0.2p
 Irefb vdd irefb 25u
 Rrefb vdd irefb 1meg
 Crefb vdd irefb 0.2p
-Vthr thr 0 0.127
+Vthr thr 0 0.128
 Rthr thr vthr 10k
 Ven enx 0 {vdd}
 Xen en enx vdd 0 sg13g2_buf_1

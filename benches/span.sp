@@ -2,7 +2,7 @@ Kosvel tuning span: frequency with every bank capacitor on and off, and the larg
 
 .include circuits/kosvel_oscillator.spice
 .include circuits/kosvel.spice
-.param bank=0 vthr=0.127
+.param bank=0 vthr=0.128
 .include benches/fixture.spice
 
 * FIXED CODES

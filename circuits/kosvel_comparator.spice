@@ -12,8 +12,8 @@ XMt1 tail icmp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ; 5 uA, same unit as the dio
 XMt2 tail icmp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ; 5 uA, same unit as the diode
 * The pair wells are tied to vdd, not to the tail. A tail well floats while
 * the bias is off and was pulled below ground when pk is released at enable.
-XM1 cr rep tail vdd sg13_lv_pmos w=32u l=1u ng=4 ; 0.55 mV sigma pair, wide for low gate drive at slow_cold
-XM2 cp pk tail vdd sg13_lv_pmos w=32u l=1u ng=4 ; as XM1
+XM1 cr rep tail vdd sg13_lv_pmos w=64u l=1u ng=8 ; 0.4 mV sigma pair, wide for low gate drive at slow_cold
+XM2 cp pk tail vdd sg13_lv_pmos w=64u l=1u ng=8 ; as XM1
 XR1 cr vss vss rppd w=0.5u l=96u ; 50 kohm, 0.3 V output level and a gain near 4.5
 XR2 cp vss vss rppd w=0.5u l=96u ; as XR1, matches to 0.3%
 
@@ -22,8 +22,8 @@ XMt3 tail2 icmp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ; 5 uA, same unit as the di
 XMt4 tail2 icmp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ; 5 uA, same unit as the diode
 XM8 b cp tail2 tail2 sg13_lv_pmos w=4u l=1u ng=1 ; small to keep the preamplifier fast, offset divided by its gain
 XM9 o2 cr tail2 tail2 sg13_lv_pmos w=4u l=1u ng=1 ; as XM8
-XM10 b b vss vss sg13_lv_nmos w=2u l=1u ng=1 ; mirror load, 5 uA
-XM11 o2 b vss vss sg13_lv_nmos w=2u l=1u ng=1 ; as XM10
+XM10 b b vss vss sg13_lv_nmos w=4u l=2u ng=1 ; mirror load, 5 uA, 8 um2 because its offset reaches the input divided by the preamplifier gain only
+XM11 o2 b vss vss sg13_lv_nmos w=4u l=2u ng=1 ; as XM10
 
 * OUTPUT STAGE
 XMt5 o3 icmp vdd vdd sg13_lv_pmos w=32u l=2u ng=4 ; 5 uA pull-up

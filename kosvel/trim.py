@@ -12,7 +12,7 @@ from kosvel.measure import (MeasureError, amplitude_vpp, crossings, envelope_rip
 
 TARGET_HZ = 2.44e9
 CLOCK_PERIOD = 31.25e-9
-VTHR = 0.127
+VTHR = 0.128
 
 # Search run: the enable drops at the search end, stays low for 60 ns and rises
 # again with the controller holding the code. The short schedule fits searches
