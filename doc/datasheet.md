@@ -30,8 +30,8 @@ Macro (subcircuit kosvel):
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | 25 uA reference current into the pin |
-| vthr | input | detector bias, 0.127 V |
+| iref | input | 25 uA reference current into the pin, which sits near 0.5 V (0.44 V at ff and 85 C, 0.55 V at ss and 0 C) |
+| vthr | input | detector bias, 0.128 V within 1%, from at most 10 kohm, no DC current |
 | en | input | enable, CMOS level, shared with kosvel_ctrl. The bias and the tail's gate line stay up while en is low |
 | bank4 .. bank0 | input | bank code, 0 is every capacitor off (highest frequency) |
 | tail2 .. tail0 | input | tail code from kosvel_ctrl, tail current 0.2 mA x (7 + code) at 27 C, rising about 3.5e-3/K |
@@ -90,6 +90,8 @@ The macro was designed and signed off with the lumped coils of models/coils.spic
 
 The gate coils set the gate resonance at 1.28 to 1.31 times the carrier over the corners and temperatures, with a gate gain of 2.88 to 3.08 at 2.44 GHz (gneg, CI run of 0b64c50). The wider gate tracks of the redrawn core added about 30 fF to each gate node and brought the resonance down from about 1.4 times the carrier. The macro has not been simulated with coils other than these models, so coils that differ from them must be simulated with the macro before use.
 
+The tail current rises about 3.5e-3/K (0.90 times its 27 C value at 0 C and 1.21 times at 85 C, DC sweeps of circuits/kosvel_bias.spice and kosvel_tail.spice at tt), so that the tail current times the tank's parallel resistance stays nearly put at a held code. This assumes the coils' series resistance rises 3.9e-3/K, as the lumped models do, while the switches' and the pair's losses rise more slowly. A real spiral's resistance at 2.44 GHz rises more slowly than the metal's, because the current crowds into a skin of about 1.7 um against TopMetal2's thickness, so with real coils the held amplitude will rise somewhat with temperature.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -97,7 +99,7 @@ The gate coils set the gate resonance at 1.28 to 1.31 times the carrier over the
 | Supply vdd | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | 0 | 27 | 85 | C |
 | iref (source of 1 Mohm and 0.2 pF in the benches) | | 25 | | uA |
-| vthr (through 10 kohm in the benches) | | 0.127 | | V |
+| vthr (through 10 kohm in the benches) | 0.1267 | 0.128 | 0.1293 | V |
 | Search clock | | 32 | | MHz |
 | Divider input load on lo_p, lo_n | | CML pair, 8 um / 0.13 um, and 15 fF | | |
 
@@ -245,7 +247,7 @@ In the trim bench the frequency runs of steps 1 and 3 and the verify run set the
 ## What the integrator supplies
 
 - iref, 25 uA into the pin, from a high-impedance source.
-- vthr, 0.127 V through up to 10 kohm.
+- vthr, 0.128 V within 1% through up to 10 kohm. The trip follows vthr in proportion, so 1% moves it by about 7 mVpp, and with three sigma of the hold nodes' mismatch (about 20 mVpp) the trip stays inside its 0.65 to 0.72 Vpp window.
 - The 32 MHz search clock, rst_n for kosvel_ctrl, and test_en and test_tail for production trim (test_en low in operation).
 - en for the macro and the controller, one net. Any en-low pulse restarts the controller's wait, so the detector's reset is never missed (doc/en_pulse.md).
 - Supply decoupling beyond the macro's own 10 pF, and the bank code from the trim's storage.
