@@ -1,12 +1,11 @@
 import math
 import multiprocessing
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from kosvel.measure import MeasureError
+from kosvel.measure import MeasureError, confirm_condition
 from kosvel.trim import SimulationError, child_cpu, measure_frequency, run_verify, trim
 
 ROOM = 27
@@ -51,29 +50,6 @@ def use_condition(folder, corner, temp, vdd):
     os.environ["SIGNOFF_HEADER"] = str(header)
 
 
-LOG_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
-LOG_SUPPLY = re.compile(r"^sup\s+(\S+)\s*$", re.MULTILINE)
-
-
-def confirm_condition(text, temp, vdd, name="log"):
-    """The temperature and supply that an ngspice log reports must be the ones asked for."""
-    temps = LOG_TEMP.findall(text)
-    supplies = LOG_SUPPLY.findall(text)
-    if not temps:
-        raise MeasureError(f"{name}: no analysis temperature in the log")
-    if not supplies:
-        raise MeasureError(f"{name}: no supply node in the log's operating point")
-    try:
-        temps = [float(value) for value in temps]
-        supplies = [float(value) for value in supplies]
-    except ValueError:
-        raise MeasureError(f"{name}: temperature or supply is not a number") from None
-    if any(abs(value - temp) > 1e-6 for value in temps):
-        raise MeasureError(f"{name}: ran at {temps} C, not {temp} C")
-    if any(abs(value - vdd) > 1e-3 for value in supplies):
-        raise MeasureError(f"{name}: supply at {supplies} V, not {vdd} V")
-
-
 def confirm_folder(folder, temp, vdd):
     logs = sorted(folder.glob("*.log"))
     if not logs:
@@ -88,7 +64,7 @@ def confirm_folder(folder, temp, vdd):
 def search_step(folder, corner, temp, vdd):
     before = child_cpu()
     use_condition(folder, corner, temp, vdd)
-    figures = trim(folder, vdd)
+    figures = trim(folder, vdd, held=False)
     confirm_folder(folder, temp, vdd)
     figures["cpu_s"] = child_cpu() - before
     return figures

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 from scipy.signal.windows import blackmanharris
@@ -437,6 +438,75 @@ def walk_bank_code(measure, start, target, known=None, lowest=0, highest=31):
     if any(earlier <= later for earlier, later in zip(ordered, ordered[1:])):
         raise MeasureError(f"frequency does not fall as the code rises ({dict(sorted(freqs.items()))})")
     return code, freqs
+
+
+def bracket_bank_code(measure, start, target, step_hz, known=None, lowest=0, highest=31):
+    """Bank code nearest target, from the two neighbouring codes that straddle it.
+
+    Frequency falls as the code rises. The first run is at start, the second one
+    jump of step_hz per code away, and the rest walk a code at a time until two
+    neighbours straddle target. With a monotonic bank this is the code that
+    pick_bank_code finds. measure(code) returns Hz and is called only for codes
+    missing from known. Returns (code, freqs) with every code measured or known.
+    """
+    if not lowest <= start <= highest:
+        raise MeasureError(f"start code {start} lies outside [{lowest}, {highest}]")
+    if not step_hz > 0:
+        raise MeasureError(f"step estimate {step_hz} Hz is not positive")
+    freqs = dict(known or {})
+
+    def at(code):
+        if code not in freqs:
+            value = float(measure(code))
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"code {code} measured {value} Hz")
+            freqs[code] = value
+        ordered = [freqs[key] for key in sorted(freqs)]
+        if any(earlier <= later for earlier, later in zip(ordered, ordered[1:])):
+            raise MeasureError(f"frequency does not fall as the code rises ({dict(sorted(freqs.items()))})")
+        return freqs[code]
+
+    jump = math.floor((at(start) - target) / step_hz + 0.5)
+    code = min(max(start + jump, lowest), highest)
+    for _ in range(highest - lowest + 1):
+        if at(code) > target:
+            if code == highest:
+                return code, freqs
+            if at(code + 1) <= target:
+                return nearest_code({code: freqs[code], code + 1: freqs[code + 1]}, target), freqs
+            code += 1
+        else:
+            if code == lowest:
+                return code, freqs
+            if at(code - 1) > target:
+                return nearest_code({code - 1: freqs[code - 1], code: freqs[code]}, target), freqs
+            code -= 1
+    raise MeasureError(f"no two codes straddle {target:.6g} Hz ({dict(sorted(freqs.items()))})")
+
+
+# OPERATING CONDITIONS
+
+LOG_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
+LOG_SUPPLY = re.compile(r"^sup\s+(\S+)\s*$", re.MULTILINE)
+
+
+def confirm_condition(text, temp, vdd, name="log"):
+    """The temperature and supply that an ngspice log reports must be the ones asked for."""
+    temps = LOG_TEMP.findall(text)
+    supplies = LOG_SUPPLY.findall(text)
+    if not temps:
+        raise MeasureError(f"{name}: no analysis temperature in the log")
+    if not supplies:
+        raise MeasureError(f"{name}: no supply node in the log's operating point")
+    try:
+        temps = [float(value) for value in temps]
+        supplies = [float(value) for value in supplies]
+    except ValueError:
+        raise MeasureError(f"{name}: temperature or supply is not a number") from None
+    if any(abs(value - temp) > 1e-6 for value in temps):
+        raise MeasureError(f"{name}: ran at {temps} C, not {temp} C")
+    if any(abs(value - vdd) > 1e-3 for value in supplies):
+        raise MeasureError(f"{name}: supply at {supplies} V, not {vdd} V")
 
 
 def worst(values):

@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -6,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from kosvel.measure import (MeasureError, amplitude_vpp, crossings, envelope_ripple_pct, frequency,
-                            pick_bank_code, read_wrdata, settle_time, settled_amplitude_vpp,
-                            smallest_envelope, spur_dbc, walk_bank_code)
+from kosvel.measure import (MeasureError, amplitude_vpp, bracket_bank_code, confirm_condition, crossings,
+                            envelope_ripple_pct, frequency, read_wrdata, settle_time, settled_amplitude_vpp,
+                            smallest_envelope, spur_dbc, worst)
 
 TARGET_HZ = 2.44e9
 CLOCK_PERIOD = 31.25e-9
@@ -19,8 +21,13 @@ VTHR = 0.128
 # that end by code 2 (done about 475 ns after en), the long one the decision on
 # code 7 at about 940 ns. The long run follows only where the short one ended
 # without done, because the search run is most of the trim's cost.
-SCHEDULES = ((0.54e-6, 0.60e-6, 0.72e-6), (1.02e-6, 1.08e-6, 1.20e-6))  # end, re-enable, stop
+# The restart settles in under 10 ns, so 60 ns after the re-enable leaves the
+# 40 cycles that settle_time takes as the final amplitude.
+SCHEDULES = ((0.54e-6, 0.60e-6, 0.66e-6), (1.02e-6, 1.08e-6, 1.14e-6))  # end, re-enable, stop
 LO_WINDOW = (5e-9, 25e-9)  # after done
+
+# The search reads the carrier 3.4 MHz low at its loose tolerance (typical).
+SEARCH_FREQ_LOW_HZ = 3.4e6
 
 # Code 0 holds from t = 0 until the first decision, about 290 ns after en.
 CODE0_WINDOW = (150e-9, 270e-9)
@@ -28,10 +35,25 @@ CODE0_WINDOW = (150e-9, 270e-9)
 # Frequency and verify runs
 FIXED_STOP = 28e-9
 FIXED_WINDOW = (8e-9, 28e-9)
-VERIFY_STOP = 140e-9
-VERIFY_WINDOW = (60e-9, 140e-9)
+VERIFY_STOP = 120e-9
+VERIFY_WINDOW = (40e-9, 120e-9)
 DISABLED_STOP = 5e-9
 DISABLED_WINDOW = (2e-9, 5e-9)
+
+# Bank runs start at typical's code at tail code 4 and jump by the mean step of the span.
+BANK_START = 10
+BANK_STEP_HZ = 9e6
+
+# Held reads: the searched codes at the four corners of temperature and supply,
+# each from an .ic at the landed amplitude. From 10 ns on, the amplitude stays
+# within 1 mV of a window 43 ns in (typical, bank 11, tail 2, all four cases).
+HELD_CONDITIONS = ((0, 1.08), (0, 1.32), (85, 1.08), (85, 1.32))  # C, V
+HELD_WINDOW = (12e-9, 29.5e-9)  # at least 40 whole cycles down to 2.40 GHz
+# Held reads take half the CPU at reltol 1e-3 and a 4 ps step. Beside the verify
+# run's 1e-4 and 2 ps they read the amplitude within 0.1 mV and the frequency
+# 0.56 MHz low (typical, bank 11, tail 2, 40 ns runs).
+HELD_RELTOL = "1e-3"
+HELD_STEP = "4p"
 
 ROOT = Path.cwd()
 COSIM = ROOT / "build" / "cosim" / "kosvel_ctrl_cosim.vvp"
@@ -47,8 +69,8 @@ def progress(text):
 
 # DECKS
 
-def deck_head(title, bank):
-    header = os.environ["SIGNOFF_HEADER"]
+def deck_head(title, bank, header=None):
+    header = header or os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     coupling = os.environ.get("SIGNOFF_TANK_K")
     sweep = f".param tank_k={float(coupling)}\n" if coupling else ""
@@ -119,12 +141,13 @@ Vt0 tail0x 0 {{vdd*{bits[2]}}}
 """
 
 
-def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start", forced=False, probes=()):
+def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start", forced=False, probes=(), header=None,
+               reltol="1e-4"):
     """Deck at fixed codes. forced sets tail through the controller's test input.
 
     A start-up run (enable "start") seeds seed_mv of charge at t = 0. Other runs
     kick the operating point with an .ic of seed_mv, which only needs to start the
-    oscillation quickly.
+    oscillation quickly. header replaces the corner's header.
     """
     half = seed_mv / 2000
     if not seed_mv:
@@ -135,12 +158,12 @@ def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start", forced=Fal
         seed = f".ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}"
     codes = forced_code_lines(tail) if forced else direct_code_lines(tail)
     saved = " ".join(("v(outp)", "v(outn)", "i(Vsup)", "i(Vbench)") + tuple(probes))
-    return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank) + f"""
+    return deck_head(f"Kosvel fixed codes, bank {bank}, tail {tail}", bank, header) + f"""
 Ven enx 0 {ENABLE[enable]}
 {codes}{seed}
 
 .control
-option method=trap reltol=1e-4
+option method=trap reltol={reltol}
 save {saved}
 tran {step} {stop} 0 {step}
 set wr_singlescale
@@ -203,7 +226,11 @@ Cdone done 0 2f
 Cfail fail 0 2f
 
 .control
-* The search needs amplitude only, so it runs with a looser tolerance.
+* The search needs amplitude only, so it runs with a looser tolerance, and the
+* carrier reads about 3.4 MHz low. ngspice keeps trtol at 1 here because of the
+* XSPICE devices. Raised to 7 (xtrtol), it halves the run, but a rejected step
+* then takes ngspice back behind the time that d_cosim has reached, and the run
+* stops with a time reversal.
 option method=trap reltol=1e-3
 save {SEARCH_SAVED}
 tran 10p {stop} 0 10p
@@ -220,8 +247,8 @@ SEARCH_SAVED = ("v(outp) v(outn) v(lo_p) v(lo_n) v(xdiv.outp) v(xdiv.outn) v(fla
                 "v(tail2) v(tail1) v(tail0) v(en)")
 
 
-# CPU seconds and simulated seconds, by kind of run
-COST = {"search": [0.0, 0.0], "window": [0.0, 0.0], "idle": [0.0, 0.0]}
+# CPU seconds and simulated seconds, by part of the trim or kind of run
+COST = {}
 
 
 def child_cpu():
@@ -246,12 +273,53 @@ def run_ngspice(name, text, folder):
 
 
 def simulate(name, text, folder, kind="window"):
-    before = child_cpu()
-    run_ngspice(name, text, folder)
-    wave = read_wrdata(folder / f"{name}.txt")
-    COST[kind][0] += child_cpu() - before
-    COST[kind][1] += wave["time"][-1]
+    wave, _ = simulate_logged(name, text, folder, kind)
     return wave
+
+
+def simulate_logged(name, text, folder, kind):
+    before = child_cpu()
+    log = run_ngspice(name, text, folder)
+    wave = read_wrdata(folder / f"{name}.txt")
+    cost = COST.setdefault(kind, [0.0, 0.0])
+    cost[0] += child_cpu() - before
+    cost[1] += wave["time"][-1]
+    return wave, log
+
+
+# OPERATING POINT
+# ngspice falls back to a transient op when gmin and source stepping both fail,
+# and says so only in its log. A deck that means to start that way says why on a
+# line of its own, "* transient op: " and the reason.
+TRANSIENT_OP = ("Transient op started", "source stepping failed")
+TRANSIENT_OP_REASON = re.compile(r"^\* transient op: \S", re.MULTILINE)
+
+
+class OperatingPointError(SimulationError):
+    def __init__(self, decks, figures):
+        super().__init__(f"the operating point failed in {', '.join(decks)}; ngspice fell back to a transient op")
+        self.decks = decks
+        self.figures = figures
+
+
+def operating_point_failed(log, deck):
+    return any(line in log for line in TRANSIENT_OP) and not TRANSIENT_OP_REASON.search(deck)
+
+
+# Decks of the trim whose operating point failed. trim() collects them and fails
+# at its end, and a step run on its own fails at once.
+FAILED_OP = None
+
+
+def run_trim_deck(name, text, folder, part):
+    """A transistor deck of the trim, whose operating point must hold. Returns (wave, log)."""
+    wave, log = simulate_logged(name, text, folder, part)
+    if operating_point_failed(log, text):
+        if FAILED_OP is None:
+            raise OperatingPointError([name], {})
+        FAILED_OP.append(name)
+        progress(f"{name}: the operating point failed, ngspice started from a transient op")
+    return wave, log
 
 
 # STEPS
@@ -260,10 +328,10 @@ def differential(wave):
     return wave["v(outp)"] - wave["v(outn)"]
 
 
-def measure_frequency(folder, bank, tail):
+def measure_frequency(folder, bank, tail, part="window"):
     name = f"freq_b{bank}_t{tail}"
-    wave = simulate(name, fixed_deck(bank, tail, FIXED_STOP, "2p", 200, f"{name}.txt", enable="high",
-                                     forced=True), folder)
+    wave, _ = run_trim_deck(name, fixed_deck(bank, tail, FIXED_STOP, "2p", 200, f"{name}.txt", enable="high",
+                                             forced=True), folder, part)
     f0 = frequency(wave["time"], differential(wave), *FIXED_WINDOW)
     progress(f"bank {bank}, tail {tail}: {f0 / 1e9:.4f} GHz")
     return f0
@@ -291,10 +359,18 @@ def run_search(folder, bank, vdd, en_pulse=None):
     for index, schedule in enumerate(schedules):
         name = "search" if index == len(schedules) - 1 else f"search_{index}"
         progress(f"search run {index + 1} at bank {bank}, enable dropped at {schedule[0] * 1e9:.0f} ns")
-        wave = simulate(name, search_deck(bank, f"{name}.txt", schedule, en_pulse), folder, kind="search")
+        wave, _ = run_trim_deck(name, search_deck(bank, f"{name}.txt", schedule, en_pulse), folder, "search")
         end, reenable, _ = schedule
         if search_ended(wave, end, vdd):
             break
+    results = search_figures(wave, schedule, vdd)
+    results["search_runs"] = index + 1
+    progress(f"search done {results['done']}, fail {results['fail']}, tail code {results['tail_code']}")
+    return results
+
+
+def search_figures(wave, schedule, vdd):
+    end, reenable, _ = schedule
     t = wave["time"]
     done = level_at(wave, "v(done)", end, vdd)
     failed = level_at(wave, "v(fail)", end, vdd)
@@ -308,8 +384,7 @@ def run_search(folder, bank, vdd, en_pulse=None):
     early = (wave["v(flag)"] > vdd / 2) & (t > 150e-9) & (t < 7 * CLOCK_PERIOD)
     disabled = (wave["v(flag)"] > vdd / 2) & (t > end + 10e-9) & (t < reenable)
     results = {"done": int(done), "fail": int(failed), "tail_code": tail, "first_flag_code": first_flag,
-               "flag_in_wait": int(early.any()), "flag_while_disabled": int(disabled.any()),
-               "search_runs": index + 1}
+               "flag_in_wait": int(early.any()), "flag_while_disabled": int(disabled.any())}
 
     # amplitude at code 0, in the wait before the first decision
     start, stop = CODE0_WINDOW
@@ -328,10 +403,11 @@ def run_search(folder, bank, vdd, en_pulse=None):
         results["lo_vpp"] = amplitude_vpp(t, lo, *window)
         results["divider_vpp"] = amplitude_vpp(t, divided, *window)
         results["search_ns"] = rise[0] * 1e9
+        # only where the bank walk starts
+        results["f_search_estimate_ghz"] = (frequency(t, differential(wave), *window) + SEARCH_FREQ_LOW_HZ) / 1e9
     else:
         results["lo_vpp"] = 0.0
         results["divider_vpp"] = 0.0
-    progress(f"search done {int(done)}, fail {int(failed)}, tail code {tail}")
 
     # second enable with the held code
     held = code_at(wave, len(t) - 1, vdd)
@@ -378,8 +454,8 @@ def stresses(wave, probes, bank):
 def run_verify(folder, bank, tail, vdd, name="verify"):
     probes = stress_probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace"))
     saved = tuple(f"v({net})" for net in probes.values())
-    wave = simulate(name, fixed_deck(bank, tail, VERIFY_STOP, "2p", 1, f"{name}.txt", forced=True,
-                                     probes=saved), folder)
+    wave, _ = run_trim_deck(name, fixed_deck(bank, tail, VERIFY_STOP, "2p", 1, f"{name}.txt", forced=True,
+                                             probes=saved), folder, "verify")
     t = wave["time"]
     vd = differential(wave)
     common = (wave["v(outp)"] + wave["v(outn)"]) / 2
@@ -399,6 +475,7 @@ def run_verify(folder, bank, tail, vdd, name="verify"):
         "spur_dbc": spur,
         "spur_in_common": int(where == "common"),
         "spur_ghz": f_spur / 1e9,
+        "start_diff_mv": float(vd[0]) * 1e3,
         "seed_mv": float(np.interp(2 * SEED_EDGE + SEED_PULSE, t, vd)) * 1e3,
         "min_envelope_mv": smallest_envelope(t, vd, 0.0, 20e-9) * 1e3,
     }
@@ -430,21 +507,71 @@ def drawn_current(wave, name, start, stop):
 def run_disabled(folder, bank, tail):
     # The idle current comes from a short unseeded run with en low, so that no
     # seed current passes through the supply.
-    wave = simulate("disabled", fixed_deck(bank, tail, DISABLED_STOP, "10p", 0, "disabled.txt",
-                                           enable="low", forced=True), folder, kind="idle")
+    wave, _ = run_trim_deck("disabled", fixed_deck(bank, tail, DISABLED_STOP, "10p", 0, "disabled.txt",
+                                                   enable="low", forced=True), folder, "disabled")
     macro = drawn_current(wave, "i(Vsup)", *DISABLED_WINDOW)
     bench = drawn_current(wave, "i(Vbench)", *DISABLED_WINDOW)
     return {"disabled_supply_ua": (macro + bench) * 1e6, "macro_disabled_ua": macro * 1e6}
 
 
-def trim(folder, vdd):
+def held_label(temp, vdd):
+    return f"{temp:g}c_{vdd:.2f}".replace(".", "v")
+
+
+def run_held(folder, bank, tail, amp_vpp):
+    """Amplitude and frequency with both codes held, at the corners of temperature and supply."""
+    corner = os.environ["SIGNOFF_HEADER"]
+    start, stop = HELD_WINDOW
+    figures = {}
+    for temp, vdd in HELD_CONDITIONS:
+        name = f"held_{held_label(temp, vdd)}"
+        header = folder / f"{name}_condition.spice"
+        header.write_text(f'.include "{corner}"\n.temp {temp:g}\n.param vdd={vdd:g}\n')
+        deck = fixed_deck(bank, tail, stop, HELD_STEP, amp_vpp * 500, f"{name}.txt", enable="high", forced=True,
+                          header=header, reltol=HELD_RELTOL)
+        wave, log = run_trim_deck(name, deck, folder, "held")
+        confirm_condition(log, temp, vdd, name)
+        t = wave["time"]
+        vd = differential(wave)
+        figures[f"{name}_amp_vpp"] = settled_amplitude_vpp(t, vd, start, stop)
+        figures[f"{name}_freq_error_mhz"] = (frequency(t, vd, start, stop) - TARGET_HZ) / 1e6
+        progress(f"held at {temp:g} C, {vdd:g} V: {figures[f'{name}_amp_vpp']:.3f} Vpp, "
+                 f"{figures[f'{name}_freq_error_mhz']:+.2f} MHz")
+
+    amplitudes = [figures[f"held_{held_label(*case)}_amp_vpp"] for case in HELD_CONDITIONS]
+    errors = {case: figures[f"held_{held_label(*case)}_freq_error_mhz"] for case in HELD_CONDITIONS}
+    figures["held_amp_min_vpp"] = min(amplitudes)
+    figures["held_amp_max_vpp"] = max(amplitudes)
+    figures["held_freq_error_max_mhz"] = worst(errors)[1]
+    return figures
+
+
+def pick_bank(folder, tail, part, start=BANK_START, known=None):
+    return bracket_bank_code(lambda code: measure_frequency(folder, code, tail, part), start, TARGET_HZ,
+                             BANK_STEP_HZ, known)
+
+
+def trim(folder, vdd, held=True):
+    global FAILED_OP
+    FAILED_OP = []
+    try:
+        figures = trim_steps(folder, vdd, held)
+        if FAILED_OP:
+            raise OperatingPointError(FAILED_OP, figures)
+    finally:
+        FAILED_OP = None
+    return figures
+
+
+def trim_steps(folder, vdd, held):
     figures = {}
 
     # bank at tail code 4
     progress("bank pick at tail code 4")
-    bank, freqs = pick_bank_code(lambda code: measure_frequency(folder, code, 4), TARGET_HZ)
+    bank, freqs = pick_bank(folder, 4, "bank_pick")
     figures["bank_code_at_tail4"] = bank
     figures["f_tail4_ghz"] = freqs[bank] / 1e9
+    figures["bank_pick_runs"] = len(freqs)
 
     # tail search with the logic in the loop
     search = run_search(folder, bank, vdd)
@@ -455,9 +582,10 @@ def trim(folder, vdd):
     if search["done"] and not search["fail"]:
         progress(f"bank walk from bank {bank} at tail code {tail}")
         known = freqs if tail == 4 else {}
-        bank, searched = walk_bank_code(lambda code: measure_frequency(folder, code, tail), bank,
-                                        TARGET_HZ, known)
+        start = bank + math.floor((search["f_search_estimate_ghz"] * 1e9 - TARGET_HZ) / BANK_STEP_HZ + 0.5)
+        bank, searched = pick_bank(folder, tail, "bank_walk", min(max(start, 0), 31), known)
         figures["f_searched_ghz"] = searched[bank] / 1e9
+        figures["bank_walk_runs"] = len(searched) - len(known)
         figures.update(neighbour_errors(searched, bank))
         figures["bank_steps"] = bank - figures["bank_code_at_tail4"]
     figures["bank_code"] = bank
@@ -466,6 +594,9 @@ def trim(folder, vdd):
     figures.update(run_verify(folder, bank, tail, vdd))
     progress("disabled run")
     figures.update(run_disabled(folder, bank, tail))
+    if held:
+        progress(f"held reads at bank {bank}, tail {tail}")
+        figures.update(run_held(folder, bank, tail, figures["amp_vpp"]))
     progress("done")
     return figures
 
@@ -480,7 +611,7 @@ EN_PULSE = (310e-9, 325e-9)
 def en_pulse_search(folder, vdd):
     """The bank pick, then the search with a sub-clock en-low pulse."""
     progress("bank pick at tail code 4")
-    bank, freqs = pick_bank_code(lambda code: measure_frequency(folder, code, 4), TARGET_HZ)
+    bank, _ = pick_bank(folder, 4, "bank_pick")
     figures = {"bank_code_at_tail4": bank, "en_pulse_start_ns": EN_PULSE[0] * 1e9,
                "en_pulse_stop_ns": EN_PULSE[1] * 1e9}
     figures.update(run_search(folder, bank, vdd, EN_PULSE))
@@ -499,17 +630,28 @@ def main(arguments):
         return 1
     try:
         figures = run(folder, vdd)
+    except OperatingPointError as error:
+        # Kept for the designer, and not printed, so that the bench fails with no figure.
+        record(folder / "figures_failed_op.txt", error.figures)
+        print(f"trim: {error}; the figures are in figures_failed_op.txt", file=sys.stderr)
+        return 1
     except (SimulationError, MeasureError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
         print(f"cpu_s = {child_cpu():.1f}")
-        for kind, (cpu, simulated) in COST.items():
+        for part, (cpu, simulated) in COST.items():
             if simulated > 0:
-                print(f"cpu_s_per_ns_{kind} = {cpu / (simulated * 1e9):.4g}")
+                print(f"cpu_s_{part} = {cpu:.1f}")
+                print(f"simulated_ns_{part} = {simulated * 1e9:.0f}")
+                print(f"cpu_s_per_ns_{part} = {cpu / (simulated * 1e9):.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def record(path, figures):
+    path.write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
 
 if __name__ == "__main__":

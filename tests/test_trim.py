@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from kosvel import trim
+from kosvel.measure import pick_bank_code
 
 
 @pytest.fixture(autouse=True)
@@ -111,63 +112,62 @@ def stand_in(offset_hz):
     return measure, calls
 
 
-def test_walk_known_answer():
+def test_bracket_known_answer():
     measure, calls = stand_in(4e6)
-    code, freqs = trim.walk_bank_code(measure, 15, trim.TARGET_HZ)
+    code, freqs = trim.bracket_bank_code(measure, 15, trim.TARGET_HZ, trim.BANK_STEP_HZ)
     assert code == 15
-    assert sorted(calls) == [14, 15, 16]
+    assert sorted(calls) == [15, 16]
     errors = trim.neighbour_errors(freqs, code)
-    assert errors["freq_error_below_mhz"] == pytest.approx(17.0)
-    assert errors["freq_error_above_mhz"] == pytest.approx(-9.0)
+    assert errors == {"freq_error_above_mhz": pytest.approx(-9.0)}
 
 
-@pytest.mark.parametrize("start", [11, 19])
-def test_walk_in_both_directions(start):
+@pytest.mark.parametrize("start", [0, 6, 11, 19, 31])
+def test_bracket_from_any_start(start):
     measure, calls = stand_in(-8e6)
-    code, freqs = trim.walk_bank_code(measure, start, trim.TARGET_HZ)
+    code, freqs = trim.bracket_bank_code(measure, start, trim.TARGET_HZ, trim.BANK_STEP_HZ)
     assert code == 14
     assert len(calls) == len(set(calls))
-    assert {13, 14, 15} <= set(freqs)
+    assert {14, 15} <= set(freqs)
 
 
 @pytest.mark.parametrize("offset, end", [(600e6, 31), (-600e6, 0)])
-def test_walk_stops_at_the_ends(offset, end):
+def test_bracket_stops_at_the_ends(offset, end):
     measure, calls = stand_in(offset)
-    code, freqs = trim.walk_bank_code(measure, 15, trim.TARGET_HZ)
+    code, _ = trim.bracket_bank_code(measure, 15, trim.TARGET_HZ, trim.BANK_STEP_HZ)
     assert code == end
     assert max(calls) <= 31 and min(calls) >= 0
-    errors = trim.neighbour_errors(freqs, code)
-    assert len(errors) == 1
-    assert ("freq_error_below_mhz" in errors) == (end == 31)
 
 
-def test_walk_measures_only_unknown_codes():
+def test_bracket_measures_only_unknown_codes():
     measure, calls = stand_in(4e6)
     known = {code: measure(code) for code in (14, 15)}
     calls.clear()
-    code, _ = trim.walk_bank_code(measure, 15, trim.TARGET_HZ, known)
+    code, _ = trim.bracket_bank_code(measure, 15, trim.TARGET_HZ, trim.BANK_STEP_HZ, known)
     assert code == 15
     assert calls == [16]
 
 
-def test_walk_picks_nearer_of_unequal_neighbours():
-    # errors of +6 and -8 MHz, then +8 and -6 MHz, from either side
-    for upper, lower in ((6e6, -8e6), (8e6, -6e6)):
-        table = {code: trim.TARGET_HZ + upper + (10 - code) * 14e6 for code in range(11)}
-        table.update({code: trim.TARGET_HZ + lower - (code - 11) * 14e6 for code in range(11, 32)})
-        expected = 10 if abs(upper) < abs(lower) else 11
-        for start in (4, 25):
-            code, _ = trim.walk_bank_code(table.__getitem__, start, trim.TARGET_HZ)
+def test_bracket_lands_where_the_full_pick_does():
+    # uneven steps of 5 to 18 MHz, the target swept across them
+    steps = [5e6 + (code * 7919 % 14) * 1e6 for code in range(31)]
+    table = {0: 2.58e9}
+    for code, step in enumerate(steps, start=1):
+        table[code] = table[code - 1] - step
+    for target in np.linspace(table[31] - 5e6, table[0] + 5e6, 301):
+        expected, _ = pick_bank_code(table.__getitem__, target)
+        for start in (0, 10, 31):
+            code, _ = trim.bracket_bank_code(table.__getitem__, start, target, trim.BANK_STEP_HZ)
             assert code == expected
 
 
-def test_walk_fails_on_bad_frequency():
+def test_bracket_fails_on_bad_frequency():
     with pytest.raises(trim.MeasureError):
-        trim.walk_bank_code(lambda code: float("nan"), 15, trim.TARGET_HZ)
+        trim.bracket_bank_code(lambda code: float("nan"), 15, trim.TARGET_HZ, trim.BANK_STEP_HZ)
     with pytest.raises(trim.MeasureError):
-        trim.walk_bank_code(lambda code: trim.TARGET_HZ + (code - 15) * STEP_HZ, 15, trim.TARGET_HZ)
+        trim.bracket_bank_code(lambda code: trim.TARGET_HZ + (code - 15) * STEP_HZ, 15, trim.TARGET_HZ,
+                               trim.BANK_STEP_HZ)
     with pytest.raises(trim.MeasureError):
-        trim.walk_bank_code(lambda code: 2.44e9, 32, trim.TARGET_HZ)
+        trim.bracket_bank_code(lambda code: 2.44e9, 32, trim.TARGET_HZ, trim.BANK_STEP_HZ)
 
 
 def test_disabled_deck_holds_en_low_without_seed():
@@ -210,7 +210,7 @@ def test_short_search_holds_only_an_early_done(rise, ended):
 def test_schedules_leave_the_enable_low_for_60_ns():
     for end, reenable, stop in trim.SCHEDULES:
         assert reenable - end == pytest.approx(60e-9)
-        assert stop - reenable == pytest.approx(120e-9)
+        assert stop - reenable == pytest.approx(60e-9)
     assert trim.SCHEDULES[-1][0] > 0.95e-6
 
 
@@ -245,3 +245,40 @@ def test_stress_probes_follow_the_netlist():
     assert merged["a4"] == "xdut.xin.xosc.xcore.xb_a4"
     assert schematic["b0"] == "xdut.xin.xosc.xcore.xb.b0"
     assert merged["src"] == schematic["src"] == "xdut.xin.xosc.xcore.src"
+
+
+TRANSIENT_OP_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_failed_operating_point_fails_the_deck():
+    deck = trim.fixed_deck(15, 0, 5e-9, "10p", 0, "w.txt", enable="low")
+    assert trim.operating_point_failed(TRANSIENT_OP_LOG, deck)
+    assert not trim.operating_point_failed("Note: Dynamic gmin stepping completed\n", deck)
+
+
+def test_a_stated_transient_op_passes():
+    deck = "Kosvel deck\n* transient op: the latch has no DC state\n.end\n"
+    assert not trim.operating_point_failed(TRANSIENT_OP_LOG, deck)
+    assert trim.operating_point_failed(TRANSIENT_OP_LOG, "Kosvel deck\n* transient op:\n.end\n")
+
+
+def test_held_reads_cover_every_corner_of_temperature_and_supply():
+    assert sorted(trim.HELD_CONDITIONS) == [(0, 1.08), (0, 1.32), (85, 1.08), (85, 1.32)]
+    assert [trim.held_label(*case) for case in trim.HELD_CONDITIONS] == ["0c_1v08", "0c_1v32", "85c_1v08", "85c_1v32"]
+    start, stop = trim.HELD_WINDOW
+    assert (stop - start) * 2.40e9 >= 41
+
+
+def test_held_deck_reads_its_own_header(tmp_path):
+    header = tmp_path / "held.spice"
+    deck = trim.fixed_deck(11, 2, 30e-9, "2p", 390, "w.txt", enable="high", forced=True, header=header)
+    assert f'.include "{header}"' in deck
+    assert ".ic v(outp)={vdd+0.195} v(outn)={vdd-0.195}" in deck
