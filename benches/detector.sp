@@ -2,7 +2,7 @@ Kosvel amplitude detector and comparator bench
 
 .param vthr=0.128
 .param fosc=2.44e9
-.param a0=0.58 t1=200n r1=960n a1=0.82 t2=1160n r2=960n a2=0.58
+.param a0=0.62 t1=200n r1=560n a1=0.76 t2=760n r2=560n a2=0.62
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -46,8 +46,8 @@ Cflag flag 0 2f
 .control
 set num_threads=1
 
-* RAMPS FROM 0.58 TO 0.82 VPP AND BACK AT 0.25 MV/NS
-tran 20p 2120n 0 20p
+* RAMPS FROM 0.62 TO 0.76 VPP AND BACK AT 0.25 MV/NS
+tran 20p 1320n 0 20p
 let vhalf = 0.5*v(vdd)[0]
 let vsupply = v(vdd)[0]
 set vhalf = "$&vhalf"
@@ -55,7 +55,7 @@ meas tran ramp_off max v(flag) from=1n to=19n
 meas tran ramp_early max v(flag) from=20n to=170n
 meas tran ramp_t when v(flag)=$vhalf rise=1 from=200n
 meas tran ramp_vpp find v(vpp) when v(flag)=$vhalf rise=1 from=200n
-meas tran ramp_fall_vpp find v(vpp) when v(flag)=$vhalf fall=1 from=1160n
+meas tran ramp_fall_vpp find v(vpp) when v(flag)=$vhalf fall=1 from=760n
 let ramp_mid = 0.5*(ramp_vpp + ramp_fall_vpp)
 let tbefore = ramp_t - 2n
 meas tran ramp_pk avg v(pk) from=$&tbefore to=$&ramp_t

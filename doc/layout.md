@@ -53,10 +53,12 @@ signoff's own Magic extraction with resistance was run on a copy of signoff/kosv
 | Core | gneg margin at slow_cold, 0 / 27 / 85 C | Pair current at 85 C | Tank loss at 85 C |
 |---|---|---|---|
 | Earlier core (commit 04808d2), resistance extraction | 1.59 / 1.46 / 1.20 | 1.61 mA | 7.20 mS |
-| This core (commit f58f6c2), resistance extraction | 3.53 / 3.09 / 2.35 | 2.25 mA | 5.41 mS |
-| This core, capacitance-only merged netlist (CI run of 0b64c50) | 3.78 / 3.30 / 2.49 | 2.27 mA | 5.21 mS |
+| Core before the tail was redrawn (commit f58f6c2), resistance extraction | 3.53 / 3.09 / 2.35 | 2.25 mA | 5.41 mS |
+| Same core, capacitance-only merged netlist (CI run of 0b64c50) | 3.78 / 3.30 / 2.49 | 2.27 mA | 5.21 mS |
+| This core, tail of seven fixed units with a temperature slope (commit 93d64c3), resistance extraction | 3.25 / 3.05 / 2.65 | 2.70 mA | 5.44 mS |
+| This core, capacitance-only merged netlist (gneg on commit 93d64c3) | 3.47 / 3.24 / 2.80 | 2.71 mA | 5.24 mS |
 
-The run took 37 CPU-minutes. The steps that brought the margin there are in doc/failures.md. The resistance extraction is not part of CI, because signoff's sign-off netlists stay capacitance-only and the run is long.
+The tail now carries less current at 0 C and more at 85 C than before, so the margin is lower cold and higher hot. On the resistance extraction the legs keep 78 mV at code 4 and 58 mV at code 7 above the saturation voltage that the model gives, at 85 C and 1.08 V. The run took 37 CPU-minutes on f58f6c2 and 61 on 93d64c3, beside other runs. The steps that brought the margin there are in doc/failures.md. The resistance extraction is not part of CI, because signoff's sign-off netlists stay capacitance-only and the run is long.
 
 ## Checks
 
