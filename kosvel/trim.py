@@ -48,7 +48,11 @@ BANK_STEP_HZ = 9e6
 # each from an .ic at the landed amplitude. From 10 ns on, the amplitude stays
 # within 1 mV of a window 43 ns in (typical, bank 11, tail 2, all four cases).
 HELD_CONDITIONS = ((0, 1.08), (0, 1.32), (85, 1.08), (85, 1.32))  # C, V
-HELD_WINDOW = (12e-9, 29.5e-9)  # at least 40 whole cycles down to 2.40 GHz
+# The read starts from the landed amplitude as charge on the tank, so that the coils
+# carry no current. The tail's gate line still rises about 30 mV with a time constant
+# near 6 ns as the oscillation settles (fast_hot, 85 C, 1.08 V), so the window opens
+# at 20 ns, where its two halves agree within 0.4%.
+HELD_WINDOW = (20e-9, 37.5e-9)  # at least 40 whole cycles down to 2.40 GHz
 # Held reads take half the CPU at reltol 1e-3 and a 4 ps step. Beside the verify
 # run's 1e-4 and 2 ps they read the amplitude within 0.1 mV and the frequency
 # 0.56 MHz low (typical, bank 11, tail 2, 40 ns runs).
@@ -142,17 +146,17 @@ Vt0 tail0x 0 {{vdd*{bits[2]}}}
 
 
 def fixed_deck(bank, tail, stop, step, seed_mv, wave, enable="start", forced=False, probes=(), header=None,
-               reltol="1e-4"):
+               reltol="1e-4", charge=False):
     """Deck at fixed codes. forced sets tail through the controller's test input.
 
-    A start-up run (enable "start") seeds seed_mv of charge at t = 0. Other runs
-    kick the operating point with an .ic of seed_mv, which only needs to start the
-    oscillation quickly. header replaces the corner's header.
+    A start-up run (enable "start"), or any run with charge set, seeds seed_mv of
+    charge at t = 0. Other runs kick the operating point with an .ic of seed_mv,
+    which only needs to start the oscillation quickly. header replaces the corner's header.
     """
     half = seed_mv / 2000
     if not seed_mv:
         seed = "* no seed"
-    elif enable == "start":
+    elif enable == "start" or charge:
         seed = seed_source("Iseed", [0.0], seed_mv)
     else:
         seed = f".ic v(outp)={{vdd+{half}}} v(outn)={{vdd-{half}}}"
@@ -528,7 +532,7 @@ def run_held(folder, bank, tail, amp_vpp):
         header = folder / f"{name}_condition.spice"
         header.write_text(f'.include "{corner}"\n.temp {temp:g}\n.param vdd={vdd:g}\n')
         deck = fixed_deck(bank, tail, stop, HELD_STEP, amp_vpp * 500, f"{name}.txt", enable="high", forced=True,
-                          header=header, reltol=HELD_RELTOL)
+                          header=header, reltol=HELD_RELTOL, charge=True)
         wave, log = run_trim_deck(name, deck, folder, "held")
         confirm_condition(log, temp, vdd, name)
         t = wave["time"]
