@@ -81,10 +81,13 @@ model/kosvel.va (compiled by OpenVAF into build/model/kosvel.osdi) gives the fre
 
 The trim drives only the macro's and the controller's own pins (bank, en, iref, vthr, clk, rst_n, test_en, test_tail) and prints each step on stderr as it starts and ends.
 
-1. The bank is picked at tail code 4, forced through test_en and test_tail. Python runs transients of 28 ns from a 0.2 V differential kick, measures the frequency by zero-crossing interpolation over the last 20 ns (at least 40 cycles) and chooses the code nearest 2.44 GHz.
-2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus) and test_en low. The search reset is released and en rises at t = 0 with 1.68 fC on the tank (1 mV on its capacitance at 2.44 GHz, put there in 10 ps so that the coils carry no current). kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The amplitude at code 0 is read in the wait, and the LO swing at the divider input and the divider pair's own output swing after done. The enable is then dropped for 60 ns and raised again with a new seed, with the controller holding the code, and the restart time is measured. The enable drops at 540 ns where done came early enough for the LO window (a search that ends by code 2), and otherwise a second run drops it at 1020 ns, after the decision on code 7.
-3. The frequency is measured again at the searched tail code, and the bank steps code by code for as long as the next code lands nearer 2.44 GHz. The errors of both neighbours of the final code are printed.
-4. A last run starts from 1.68 fC at the enable edge with both codes fixed and gives the settling time, amplitude, envelope ripple, frequency, the macro's supply power, the spectra and the device voltages. A short run with en low gives the idle current of the macro and of the bench.
+1. The bank is picked at tail code 4, forced through test_en and test_tail. Python runs transients of 28 ns from a 0.2 V differential kick and measures the frequency by zero-crossing interpolation over the last 20 ns (at least 40 cycles). It starts at code 10, jumps by an estimate of 9 MHz a code and then steps one code at a time until two neighbours straddle 2.44 GHz, and chooses the nearer (two to four runs).
+2. The tail search runs in one transistor transient with kosvel_ctrl in the loop through d_cosim (Icarus) and test_en low. The search reset is released and en rises at t = 0 with 1.68 fC on the tank (1 mV on its capacitance at 2.44 GHz, put there in 10 ps so that the coils carry no current). kosvel_ctrl waits 7 clocks of 32 MHz and then decides every 3 clocks, stepping the code up until the synchronised flag is high (done) or code 7 has no flag (fail). The amplitude at code 0 is read in the wait, and the LO swing at the divider input and the divider pair's own output swing after done. The enable is then dropped for 60 ns and raised again with a new seed, with the controller holding the code, and the restart time is measured over the next 60 ns. The enable drops at 540 ns where done came early enough for the LO window (a search that ends by code 2), and otherwise a second run drops it at 1020 ns, after the decision on code 7.
+3. The frequency is measured again at the searched tail code, starting from the search run's own reading, and the bank is bracketed the same way. The errors of both neighbours of the final code are printed.
+4. A run of 120 ns starts from 1.68 fC at the enable edge with both codes fixed and gives the settling time, amplitude, envelope ripple, frequency, the macro's supply power, the spectra and the device voltages. A short run with en low gives the idle current of the macro and of the bench.
+5. Held reads: with both codes held, four runs at 0 and 85 C with 1.08 and 1.32 V on the corner's own process start from the landed amplitude as charge on the tank and read the amplitude and frequency over 20 to 37.5 ns (40 cycles). Each log's temperature and supply are checked. They run at reltol 1e-3 and a 4 ps step, which reads the amplitude within 0.1 mV of the verify settings and the frequency about 0.6 MHz low.
+
+A deck whose operating point failed (ngspice's fallback to a transient op) fails the trim unless the deck states why it starts that way. The trim prints its CPU seconds and simulated ns for each part.
 
 Every run through d_cosim fails when the log shows that the controller did not load.
 
