@@ -442,7 +442,103 @@ Review of the complete design
      - Fit the amplitude over the drives that codes 0 to 7 reach, in a
        settled window.
      - the model bench's amplitude beside the transistors
+     - open: a fit over drives of 0.5 to 1.5 Vpp with tail codes 0, 2, 4 and 7
+       read 1.2 to 4.2% low against the transistors in settled windows on
+       the redrawn tail and was not taken; the model bench still compares
+       the frequency only (see 56)
+   * - 42
+     - At slow_cold the verify and disabled decks failed their operating
+       point and ngspice fell back to a transient op, so the 1 mV seed was
+       lost.
+     - minor
+     - The detector's bias diode idet had no DC path while en was low (the
+       bias turns its sink off). XMoff now holds idet at vdd in standby. A
+       trim deck whose operating point fails now fails the trim unless it
+       says why it starts from a transient op, and the verify run prints
+       its differential at t = 0 and just after the seed.
+     - the trim's operating-point check on every deck; seed_mv in the
+       verify run (1.35 mV at slow_cold)
+     - run
+   * - 43
+     - Held codes left the amplitude window over temperature and supply
+       (0.5955 to 0.900 Vpp for a typical part).
+     - serious
+     - The tail reference is iref times a silicided resistor held across
+       an rppd and rhigh resistor by an amplifier, so the tail rises about
+       3.5e-3/K and no longer moves with the supply (-1.4 to +0.7% from 1.08
+       to 1.32 V, 13.6% before). Seven fixed units of 0.2 mA make one code
+       step at most 8/7. The trim reads the held codes at the four
+       combinations of temperature and supply after every search.
+     - held_amplitude_low and held_amplitude_high (project rows, corners
+       and mismatch samples); held_frequency (stretch)
+     - run
+   * - 44
+     - detector_trip's window (0.62 to 0.80 Vpp) did not protect the
+       amplitude window.
+     - minor
+     - The window is 0.65 to 0.72 Vpp, from 0.6 x 1.08 and 0.9 / (1.15 x
+       1.08), and the row's about says so.
+     - detector_trip and detector_trip_mismatch
+     - run
+   * - 45
+     - vthr had no stated tolerance, and the trip follows it one for one.
+     - minor
+     - The datasheet gives vthr as 0.128 V within 1% from at most 10 kohm.
+     - the datasheet's pin table
+     - run
+   * - 46
+     - The drawn core's gate nodes carry unequal wiring capacitance.
+     - minor
+     - Belongs to the drawing of the support blocks and the next redraw of
+       the pair; the tail redraw left the gate routing as it was.
+     - the merged netlist's capacitance per side in doc/layout.md
      - not yet run
+   * - 47
+     - A cascoded tail leg does not fit at ss, 1.08 V and 85 C.
+     - serious
+     - No cascode. Legs of W/L 16 at L = 1.5 um, and the supply
+       dependence taken out by the diode's switch copies. gneg prints the
+       pair's source, a leg's drain-source and saturation voltage at codes
+       4 and 7: at slow_cold and 85 C the legs keep 85 and 65 mV above
+       saturation (78 and 58 mV on the resistance extraction).
+     - gneg (leg_headroom_code4, leg_headroom_code7); make rc-gneg
+     - run
+   * - 48
+     - With a tracking tail the worst held points move to 0 C at 1.08 V and
+       85 C at 1.32 V.
+     - serious
+     - The trim reads all four combinations after every search.
+     - the trim's held reads
+     - run
+   * - 49
+     - The trip window left no room for mismatch at the hold nodes.
+     - serious
+     - vthr 0.128 V (trip 0.686 Vpp at typical), main followers 20 um and
+       replica followers three times that, comparator pair 64 um: 1.17 to
+       1.22 mV sigma at the hold nodes over 30 samples at each corner.
+     - detector_offset (project row, at most 1.3 mV sigma); detector_trip
+       with mismatch
+     - run
+   * - 50
+     - Held reads and a finer step would push CI over its CPU budget.
+     - serious
+     - The trim prints its CPU by part. The bank is bracketed in two to
+       four runs instead of five to eight, the search stops 60 ns after
+       the re-enable, verify is 120 ns, and the held reads run at reltol
+       1e-3 and 4 ps. A looser search step gave no saving (the step is set
+       by the truncation error), and xtrtol made d_cosim reverse time at
+       slow_cold. CI's CPU time is in the README.
+     - the README's CPU table
+     - open: over the 120 CPU-minute aim, see the README
+   * - 51
+     - A switched cascode bias line, the code-4 margin with a smaller unit,
+       and the real coil's slower resistance rise.
+     - minor
+     - No cascode line. The bias and the tail's gate line stay up while en
+       is low. gneg shows the margin at every corner with the new unit. The
+       datasheet states the coil slope that the tail assumes.
+     - gneg (startup_margin); the datasheet's coil section
+     - run
    * - 52
      - Bank bottom plates reached their switches over single vias and 0.3
        to 0.4 um tracks, 12.8 to 52.5 ohm a side, so a bit's branch Q fell
@@ -492,3 +588,27 @@ Review of the complete design
        stays open until the macro is abstracted.
      - the datasheet's pin table; the LEF, not yet written
      - open (LEF)
+   * - 56
+     - The model's amplitude was compared at tail code 4 only and read high
+       at the codes where searches end.
+     - serious (model)
+     - Not yet fixed. A fit over drives of 0.5 to 1.5 Vpp at tail codes 0,
+       2, 4 and 7 was tried. On the redrawn tail it reads 1.2 to 4.2% low
+       at codes 0 to 4 against settled transistor windows, beyond the 3%
+       that a model-based search needs to stop on the transistors' code
+       (steps of 7.3 to 7.7%). The tail's gate line keeps rising for about
+       20 ns after the oscillation starts, which the driven runs behind
+       the fit do not reproduce. The model bench still compares the
+       frequency only.
+     - the model bench
+     - open
+   * - 57
+     - Stale Verilog-A defaults, hard-coded noise codes, and the search's
+       low frequency reading.
+     - minor
+     - The search deck says that it reads the carrier about 3.4 MHz low at
+       its tolerance. The noise bench's codes were set by hand from the
+       trim at each corner; a check inside the noise bench and the
+       generated defaults wait for the model of 56.
+     - the noise bench's codes against the trim's
+     - open
