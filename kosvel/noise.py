@@ -14,12 +14,13 @@ OFFSET_HZ = 1e6
 
 # Bank and tail codes that the trim chose on the re-centred core, in the trim runs at each
 # corner recorded in doc/datasheet.md. Benches share no results, so the codes are held here.
-TRIMMED = {"typical": (11, 2), "slow_cold": (8, 2), "fast_hot": (16, 3)}
+TRIMMED = {"typical": (11, 1), "slow_cold": (7, 1), "fast_hot": (15, 2)}
 
-# Amplitude run: a kick near the final swing, so the window is settled after 10 ns
-KICK_MV = 700
-AMPLITUDE_STOP = 24e-9
-AMPLITUDE_WINDOW = (10e-9, 24e-9)
+# Amplitude run: charge for about the final swing on the tank. The tail's gate line
+# rises for about 20 ns as the oscillation settles, so the window opens at 20 ns.
+KICK_MV = 390
+AMPLITUDE_STOP = 36e-9
+AMPLITUDE_WINDOW = (20e-9, 36e-9)
 AMPLITUDE_CYCLES = 30
 
 # Phasor sweeps around the carrier
@@ -280,7 +281,7 @@ def check_resistors(folder, temp_k):
 
 def amplitude(folder, bank, tail):
     wave = simulate("amplitude", fixed_deck(bank, tail, AMPLITUDE_STOP, "2p", KICK_MV, "amplitude.txt",
-                                            enable="high"), folder)
+                                            enable="high", charge=True), folder)
     t = wave["time"]
     vd = differential(wave)
     f0 = frequency(t, vd, *AMPLITUDE_WINDOW, min_cycles=AMPLITUDE_CYCLES)

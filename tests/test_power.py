@@ -148,9 +148,9 @@ def test_ngspice_ignores_a_copy_included_last(tmp_path):
 # CODES
 
 def test_held_codes():
-    assert power.held_codes("typical") == (11, 2)
-    assert power.held_codes("slow_cold") == (8, 2)
-    assert power.held_codes("fast_hot") == (16, 3)
+    assert power.held_codes("typical") == (11, 1)
+    assert power.held_codes("slow_cold") == (7, 1)
+    assert power.held_codes("fast_hot") == (15, 2)
 
 
 def test_corner_without_held_codes_fails():
