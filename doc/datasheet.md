@@ -140,6 +140,18 @@ Every figure below is from the `.ci/run` of commit 0b64c50 on a clean clone, 202
 
 The same run's trim picked bank 11 and tail code 2 at typical, bank 8 and tail 2 at slow_cold, and bank 16 and tail 3 at fast_hot, and every mismatch sample ended on bank 11. The search ends one tail code higher than on the earlier core, so the supply power rose from 3.40 to 3.81 mW. Each seed put 1.68 fC on the tank in 10 ps, and the verify run read 1.37 to 1.42 mV right after it. The envelope's ripple over the settled window was at most 0.025% (typical). The largest bank step (span) was 18.7 MHz at typical, 20.2 MHz at slow_cold and 17.2 MHz at fast_hot, each between codes 7 and 8. The CI run took 119 CPU-minutes and 25.4 minutes of wall time on 8 cores, beside other runs.
 
+## Held codes
+
+The codes that one search finds are held while the die moves over temperature and supply. After every search the trim reads the amplitude and frequency at the four combinations of 0 and 85 C with 1.08 and 1.32 V on the same process, each from the landed amplitude as charge on the tank, over 20 to 37.5 ns. The tail current rises about 3.5e-3/K and does not move with the supply, so the amplitude stays within 4% of where the search left it.
+
+| Corner of the search | Codes (bank, tail) | Landed, Vpp | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
+|---|---|---|---|---|---|---|
+| typical | 11, 1 | 0.709 | 0.710 Vpp, -4.3 MHz | 0.721 Vpp, -2.6 MHz | 0.699 Vpp, -10.6 MHz | 0.706 Vpp, -8.2 MHz |
+| slow_cold | 7, 1 | 0.718 | 0.719 Vpp, +8.2 MHz | 0.722 Vpp, +10.1 MHz | 0.721 Vpp, +3.4 MHz | 0.718 Vpp, +5.8 MHz |
+| fast_hot | 15, 2 | 0.766 | 0.764 Vpp, +7.9 MHz | 0.783 Vpp, +9.9 MHz | 0.749 Vpp, -0.5 MHz | 0.765 Vpp, +2.3 MHz |
+
+The figures are from `signoff sim signoff/kosvel.toml trim --samples 0` at the three corners on commit c0ed9c8 (extracted core, other blocks as schematics). The frequency errors are from 2.44 GHz and include the trim's own error at its corner. The held reads run at a looser tolerance than the verify run, which reads the frequency about 0.6 MHz higher. Before the tail tracked the coil, a typical part read 0.5955 to 0.900 Vpp at the same combinations.
+
 ## Device voltages
 
 The trim's verify run prints the largest voltages across the pair and the off bank switches at the trimmed codes (CI run of 0b64c50, extracted core). The kit's SG13G2 Process Specification (section 2.1, NMOS) rates the low-voltage MOS at VGS of at most 1.65 V at 125 C, and the headers of the kit's ngspice model files (sg13g2_moslv_parm.lib) give a maximum drain-source voltage of 1.5 V and safe-operating limits of 1.6 V for VGS, VGD, VGB, VDS, VDB and VSB.
