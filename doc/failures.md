@@ -266,3 +266,10 @@ The first redraw of the tail with 2 um long units of two 16 um fingers failed LV
 With 0.6 pF on the amplifier's output the reference loop crossed unity gain near 3 MHz, close to the pole of the output mirror's gate node (about 4.5 pF of PMOS gate against 1/gm of about 10 kohm), and its phase margin was 34 to 52 degrees (.ac of the loop broken at the amplifier's input, ss 0 C, tt 27 C, ff 85 C, 1.08 V).
 
 - Fix: 2.4 pF on the amplifier's output (40 um cap_cmim). The loop crosses near 1.2 MHz with 56 to 73 degrees.
+
+## Held read at fast_hot did not settle
+
+The first held reads on the redrawn tail opened their window 12 ns after an .ic kick, and at fast_hot, 85 C and 1.08 V the amplitude still rose from 0.739 to 0.748 Vpp across the window, so the trim stopped.
+
+- Cause: the .ic on the tank puts the kick's DC current into the coils (0.19 V across about 1.5 ohm), and the first 2 ns swing 4 Vpp. Beyond that, the tail's gate line rises about 30 mV with a time constant near 6 ns as the oscillation builds (0.510 to 0.539 V in a run with the line saved), and a 2 or 6 pF capacitor on the line only slows it, so the rise is not ripple pumped through the legs. Its cause is not found.
+- Fix: the held reads and the noise bench's amplitude run put the landed amplitude on the tank as charge in 10 ps and open their window at 20 ns, where its two halves agree within 0.4%.
