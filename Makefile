@@ -86,8 +86,8 @@ $(CROSSINGS:%=crossing-%): crossing-%: cosim
 en-pulse: cosim
 	signoff sim signoff/kosvel.toml en_pulse --corner typical --samples 0 --out build/en_pulse
 
-# Codes trimmed at 27 C, 0 C and 85 C, held and read at the other temperatures and at
-# both supply ends, two simulations at a time. doc/drift.md keeps the figures.
+# Codes trimmed at 27 C, 0 C and 85 C, held and read at 0 and 85 C with 1.08 and 1.32 V
+# and at the other search temperatures, two simulations at a time. doc/drift.md keeps the figures.
 .PHONY: drift
 drift: cosim
 	signoff sim signoff/kosvel.toml drift --corner typical --samples 0 --out build/drift

@@ -18,11 +18,17 @@ def test_condition_names():
     assert drift.condition_name(85, 1.32, 1.2) == "85c_1v32"
 
 
-def test_plan_reads_the_other_ends():
+def test_plan_reads_the_other_search_temperatures():
     plan = drift.plan(1.2)
-    assert plan[(27, 1.2)] == [(0, 1.2), (85, 1.2), (27, 1.08), (27, 1.32)]
+    assert plan[(27, 1.2)] == [(0, 1.2), (85, 1.2)]
     assert plan[(0, 1.2)] == [(27, 1.2), (85, 1.2)]
-    assert plan[(85, 1.2)] == [(0, 1.2), (27, 1.2)]
+    assert plan[(85, 1.2)] == [(27, 1.2), (0, 1.2)]
+
+
+def test_plan_leaves_the_held_reads_to_the_trim():
+    plan = drift.plan(1.08)
+    assert plan[(27, 1.08)] == []
+    assert plan[(0, 1.08)] == [(27, 1.08)] and plan[(85, 1.08)] == [(27, 1.08)]
 
 
 def test_condition_header_follows_the_corner(tmp_path, monkeypatch):
@@ -50,6 +56,34 @@ def test_log_without_a_readable_condition_fails(name):
 
 
 def test_folder_without_logs_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        drift.confirm_folder(tmp_path, 85, 1.32)
+
+
+def held_folder(tmp_path, own_log):
+    """A search folder whose held reads ran at 85 C and 1.32 V, with one log of its own."""
+    log = (CASES / "drift_log_85c_1v32.log").read_text()
+    for case in drift.HELD_CONDITIONS:
+        (tmp_path / f"held_{drift.held_label(*case)}.log").write_text(log)
+    (tmp_path / "verify.log").write_text((CASES / own_log).read_text())
+    return tmp_path
+
+
+def test_folder_leaves_the_held_logs_to_the_trim(tmp_path):
+    drift.confirm_folder(held_folder(tmp_path, "drift_log_85c_1v32.log"), 85, 1.32)
+    with pytest.raises(MeasureError):
+        drift.confirm_folder(tmp_path, 27, 1.2)
+
+
+@pytest.mark.parametrize("name", ["drift_log_no_temp.log", "drift_log_garbled.log"])
+def test_folder_still_checks_its_own_logs(tmp_path, name):
+    with pytest.raises(MeasureError):
+        drift.confirm_folder(held_folder(tmp_path, name), 85, 1.32)
+
+
+def test_folder_with_held_logs_only_fails(tmp_path):
+    held_folder(tmp_path, "drift_log_85c_1v32.log")
+    (tmp_path / "verify.log").unlink()
     with pytest.raises(MeasureError):
         drift.confirm_folder(tmp_path, 85, 1.32)
 
@@ -102,98 +136,206 @@ def test_bank_with_a_missing_or_garbled_code_fails(value):
         drift.largest_step(freqs)
 
 
+HOME = (27, 1.2)
+CORNERS = ((0, 1.08), (0, 1.32), (85, 1.08), (85, 1.32))
+# held error of the trimmed part, MHz
+HELD = {HOME: -3.86, (0, 1.08): -4.83, (0, 1.32): -2.90, (85, 1.08): -10.27, (85, 1.32): -7.41}
+
+
 def test_half_step_adds_the_trimmed_drift():
-    # the trimmed part falls 0.97 MHz to 0 C and 6.41 MHz to 85 C
-    errors = {27: -3.86, 0: -4.83, 85: -10.27}
-    landed = drift.half_step_errors(16.0, errors, 27, (0, 85))
-    assert landed == pytest.approx({("above", 0): 7.03, ("below", 0): -8.97,
-                                    ("above", 85): 1.59, ("below", 85): -14.41})
+    landed = drift.half_step_errors(16.0, HELD, HOME, CORNERS)
+    assert landed == pytest.approx({
+        ("above", (0, 1.08)): 7.03, ("below", (0, 1.08)): -8.97,
+        ("above", (0, 1.32)): 8.96, ("below", (0, 1.32)): -7.04,
+        ("above", (85, 1.08)): 1.59, ("below", (85, 1.08)): -14.41,
+        ("above", (85, 1.32)): 4.45, ("below", (85, 1.32)): -11.55,
+    })
 
 
 def test_half_step_follows_the_sign_of_the_drift():
-    errors = {27: 3.86, 0: 4.83, 85: 10.27}
-    landed = drift.half_step_errors(16.0, errors, 27, (0, 85))
-    assert landed == pytest.approx({("above", 0): 8.97, ("below", 0): -7.03,
-                                    ("above", 85): 14.41, ("below", 85): -1.59})
+    errors = {case: -value for case, value in HELD.items()}
+    landed = drift.half_step_errors(16.0, errors, HOME, CORNERS)
+    assert landed[("above", (85, 1.08))] == pytest.approx(14.41)
+    assert landed[("below", (85, 1.08))] == pytest.approx(-1.59)
+    assert landed[("above", (0, 1.32))] == pytest.approx(7.04)
+
+
+def without(case):
+    return {key: value for key, value in HELD.items() if key != case}
 
 
 @pytest.mark.parametrize("step, errors", [
-    (-16.0, {27: -3.86, 0: -4.83, 85: -10.27}),
-    ("16 MHz", {27: -3.86, 0: -4.83, 85: -10.27}),
-    (float("nan"), {27: -3.86, 0: -4.83, 85: -10.27}),
-    (16.0, {27: -3.86, 0: -4.83}),
-    (16.0, {0: -4.83, 85: -10.27}),
-    (16.0, {27: -3.86, 0: -4.83, 85: float("nan")}),
+    (-16.0, HELD),
+    ("16 MHz", HELD),
+    (float("nan"), HELD),
+    (16.0, without(HOME)),
+    (16.0, without((85, 1.32))),
+    (16.0, {**HELD, (0, 1.08): float("nan")}),
+    (16.0, {**HELD, (0, 1.08): "-4.83x"}),
 ])
 def test_half_step_refuses_a_bad_step_or_reading(step, errors):
     with pytest.raises(MeasureError):
-        drift.half_step_errors(step, errors, 27, (0, 85))
+        drift.half_step_errors(step, errors, HOME, CORNERS)
 
 
 def test_quantisation_figures():
     steps = [10.0] * 31
     steps[1] = 17.7
-    readings = [(27, -3.86, 0.803), (0, -4.83, 0.882), (85, -10.27, 0.654)]
     failures = []
-    figures = drift.quantisation(bank(steps), readings, failures)
+    figures = drift.quantisation(bank(steps), HELD, HOME, failures)
     assert failures == []
     assert figures["bank_code_0_ghz"] == pytest.approx(2.60)
     assert figures["bank_step_max_mhz"] == pytest.approx(17.7)
     assert (figures["bank_step_max_code_low"], figures["bank_step_max_code_high"]) == (1, 2)
-    assert figures["half_step_below_at_85c_error_mhz"] == pytest.approx(-15.26)
-    assert figures["half_step_below_at_85c_within_limit"] == 0
-    assert figures["half_step_above_at_85c_error_mhz"] == pytest.approx(2.44)
-    assert figures["half_step_above_at_85c_within_limit"] == 1
-    assert figures["half_step_below_at_0c_within_limit"] == 1
+    assert figures["half_step_below_at_85c_1v08_error_mhz"] == pytest.approx(-15.26)
+    assert figures["half_step_below_at_85c_1v08_within_limit"] == 0
+    assert figures["half_step_above_at_85c_1v08_error_mhz"] == pytest.approx(2.44)
+    assert figures["half_step_above_at_85c_1v08_within_limit"] == 1
+    assert figures["half_step_below_at_85c_1v32_error_mhz"] == pytest.approx(-12.40)
+    assert figures["half_step_below_at_0c_1v32_within_limit"] == 1
+    assert len([name for name in figures if name.endswith("_error_mhz")]) == 8
 
 
 def test_quantisation_without_every_code_fails():
     freqs = bank([10.0] * 31)
     del freqs[31]
     failures = []
-    figures = drift.quantisation(freqs, [(27, -3.86, 0.803), (0, -4.83, 0.882), (85, -10.27, 0.654)], failures)
+    figures = drift.quantisation(freqs, HELD, HOME, failures)
     assert len(failures) == 1 and failures[0].startswith("bank step")
     assert "bank_step_max_mhz" not in figures
+    assert not any(name.startswith("half_step_") for name in figures)
+
+
+def test_quantisation_without_the_reference_read_fails():
+    failures = []
+    figures = drift.quantisation(bank([10.0] * 31), without(HOME), HOME, failures)
+    assert len(failures) == 1 and failures[0].startswith("half step")
+    assert "bank_step_max_mhz" in figures
     assert not any(name.startswith("half_step_") for name in figures)
 
 
 # RUN
 
 ROOM_TAIL = 1
-HELD_ERRORS = {27: -3.86, 0: -4.83, 85: -10.27}
+ROOM_BANK = 13
+VERIFY_ERRORS = {27: -3.30, 0: -2.10, 85: -4.40}  # verify runs at 1.2 V
 
 
 def fake_search(folder, corner, temp, vdd):
     tail = {27: ROOM_TAIL, 0: 0, 85: 2}[temp]
-    return {"bank_code": 13, "tail_code": tail, "first_flag_code": tail, "done": 1, "fail": 0,
-            "amp_code0_vpp": 0.70, "cpu_s": 1.0, "freq_error_mhz": HELD_ERRORS[temp], "amp_vpp": 0.80,
-            "power_mw": 3.0}
+    result = {"bank_code": ROOM_BANK, "tail_code": tail, "first_flag_code": tail, "done": 1, "fail": 0,
+              "amp_code0_vpp": 0.70, "cpu_s": 1.0, "freq_error_mhz": VERIFY_ERRORS[temp], "amp_vpp": 0.80,
+              "power_mw": 3.0, "held_amp_min_vpp": 0.75, "held_amp_max_vpp": 0.85, "held_freq_error_max_mhz": -10.27}
+    for case in CORNERS:
+        result[f"held_{drift.held_label(*case)}_amp_vpp"] = 0.80
+        result[f"held_{drift.held_label(*case)}_freq_error_mhz"] = HELD[case]
+    if temp == 27:
+        # the bank walk's codes, which the sweep takes over
+        freqs = fake_bank_freqs()
+        result["f_searched_ghz"] = freqs[ROOM_BANK] / 1e9
+        result["freq_error_below_mhz"] = (freqs[ROOM_BANK - 1] - 2.44e9) / 1e6
+        result["freq_error_above_mhz"] = (freqs[ROOM_BANK + 1] - 2.44e9) / 1e6
+    return result
 
 
 def fake_read(folder, corner, bank, tail, temp, vdd):
-    return {"freq_error_mhz": HELD_ERRORS[temp], "amp_vpp": 0.80, "power_mw": 3.0, "cpu_s": 1.0}
+    if vdd != 1.2 or temp not in (0, 27, 85):
+        raise MeasureError(f"verify run asked at {temp} C, {vdd} V")
+    return {"freq_error_mhz": VERIFY_ERRORS[temp], "amp_vpp": 0.80, "power_mw": 3.0, "cpu_s": 1.0}
+
+
+def fake_held(folder, corner, bank, tail, amp_vpp, temp, vdd):
+    if vdd != 1.2 or folder.name != f"trim_{temp:g}c_held_at_{temp:g}c":
+        raise MeasureError(f"held reference in {folder.name} at {temp} C, {vdd} V")
+    return {"freq_error_mhz": HELD[HOME], "amp_vpp": 0.80, "cpu_s": 1.0}
+
+
+def fake_bank_freqs():
+    steps = [10.0] * 31
+    steps[29] = 17.7
+    return bank(steps)
 
 
 def fake_bank(folder, corner, code, tail, temp, vdd):
     if folder.name != f"trim_27c_bank_{code}" or tail != ROOM_TAIL or (temp, vdd) != (27, 1.2):
         raise MeasureError(f"bank code {code} run in {folder.name} at tail {tail}, {temp} C, {vdd} V")
-    steps = [10.0] * 31
-    steps[29] = 17.7
-    return bank(steps)[code], 1.0
+    if code in (ROOM_BANK - 1, ROOM_BANK, ROOM_BANK + 1):
+        raise MeasureError(f"bank code {code} run again")
+    return fake_bank_freqs()[code], 1.0
+
+
+def run_fake(tmp_path, monkeypatch, held=fake_held):
+    monkeypatch.setattr(drift, "search_step", fake_search)
+    monkeypatch.setattr(drift, "read_step", fake_read)
+    monkeypatch.setattr(drift, "held_step", held)
+    monkeypatch.setattr(drift, "bank_step", fake_bank)
+    return drift.drift(tmp_path, "corner.spice", 1.2)
 
 
 def test_drift_sweeps_the_room_codes(tmp_path, monkeypatch):
-    monkeypatch.setattr(drift, "search_step", fake_search)
-    monkeypatch.setattr(drift, "read_step", fake_read)
-    monkeypatch.setattr(drift, "bank_step", fake_bank)
-    figures, failures = drift.drift(tmp_path, "corner.spice", 1.2)
+    figures, failures = run_fake(tmp_path, monkeypatch)
     assert failures == []
     assert figures["bank_step_max_mhz"] == pytest.approx(17.7)
     assert (figures["bank_step_max_code_low"], figures["bank_step_max_code_high"]) == (29, 30)
-    assert figures["bank_sweep_cpu_s"] == pytest.approx(32.0)
-    assert figures["half_step_below_at_85c_error_mhz"] == pytest.approx(-15.26)
-    assert figures["half_step_above_at_0c_error_mhz"] == pytest.approx(7.88)
+    assert figures["bank_sweep_runs"] == 29
+    assert figures["bank_sweep_cpu_s"] == pytest.approx(29.0)
+    assert figures[f"bank_code_{ROOM_BANK}_ghz"] == pytest.approx(fake_bank_freqs()[ROOM_BANK] / 1e9)
+    assert figures["half_step_below_at_85c_1v08_error_mhz"] == pytest.approx(-15.26)
+    assert figures["half_step_above_at_0c_1v08_error_mhz"] == pytest.approx(7.88)
     assert figures["trim_27c_span_low_c"] == 0 and figures["trim_27c_span_high_c"] == 85
+
+
+def test_drift_reports_the_combined_cases(tmp_path, monkeypatch):
+    figures, failures = run_fake(tmp_path, monkeypatch)
+    assert failures == []
+    for search in ("27c", "0c", "85c"):
+        for case in CORNERS:
+            label = f"trim_{search}_at_{drift.held_label(*case)}"
+            assert figures[f"{label}_freq_error_mhz"] == HELD[case]
+            assert f"{label}_amp_vpp" in figures
+        assert figures[f"trim_{search}_held_at_{search}_freq_error_mhz"] == HELD[HOME]
+        assert figures[f"trim_{search}_at_{search}_freq_error_mhz"] == VERIFY_ERRORS[int(search[:-1])]
+    assert not any("1v20" in name for name in figures)
+
+
+def cold_on_room_codes(folder, corner, temp, vdd):
+    result = fake_search(folder, corner, temp, vdd)
+    if temp == 0:
+        result["tail_code"] = ROOM_TAIL
+    return result
+
+
+def read_off_room_codes(folder, corner, bank, tail, temp, vdd):
+    if (bank, tail) == (ROOM_BANK, ROOM_TAIL) and (temp in (0, 27) or folder.name != "trim_27c_at_85c"):
+        raise MeasureError(f"{folder.name} runs a deck that another run has run")
+    return fake_read(folder, corner, bank, tail, temp, vdd)
+
+
+def test_drift_takes_a_read_from_a_search_on_the_same_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(drift, "search_step", cold_on_room_codes)
+    monkeypatch.setattr(drift, "read_step", read_off_room_codes)
+    monkeypatch.setattr(drift, "held_step", fake_held)
+    monkeypatch.setattr(drift, "bank_step", fake_bank)
+    figures, failures = drift.drift(tmp_path, "corner.spice", 1.2)
+    assert failures == []
+    assert figures["trim_27c_at_0c_from_search"] == 1 and figures["trim_0c_at_27c_from_search"] == 1
+    assert figures["trim_27c_at_0c_freq_error_mhz"] == VERIFY_ERRORS[0]
+    assert figures["trim_0c_at_27c_freq_error_mhz"] == VERIFY_ERRORS[27]
+    assert "trim_27c_at_0c_cpu_s" not in figures
+    assert "trim_27c_at_85c_from_search" not in figures and "trim_27c_at_85c_cpu_s" in figures
+    assert figures["trim_0c_at_85c_from_read"] == 1 and "trim_0c_at_85c_cpu_s" not in figures
+    assert figures["trim_0c_at_85c_freq_error_mhz"] == VERIFY_ERRORS[85]
+    assert figures["trim_0c_span_low_c"] == 0 and figures["trim_0c_span_high_c"] == 85
+
+
+def broken_held(folder, *arguments):
+    raise MeasureError(f"{folder.name}: no supply node in the log's operating point")
+
+
+def test_drift_without_the_held_reference_fails(tmp_path, monkeypatch):
+    figures, failures = run_fake(tmp_path, monkeypatch, broken_held)
+    assert any(failure.startswith("half step") for failure in failures)
+    assert not any(name.startswith("half_step_") for name in figures)
 
 
 # SPAN

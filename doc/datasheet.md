@@ -190,17 +190,17 @@ The drawn core and the routed controller:
 
 ## Drift after a room-temperature trim
 
-The figures of this section were measured on the earlier core (commit d4513d0) and `make drift` was not rerun on the redrawn core, whose largest bank step is now 20.2 MHz at slow_cold (span). The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C. `make drift` on commit d4513d0 held the codes trimmed at 27 C and read them at 0 and 85 C and at 1.08 and 1.32 V (transistors with the extracted core, typical process, doc/drift.md).
+The bank code is set once at production trim, and kosvel_ctrl holds the tail code while en toggles, so the codes stay fixed while the die moves over 0 to 85 C and 1.08 to 1.32 V. `make drift` on commit 7af1124 of main, with uncommitted changes to kosvel/drift.py, trimmed a typical part at 27 C and 1.2 V (bank 11, tail code 1) and held its codes at the four combinations of temperature and supply (doc/drift.md). These are transistor simulations with the core as the merged extraction of the drawn layout and the other blocks as schematics.
 
 | Read at | Frequency error, MHz | Amplitude, Vpp |
 |---|---|---|
-| 0 C, 1.2 V | +0.03 | 0.854 |
-| 27 C, 1.2 V | -0.20 | 0.782 |
-| 85 C, 1.2 V | -7.14 | 0.644 |
-| 27 C, 1.08 V | -1.23 | 0.730 |
-| 27 C, 1.32 V | +0.45 | 0.825 |
+| 27 C, 1.2 V (the trim's verify run) | -3.47 | 0.709 |
+| 0 C, 1.08 V | -4.13 | 0.709 |
+| 0 C, 1.32 V | -2.34 | 0.721 |
+| 85 C, 1.08 V | -10.44 | 0.697 |
+| 85 C, 1.32 V | -8.05 | 0.703 |
 
-This part holds both limits from 0 to 85 C. A part whose 27 C trim lands half the bank's largest step (17.6 MHz, codes 1 to 2) below 2.44 GHz reads -15.7 MHz at 85 C (first-order sum of the half step and the drift above) and misses 15 MHz, so we claim the 0 to 85 C hold only for parts that land within about 7.9 MHz below 2.44 GHz. Near 2.44 GHz the steps are 8.3 to 12.8 MHz, which keeps such parts inside. A search at 0 C or at 85 C holds the amplitude window only over part of the range (doc/drift.md), so we trim at room temperature. Temperature and supply together, other processes and mismatch were not read.
+This part holds both limits at every combination. The bank's largest step at 27 C is 19.5 MHz (codes 7 to 8). To first order, a part whose 27 C trim lands half that step below 2.44 GHz reads -16.4 MHz at 85 C and 1.08 V, where the held change from 27 C and 1.2 V is -6.6 MHz, and misses 15 MHz. A part that lands half a step above reads +3.2 to +11.3 MHz. We therefore claim the hold at every combination only for parts that land less than about 8.4 MHz below 2.44 GHz. Between codes 8 and 16 the steps are 6.5 to 12.4 MHz, whose halves keep such parts inside. At 1.2 V the codes of a search at 27 C, 0 C or 85 C each hold both limits from 0 to 85 C. Other processes, the crossings and mismatch were not read.
 
 ## Power by block
 
