@@ -10,7 +10,7 @@ F is the noise current density that drives the tank (pair, tail, bias, buffer, d
 
 The bench noise (kosvel/noise.py) runs at each corner in three steps.
 
-1. A short transient at the trimmed codes gives f0 and the differential amplitude. It starts from a 0.7 V kick with en high through the operating point, runs 24 ns at a 2 ps step and reads 10 to 24 ns. The amplitude is refused if the window's two halves differ by more than 1%.
+1. A short transient at the trimmed codes gives f0 and the differential amplitude. With en high through the operating point, it puts 0.39 V of charge on the tank in 10 ps (about the landed amplitude, with no current in the coils), runs 36 ns at a 2 ps step and reads 20 to 36 ns, after the tail's gate line has settled. The amplitude is refused if the window's two halves differ by more than 1%.
 2. One deck places two copies of the macro, each with its own supplies, references, kit drivers and divider load (benches/noise_copy.spice), so neither copy's noise reaches the other. Copy A has the trimmed codes. Copy B has the same codes with its tail reference line tied to vss. Each tank is driven by 1 A of AC current, and .ac and .noise sweep the same 161 points over f0 +/- 20%. The solver is ngspice's default, since KLU breaks .noise.
 3. Python evaluates, at f0:
    - the loss G as the real part of copy B's admittance, with the gate coils' loss swapped for that of the biased pair, as gneg does;
@@ -22,13 +22,13 @@ The oscillator is small-signal unstable at its operating point, but .ac and .noi
 
 QL is taken from copy B because its resonance lies within 0.5% of the carrier. Copy A holds the operating point's larger gate capacitance, and its small-signal resonance lies 4.6 to 5.5% below the carrier. Its susceptance is steeper at f0, and the Q from it is 1.3 to 1.5 times higher, which would make the estimate 2.5 to 3.4 dB better. The bench prints both.
 
-The bench holds the codes that the trim chose in the CI run of commit 1a91a3e, because benches share no results. A corner with no held codes fails the bench.
+The bench holds the codes that the trim chose in `signoff sim signoff/kosvel.toml trim --samples 0` on commit c0ed9c8, because benches share no results. Nothing checks them against the trim yet. A corner with no held codes fails the bench.
 
 | Corner | Bank | Tail code |
 |---|---|---|
-| typical | 13 | 1 |
-| slow_cold | 8 | 1 |
-| fast_hot | 17 | 2 |
+| typical | 11 | 1 |
+| slow_cold | 7 | 1 |
+| fast_hot | 15 | 2 |
 
 ## Resistor noise
 
@@ -36,22 +36,22 @@ The kit's rppd and rhigh are r3_cmc devices loaded through OSDI. At every corner
 
 ## Results
 
-Runs of 2026-12-23, `signoff sim signoff/kosvel.toml noise --corner CORNER --samples 0`, on transistors with the core as the merged extraction of the drawn layout, the other blocks as schematics and the lumped coils. CPU is the whole command, measured with /usr/bin/time.
+Runs of 2026-12-23, `signoff sim signoff/kosvel.toml noise --corner typical,slow_cold,fast_hot --samples 0` on commit 3824e24, on transistors with the core as the merged extraction of the drawn layout (tail of seven fixed units), the other blocks as schematics and the lumped coils. CPU is the bench's own count of its ngspice runs, on a machine shared with other runs.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase noise at 1 MHz, dBc/Hz (Leeson, model) | -114.8 | -115.9 | -112.3 |
-| f0 from the transient, GHz | 2.4362 | 2.4467 | 2.4448 |
-| Amplitude, Vpp | 0.804 | 0.833 | 0.788 |
-| Tank loss G, mS | 3.40 | 3.05 | 4.14 |
-| Loaded Q | 8.56 | 9.55 | 6.92 |
-| Noise factor F | 5.40 | 5.48 | 6.10 |
-| Power in the tank loss Ps, mW | 0.275 | 0.265 | 0.321 |
-| Copy B resonance, GHz | 2.431 | 2.439 | 2.454 |
-| Q from copy A, for comparison | 11.6 | 12.8 | 10.2 |
-| CPU, s | 27.0 | 28.4 | 28.8 |
+| Phase noise at 1 MHz, dBc/Hz (Leeson, model) | -115.2 | -116.0 | -113.5 |
+| f0 from the transient, GHz | 2.4365 | 2.4487 | 2.4428 |
+| Amplitude, Vpp | 0.710 | 0.720 | 0.767 |
+| Tank loss G, mS | 4.40 | 4.05 | 5.19 |
+| Loaded Q | 7.48 | 8.18 | 6.25 |
+| Noise factor F | 3.81 | 3.88 | 4.53 |
+| Power in the tank loss Ps, mW | 0.277 | 0.262 | 0.382 |
+| Copy B resonance, GHz | 2.436 | 2.446 | 2.456 |
+| Q from copy A, for comparison | 10.7 | 11.7 | 9.9 |
+| CPU, s | 47.6 | 44.0 | 49.4 |
 
-A repeat at typical gave the same figures in 33.1 CPU-s, on a machine shared with other runs. Every corner meets the stretch row's -110 dBc/Hz. fast_hot is the worst, with the lowest coil Q and the highest F.
+Every corner meets the stretch row's -110 dBc/Hz. fast_hot is the worst, with the lowest coil Q and the highest F. The earlier core (four fixed tail units, CI run of 1a91a3e) gave -114.8, -115.9 and -112.3 dBc/Hz.
 
 ## Limits of the estimate
 
