@@ -39,37 +39,40 @@ Magic extracts every finger as its own device (479 transistor fingers), which ma
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit 9962910 on a clean clone, 2026-12-23, with an empty HOME:
+Both configurations pass in the `.ci/run` of commit 930888f on a clean clone, 2026-12-23, with an empty HOME:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS kosvel_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
-signoff/pending lists only the 400 MHz band, which is not built yet. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the LO level, the device voltages, the phase-noise estimate and the curves.
+signoff/pending lists only the 400 MHz band, which is not built yet. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the held codes, the LO level, the device voltages, the phase-noise estimate and the curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| startup_margin | at least 2 | 2.49 | slow_cold, 85 C | extracted core, .ac |
-| core_startup_margin | at least 2 | 2.68 | slow_cold, 85 C | extracted layout (Magic) |
-| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.317 / 2.527 GHz | fast_hot / slow_cold | extracted core |
-| trimmed_frequency (and mismatch) | within 15 MHz | -5.0 (-2.4) MHz | fast_hot (typical) | extracted core |
-| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.798 (0.700 to 0.802) Vpp | slow_cold (typical) | extracted core |
-| startup_time, restart_time | at most 150 ns | 9.7, 8.9 ns | slow_cold, fast_hot | extracted core, 1 mV of charge |
-| power | at most 12 mW | 3.81 mW | typical | extracted core |
-| function_typical, function | at least 0.3 Vpp | 0.544 Vpp | typical | extracted core, logic in the loop |
-| divider_swing (and mismatch) | at least 0.30 Vpp | 0.350 (0.361) Vpp | slow_cold (typical) | extracted core, logic in the loop |
-| single_mode | at most -30 dBc | -90.3 dBc | typical | extracted core |
-| disabled_current | at most 1000 uA | 171 uA | fast_hot | extracted core |
-| detector_trip (and mismatch) | 0.62 to 0.80 Vpp | 0.692 (0.691) Vpp | slow_cold (typical) | schematic |
-| model_agreement | at most 0.5% | 0.147% | slow_cold | model beside extracted core |
+| startup_margin | at least 2 | 2.79 | slow_cold, 85 C | extracted core, .ac |
+| core_startup_margin | at least 2 | 2.49 | slow_cold, 85 C | extracted layout (Magic) |
+| span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.314 / 2.527 GHz | fast_hot / slow_cold | extracted core |
+| trimmed_frequency (and mismatch) | within 15 MHz | +8.7 (-3.8) MHz | slow_cold (typical) | extracted core |
+| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.709 (0.716 to 0.774) Vpp | typical | extracted core |
+| held_amplitude_low, held_amplitude_high (and mismatch) | 0.6 to 0.9 Vpp | 0.699 / 0.783 (0.701 / 0.786) Vpp | typical / fast_hot | extracted core, codes held at 0 and 85 C with 1.08 and 1.32 V |
+| held_frequency (stretch) | within 15 MHz | -10.6 MHz | typical, 85 C, 1.08 V | extracted core |
+| startup_time, restart_time | at most 150 ns | 16.2, 15.8 ns | slow_cold, fast_hot | extracted core, 1 mV of charge |
+| power | at most 12 mW | 3.40 mW | typical | extracted core |
+| function_typical, function | at least 0.3 Vpp | 0.491 Vpp | typical | extracted core, logic in the loop |
+| divider_swing (and mismatch) | at least 0.30 Vpp | 0.319 (0.335) Vpp | slow_cold (typical) | extracted core, logic in the loop |
+| single_mode | at most -30 dBc | -75.9 dBc | slow_cold | extracted core |
+| disabled_current | at most 1000 uA | 233 uA | fast_hot | extracted core |
+| detector_trip (and mismatch) | 0.65 to 0.72 Vpp | 0.678 (0.678 to 0.694) Vpp | slow_cold (typical) | schematic |
+| detector_offset | at most 1.3 mV sigma | 1.18 mV | typical, 30 samples | schematic, .dc |
+| model_agreement | at most 0.5% | 0.243% | slow_cold | model beside extracted core |
 | phase_noise (stretch) | at most -110 dBc/Hz | -113.5 dBc/Hz | fast_hot | model (Leeson estimate) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 10 cases | | RTL through d_cosim around the model |
 | logic_reset | 0 | 0 | | RTL in Icarus |
 | flow_setup, flow_hold | at least 0 ns | 13.50, 0.10 ns | slow, fast | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-divider_swing is a project row on the divider-input pair's own output, read in the search run beside lo_vpp. Before the LO was AC-coupled, the followers put lo at 0.37 V at slow_cold and the pair swung 62 mVpp while lo_vpp passed. The same run's trim picked bank 13 and tail code 1 at typical, bank 8 and tail 1 at slow_cold, and bank 18 and tail 2 at fast_hot. Its verify runs printed the envelope's ripple (at most 0.027%) and the largest voltages across the pair and the off bank switches (at most 0.78 V across the pair, 1.46 V from a switch's terminal to its grounded gate at fast_hot), which the datasheet puts beside the kit's ratings.
+The trim picked bank 11 and tail code 1 at typical, bank 7 and tail 1 at slow_cold, and bank 15 and tail 2 at fast_hot. divider_swing is a project row on the divider-input pair's own output, read in the search run beside lo_vpp. With the trip re-centred at 0.686 Vpp the searches land lower than before (0.709 to 0.766 Vpp against 0.785 to 0.798), so divider_swing at slow_cold fell from 0.350 to 0.319 Vpp, 6% above its limit.
 
 Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin), wire_estimates_swapped (model_agreement), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
 
@@ -127,16 +130,16 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy, pytest and the klayout package (its resistance extractor, klayout.pex, serves the wiring check). Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run of 9962910 took 31.7 minutes of wall time on 8 cores, beside other runs on the same machine, and 163 CPU-minutes (9,802 CPU-seconds, user and system time of the whole `.ci/run`), over the 140 CPU-minutes that the architecture's CI budget allows. The run of 0b64c50, whose model bench stopped early at fast_hot, took 119. The trim at fast_hot now takes the long search schedule, because its search ends at tail code 3, and the trims and faults take longer than on the earlier core. The budget is not met, and the split below is from the run of 0b64c50.
+The CI run of 930888f took 18.5 minutes of wall time on 8 cores and 115.4 CPU-minutes (6,923 CPU-seconds, user and system time of the whole `.ci/run`), inside the 140 CPU-minutes that the architecture's CI budget allows. The run of 9962910 took 163. The split below is from the trims' own counts in the runs of `signoff sim ... trim --samples 0` on c0ed9c8 and from signoff's check times in the CI run.
 
-| Part | CPU-minutes | How it was measured |
+| Configuration or part | CPU-minutes | How it was measured |
 |---|---|---|
-| kosvel, eight trim runs (three corners, five samples) | about 87 | the trims' own cpu_s in the run of 0b64c50, 600 to 629 CPU-seconds each and 970 at fast_hot |
-| kosvel, every other bench and the three planted faults | about 30 | the rest of the total less the two lines below |
-| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 1 | wall time of its checks, 38 s on one thread each |
-| build and tests | about 1 | wall time of make all and make test |
+| kosvel, eight trim runs (three corners, five samples) | about 85 | 700 to 780 CPU-seconds a trim on a shared machine: search 280, verify 150 to 170, bank runs 150 to 220, held reads 112 |
+| kosvel, every other bench and the three planted faults | about 28 | the total less the other lines |
+| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 1 | wall time of its checks, 32 s on one thread each |
+| build and tests | about 2 | wall time of make all and make test |
 
-On a machine with 2 cores the run needs about 85 minutes of wall time, inside CI's 120 minutes but over the 30 minutes that CI aims at.
+The search run is the largest part of a trim. A looser time step saves nothing there, because the step is set by the truncation error, and raising xtrtol made d_cosim reverse its time at slow_cold. kosvel is therefore over the 95 CPU-minutes that the plan aims at, while the whole of CI is inside 120. On a machine with 2 cores the run needs about 60 minutes of wall time.
 
 ## Files
 
