@@ -107,38 +107,42 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 0b64c50 on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations), unless the row says otherwise. That run gave SIGNOFF PASS kosvel_core and failed kosvel on one row only: the model bench found no gate path resistance at fast_hot, so model_agreement had no value there and the planted fault on it could not be judged. Commit 9962910 widened the fit's search and moved the noise bench to this core's trimmed codes, and its own clean-clone `.ci/run` gave the model and phase-noise rows below. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
+Every figure below is from the `.ci/run` of commit 930888f on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations), which gave SIGNOFF PASS for kosvel and kosvel_core. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
-| Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.49 | slow_cold, 85 C | 2.49 to 4.82 | extracted core, .ac |
-| Same on signoff's resistance extraction of the core | at least 2.2 (project) | 2.35 | slow_cold, 85 C | 2.35 to 3.53 at slow_cold | `make rc-gneg` on f58f6c2 |
-| Start-up margin of the drawn core alone | at least 2 | 2.68 | slow_cold, 85 C | 2.68 to 4.64 | extracted layout (Magic) |
-| Frequency with every bank capacitor on, GHz | at most 2.38 | 2.317 | fast_hot | 2.214 to 2.317 | extracted core |
-| Frequency with every bank capacitor off, GHz | at least 2.50 | 2.527 | slow_cold | 2.527 to 2.572 | extracted core |
-| Frequency error after trim, MHz | within 15 | -5.0 | fast_hot | -5.0 to +1.4 | extracted core |
-| Frequency error after trim, five mismatch samples, MHz | within 15 | -2.4 | typical | -2.4 to +1.8 | extracted core |
-| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.798 | slow_cold | 0.785 to 0.798 | extracted core |
-| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.802 | typical | 0.700 to 0.802 | extracted core |
-| Start-up time to within 10%, from 1 mV of charge, ns | at most 150 | 9.7 | slow_cold | 8.8 to 9.7 | extracted core |
-| Start-up time after a later enable, code held, ns | at most 150 | 8.9 | fast_hot | 8.4 to 8.9 | extracted core |
-| Supply power at typical, mW | at most 12 | 3.81 | typical | | extracted core |
-| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.544 | fast_hot | 0.544 to 0.549 | extracted core, logic in the loop |
-| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.350 | slow_cold | 0.350 to 0.388 | extracted core, logic in the loop |
-| Same, five mismatch samples, Vpp | at least 0.30 | 0.361 | typical | 0.361 to 0.395 | extracted core, logic in the loop |
-| Largest tone that is no harmonic, dBc | at most -30 | -90.3 | typical | -95.1 to -90.3 | extracted core |
-| Bench current with en low (macro, bias and divider model), uA | at most 1000 | 171 | fast_hot | 147 to 171 | extracted core |
-| Detector trip amplitude, Vpp | 0.62 to 0.80 | 0.692 | slow_cold | 0.692 to 0.698 | schematic |
-| Detector trip amplitude, five mismatch samples, Vpp | 0.62 to 0.80 | 0.691 | typical | 0.691 to 0.726 | schematic |
-| Model against transistors, largest frequency error, % | at most 0.5 | 0.147 | slow_cold | 0.123 to 0.147 | model beside extracted core, CI run of 9962910 |
-| Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -113.5 | fast_hot | -116.4 to -113.5 | model (Leeson estimate), CI run of 9962910 |
+| Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.79 | slow_cold, 85 C | 2.79 to 3.99 | extracted core, .ac |
+| Same on signoff's resistance extraction of the core | | 2.65 | slow_cold, 85 C | 2.65 to 3.25 at slow_cold | `make rc-gneg` on 93d64c3 |
+| Start-up margin of the drawn core alone | at least 2 | 2.49 | slow_cold, 85 C | 2.49 to 4.16 | extracted layout (Magic) |
+| Frequency with every bank capacitor on, GHz | at most 2.38 | 2.314 | fast_hot | 2.210 to 2.314 | extracted core |
+| Frequency with every bank capacitor off, GHz | at least 2.50 | 2.527 | slow_cold | 2.527 to 2.566 | extracted core |
+| Frequency error after trim, MHz | within 15 | +8.7 | slow_cold | -3.5 to +8.7 | extracted core |
+| Frequency error after trim, five mismatch samples, MHz | within 15 | -3.8 | typical | -3.8 to +3.6 | extracted core |
+| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.709 | typical | 0.709 to 0.766 | extracted core |
+| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.716 | typical | 0.716 to 0.774 | extracted core |
+| Held amplitude at 0 and 85 C with 1.08 and 1.32 V, Vpp | 0.6 to 0.9 | 0.699 / 0.783 | typical / fast_hot | 0.699 to 0.783 | extracted core |
+| Same, five mismatch samples, Vpp | 0.6 to 0.9 | 0.701 / 0.786 | typical | 0.701 to 0.786 | extracted core |
+| Held frequency error, MHz (stretch) | within 15 | -10.6 | typical, 85 C, 1.08 V | -10.6 to +10.1 | extracted core |
+| Start-up time to within 10%, from 1 mV of charge, ns | at most 150 | 16.2 | slow_cold | 15.1 to 16.2 | extracted core |
+| Start-up time after a later enable, code held, ns | at most 150 | 15.8 | fast_hot | 14.2 to 15.8 | extracted core |
+| Supply power at typical, mW | at most 12 | 3.40 | typical | | extracted core |
+| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.491 | typical | 0.491 to 0.526 | extracted core, logic in the loop |
+| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.319 | slow_cold | 0.319 to 0.368 | extracted core, logic in the loop |
+| Same, five mismatch samples, Vpp | at least 0.30 | 0.335 | typical | 0.335 to 0.359 | extracted core, logic in the loop |
+| Largest tone that is no harmonic, dBc | at most -30 | -75.9 | slow_cold | -84.6 to -75.9 | extracted core |
+| Bench current with en low (macro, bias and divider model), uA | at most 1000 | 233 | fast_hot | 186 to 233 | extracted core |
+| Detector trip amplitude, Vpp | 0.65 to 0.72 | 0.678 | slow_cold | 0.678 to 0.690 | schematic |
+| Detector trip amplitude, five mismatch samples, Vpp | 0.65 to 0.72 | 0.678 / 0.694 | typical | 0.678 to 0.694 | schematic |
+| Hold-node offset, one sigma of 30 samples, mV | at most 1.3 | 1.18 | typical | | schematic, .dc |
+| Model against transistors, largest frequency error, % | at most 0.5 | 0.243 | slow_cold | 0.145 to 0.243 | model beside extracted core |
+| Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -113.5 | fast_hot | -116.0 to -113.5 | model (Leeson estimate) |
 | Logic bench, failed checks (10 cases) | 0 | 0 | | | RTL through d_cosim around the model |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
 | Setup slack, slow and fast, 5% derate, ns | at least 0 | 13.50 | slow | | routed logic |
 | Hold slack, slow and fast, 5% derate, ns | at least 0 | 0.10 | fast | | routed logic |
 | Routing violations | 0 | 0 | | | routed logic |
 
-The same run's trim picked bank 11 and tail code 2 at typical, bank 8 and tail 2 at slow_cold, and bank 16 and tail 3 at fast_hot, and every mismatch sample ended on bank 11. The search ends one tail code higher than on the earlier core, so the supply power rose from 3.40 to 3.81 mW. Each seed put 1.68 fC on the tank in 10 ps, and the verify run read 1.37 to 1.42 mV right after it. The envelope's ripple over the settled window was at most 0.025% (typical). The largest bank step (span) was 18.7 MHz at typical, 20.2 MHz at slow_cold and 17.2 MHz at fast_hot, each between codes 7 and 8. The CI run took 119 CPU-minutes and 25.4 minutes of wall time on 8 cores, beside other runs.
+The trim picked bank 11 and tail code 1 at typical, bank 7 and tail 1 at slow_cold, and bank 15 and tail 2 at fast_hot. The search now ends one tail code lower than on the earlier tail and at a lower trip, so the supply power fell from 3.81 to 3.40 mW. The bench current with en low rose from 171 to 233 uA, because the tail reference's amplifier and the steered detector and comparator sinks stay on. The largest bank step (span) is 18.8 MHz at typical, 20.5 MHz at slow_cold and 17.0 MHz at fast_hot, each between codes 7 and 8. The CI run took 115 CPU-minutes and 18.5 minutes of wall time on 8 cores.
 
 ## Held codes
 
