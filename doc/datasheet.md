@@ -57,8 +57,8 @@ lo_p and lo_n are AC-coupled from the followers through 0.25 pF a side and biase
 |---|---|---|---|---|
 | DC level, V | 0.555 | 0.605 | 0.480 | benches/buffer.sp, schematic |
 | Level, five mismatch samples at typical, V | 0.556 to 0.561 | | | benches/buffer.sp |
-| Differential swing after the trim, Vpp | 0.544 | 0.549 | 0.544 | trim, CI run of 0b64c50 |
-| Divider-input pair's own output swing, Vpp | 0.374 | 0.350 | 0.388 | trim, CI run of 0b64c50 |
+| Differential swing after the trim, Vpp | 0.491 | 0.496 | 0.526 | trim, CI run of 930888f |
+| Divider-input pair's own output swing, Vpp | 0.336 | 0.319 | 0.368 | trim, CI run of 930888f |
 | Divider-input pair's tail current, uA | 141 | 114 | 167 | benches/buffer.sp |
 | High-pass corner, MHz | 57 | 47 | 69 | benches/buffer.sp |
 | Level within 10 mV after en rises, ns | 16.8 | 20.9 | 12.9 | benches/buffer.sp |
