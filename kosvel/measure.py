@@ -407,39 +407,6 @@ def pick_bank_code(measure, target, lowest=0, highest=31, max_runs=6):
     return nearest_code({fast: freqs[fast], slow: freqs[slow]}, target), freqs
 
 
-def walk_bank_code(measure, start, target, known=None, lowest=0, highest=31):
-    """Step the bank code from start while the next code lands nearer target.
-
-    Frequency falls as the code rises. measure(code) returns Hz and is called only for
-    codes missing from known. Returns (code, freqs), where freqs holds every measured
-    code and both neighbours of the final code inside [lowest, highest].
-    """
-    if not lowest <= start <= highest:
-        raise MeasureError(f"start code {start} lies outside [{lowest}, {highest}]")
-    freqs = dict(known or {})
-
-    def at(code):
-        if code not in freqs:
-            value = float(measure(code))
-            if not (math.isfinite(value) and value > 0):
-                raise MeasureError(f"code {code} measured {value} Hz")
-            freqs[code] = value
-        return freqs[code]
-
-    code = start
-    step = 1 if at(code) > target else -1
-    while lowest <= code + step <= highest and abs(at(code + step) - target) < abs(at(code) - target):
-        code += step
-
-    for neighbour in (code - 1, code + 1):
-        if lowest <= neighbour <= highest:
-            at(neighbour)
-    ordered = [freqs[key] for key in sorted(freqs)]
-    if any(earlier <= later for earlier, later in zip(ordered, ordered[1:])):
-        raise MeasureError(f"frequency does not fall as the code rises ({dict(sorted(freqs.items()))})")
-    return code, freqs
-
-
 def bracket_bank_code(measure, start, target, step_hz, known=None, lowest=0, highest=31):
     """Bank code nearest target, from the two neighbouring codes that straddle it.
 

@@ -12,13 +12,13 @@ from kosvel.measure import (
     envelope_ripple_pct,
     frequency,
     nearest_code,
+    bracket_bank_code,
     pick_bank_code,
     read_wrdata,
     settle_time,
     settled_amplitude_vpp,
     smallest_envelope,
     spur_dbc,
-    walk_bank_code,
     worst,
 )
 
@@ -367,26 +367,10 @@ def test_settled_amplitude_drift_in_both_directions():
         assert settled_amplitude_vpp(t, v, 150e-9, 270e-9, tolerance=0.1) == pytest.approx(expected, rel=2e-3)
 
 
-# BANK WALK
+# BANK BRACKET
 
-def test_walk_bank_code_on_bank(bank):
-    target = 2.44e9
-    expected = int(np.argmin(np.abs(bank - target)))
-    for start in (expected - 3, expected, expected + 2):
-        calls = []
-
-        def measure(code):
-            calls.append(code)
-            return bank[code]
-
-        code, freqs = walk_bank_code(measure, start, target)
-        assert code == expected
-        assert {expected - 1, expected + 1} <= set(freqs)
-        assert len(calls) == len(set(calls))
-
-
-def test_walk_bank_code_fails_when_not_monotonic(bank):
+def test_bracket_bank_code_fails_when_not_monotonic(bank):
     with pytest.raises(MeasureError):
-        walk_bank_code(lambda code: bank[31 - code], 15, 2.44e9)
+        bracket_bank_code(lambda code: bank[31 - code], 15, 2.44e9, 9e6)
     with pytest.raises(MeasureError):
-        walk_bank_code(lambda code: -1.0, 15, 2.44e9)
+        bracket_bank_code(lambda code: -1.0, 15, 2.44e9, 9e6)
