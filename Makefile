@@ -86,6 +86,19 @@ $(CROSSINGS:%=crossing-%): crossing-%: cosim
 en-pulse: cosim
 	signoff sim signoff/kosvel.toml en_pulse --corner typical --samples 0 --out build/en_pulse
 
+# Tail search after vdd, the bench supply, iref and en rise from 0 V in 20 ns, with the
+# search reset released at the datasheet's wait at each corner, and 340 ns after the
+# ramp's start at typical. doc/power_up.md keeps the figures.
+# About 60 CPU-minutes a run; make -j2 power-up runs all four at once.
+.PHONY: power-up power-up-wait power-up-early
+power-up: power-up-wait power-up-early
+
+power-up-wait: cosim
+	signoff sim signoff/kosvel.toml power_up --corner typical,slow_cold,fast_hot --samples 0 -j 3 --out build/power_up/wait
+
+power-up-early: cosim
+	signoff sim signoff/kosvel.toml power_up_early --corner typical --samples 0 --out build/power_up/early
+
 # Codes trimmed at 27 C, 0 C and 85 C, held and read at 0 and 85 C with 1.08 and 1.32 V
 # and at the other search temperatures, two simulations at a time. doc/drift.md keeps the figures.
 .PHONY: drift

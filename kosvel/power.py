@@ -103,17 +103,18 @@ def check_same_instances(before, after, added):
         raise RewriteError(f"element list changed (missing {missing}, unexpected {unexpected})")
 
 
-def split_supply(text, subckt, blocks, supply="vdd"):
+def split_supply(text, subckt, blocks, supply="vdd", port=True):
     """The .subckt of text with each listed instance's supply pin on a net of its own.
 
     blocks maps instance names to block names, several instances may share a block. Every
     node of a listed instance named supply moves to supply_BLOCK, which the 0 V source Vprobe_BLOCK feeds from supply. The plus
     side of each probe faces its block, as the bench supply's does, so both read negative.
+    With port False, supply may be a net inside the subcircuit.
     """
     lines = _logical_lines(text)
     start, end = _find_subckt(lines, subckt)
     header, body = lines[start], lines[start + 1:end]
-    if supply.lower() not in (port.lower() for port in header.split()[2:]):
+    if port and supply.lower() not in (name.lower() for name in header.split()[2:]):
         raise RewriteError(f".subckt {subckt} has no port {supply}")
 
     wanted = {name.lower(): block for name, block in blocks.items()}

@@ -73,8 +73,9 @@ def progress(text):
 
 # DECKS
 
-def deck_head(title, bank, header=None):
+def deck_head(title, bank, header=None, fixture=None):
     header = header or os.environ["SIGNOFF_HEADER"]
+    fixture = fixture or ROOT / "benches" / "fixture.spice"
     netlist = os.environ["SIGNOFF_NETLIST"]
     coupling = os.environ.get("SIGNOFF_TANK_K")
     sweep = f".param tank_k={float(coupling)}\n" if coupling else ""
@@ -84,7 +85,7 @@ def deck_head(title, bank, header=None):
 .include "{ROOT}/circuits/kosvel_oscillator.spice"
 .include "{ROOT}/circuits/kosvel.spice"
 .param bank={bank} vthr={VTHR}
-{sweep}.include "{ROOT}/benches/fixture.spice"
+{sweep}.include "{fixture}"
 """
 
 
