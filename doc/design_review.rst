@@ -612,3 +612,11 @@ Review of the complete design
        generated defaults wait for the model of 56.
      - the noise bench's codes against the trim's
      - open
+   * - 58
+     - Power-up: rst_n released 340 ns after a 20 ns supply ramp decides on
+       the tail reference's overshoot and ends on code 0, 0.628 Vpp, below
+       the trip.
+     - serious
+     - Datasheet wait of 1 us from vdd at 1.08 V to rst_n and en.
+     - make power-up
+     - run

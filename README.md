@@ -65,6 +65,7 @@ signoff/pending lists only the 400 MHz band, which is not built yet. Every row o
 | disabled_current | at most 1000 uA | 233 uA | fast_hot | extracted core |
 | detector_trip (and mismatch) | 0.65 to 0.72 Vpp | 0.678 (0.678 to 0.694) Vpp | slow_cold (typical) | schematic |
 | detector_offset | at most 1.3 mV sigma | 1.18 mV | typical, 30 samples | schematic, .dc |
+| reference_phase_margin | at least 45 degrees | 55.5 degrees | slow_cold, 0 C, 1.32 V | schematic bias with the extracted core, .ac |
 | model_agreement | at most 0.5% | 0.243% | slow_cold | model beside extracted core |
 | phase_noise (stretch) | at most -110 dBc/Hz | -113.5 dBc/Hz | fast_hot | model (Leeson estimate) |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures, 10 cases | | RTL through d_cosim around the model |
@@ -115,6 +116,7 @@ Recorded runs outside CI:
 |---|---|
 | make -j6 crossings | each block's shortest bench at the six crossing points, one point a job (doc/crossings.md) |
 | make en-pulse | the search at typical with an en-low pulse shorter than a clock (doc/en_pulse.md) |
+| make -j2 power-up | the search after a 20 ns supply ramp, with rst_n released 1 us after vdd reaches 1.08 V at the three corners and 340 ns after the ramp starts at typical, about 60 CPU-minutes a run (doc/power_up.md) |
 | make model-sweep | the model at all 32 bank codes and 8 tail codes at the three corners (build/model_sweep) |
 | make drift | held trim codes over 0 to 85 C and 1.08 to 1.32 V (doc/drift.md) |
 | make power | supply power by block at the trimmed codes |

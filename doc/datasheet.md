@@ -32,7 +32,7 @@ Macro (subcircuit kosvel):
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 25 uA reference current into the pin, which sits near 0.5 V (0.44 V at ff and 85 C, 0.55 V at ss and 0 C) |
 | vthr | input | detector bias, 0.128 V within 1%, from at most 10 kohm, no DC current |
-| en | input | enable, CMOS level, shared with kosvel_ctrl. The bias and the tail's gate line stay up while en is low |
+| en | input | enable, CMOS level, shared with kosvel_ctrl. The bias and the tail's gate line stay up while en is low. The start-up time holds for en edges at least 1 us after vdd reaches 1.08 V |
 | bank4 .. bank0 | input | bank code, 0 is every capacitor off (highest frequency) |
 | tail2 .. tail0 | input | tail code from kosvel_ctrl, tail current 0.2 mA x (7 + code) at 27 C, rising about 3.5e-3/K |
 | outp, outn | analog | tank nodes, the tank coil's ends and the gate coils' drain ends |
@@ -70,7 +70,7 @@ Controller (kosvel_ctrl, rtl/kosvel_ctrl.sv):
 | Pin | Direction | Description |
 |---|---|---|
 | clk | input | 32 MHz search clock |
-| rst_n | input | search reset, asserted low asynchronously, released on a clock edge |
+| rst_n | input | search reset, asserted low asynchronously, released on a clock edge, at least 1 us after vdd reaches 1.08 V |
 | en | input | the macro's en. Sampled on the falling edge, and any low pulse, however short, clears the sample at once and restarts the 7-clock wait |
 | flag | input | the macro's flag, synchronised on the falling edge |
 | test_en | input | production trim. While high, tail follows test_tail without a clock and the search is held cleared. Its fall starts a new search from code 0 |
@@ -265,12 +265,14 @@ In the trim bench the frequency runs of steps 1 and 3 and the verify run set the
 - iref, 25 uA into the pin, from a high-impedance source.
 - vthr, 0.128 V within 1% through up to 10 kohm. The trip follows vthr in proportion, so 1% moves it by about 7 mVpp, and with three sigma of the hold nodes' mismatch (about 20 mVpp) the trip stays inside its 0.65 to 0.72 Vpp window.
 - The 32 MHz search clock, rst_n for kosvel_ctrl, and test_en and test_tail for production trim (test_en low in operation).
+- A wait of at least 1 us from vdd reaching 1.08 V to the release of rst_n and to the en edge, while the tail reference settles (Stability and start-up). A search released earlier decides on the reference's overshoot and can end on a tail code below 0.6 Vpp.
 - en for the macro and the controller, one net. Any en-low pulse restarts the controller's wait, so the detector's reset is never missed (doc/en_pulse.md).
 - Supply decoupling beyond the macro's own 10 pF, and the bank code from the trim's storage.
 - The tank coil and the two gate coils, matching the models under Coils, and the divider that loads lo_p and lo_n.
 
 ## Stability and start-up
 
-- The oscillator is the only loop. Its start-up is shown by the trim's verify run at every corner and sample (startup_time, restart_time), and its single mode by the spectra of the same run (single_mode).
-- No block has an amplifier in feedback. The buffer is a pair of open-loop source followers with a diode-connected level replica, the detector's followers are open loop, and the comparator is an open-loop preamplifier and gain stage.
-- No block is self-biased. The bias block mirrors iref, which the integrator supplies. The comparator has a bias-off default that holds flag low while its sink is off, and the trim's search run shows flag low while en is low and through the wait after enable (flag_while_disabled and flag_in_wait are 0 at every corner).
+- The oscillator's start-up is shown by the trim's verify run at every corner and sample (startup_time, restart_time), and its single mode by the spectra of the same run (single_mode).
+- The tail reference in kosvel_bias is the other loop: the amplifier XPA and XPB, with XLA, XLB and XM2, holds f at ns through XPAD and XPF, and XCC compensates it. Opened at XPB's gate (bench reference_loop, .ac, row reference_phase_margin), it crosses unity at 1.0 to 1.4 MHz with 55.5 to 70.9 degrees of phase margin at the three corners with 0 and 85 C and 1.08 and 1.32 V, and 59.7 degrees at typical, 27 C and 1.2 V. After a 20 ns supply ramp it leaves zero by itself, reaches 90% of its final current 371 to 498 ns after vdd reaches 1.08 V, peaks at 1.28 to 1.51 times it, and stays within 2% from 961 to 1083 ns (make power-up, doc/power_up.md).
+- The buffer is a pair of open-loop source followers with a diode-connected level replica, the detector's followers are open loop, and the comparator is an open-loop preamplifier and gain stage.
+- The bias block mirrors iref, which the integrator supplies. The comparator has a bias-off default that holds flag low while its sink is off, and the trim's search run shows flag low while en is low and through the wait after enable (flag_while_disabled and flag_in_wait are 0 at every corner).

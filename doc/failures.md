@@ -273,3 +273,10 @@ The first held reads on the redrawn tail opened their window 12 ns after an .ic 
 
 - Cause: the .ic on the tank puts the kick's DC current into the coils (0.19 V across about 1.5 ohm), and the first 2 ns swing 4 Vpp. Beyond that, the tail's gate line rises about 30 mV with a time constant near 6 ns as the oscillation builds (0.510 to 0.539 V in a run with the line saved), and a 2 or 6 pF capacitor on the line only slows it, so the rise is not ripple pumped through the legs. Its cause is not found.
 - Fix: the held reads and the noise bench's amplitude run put the landed amplitude on the tank as charge in 10 ps and open their window at 20 ns, where its two halves agree within 0.4%.
+
+## Search released while the tail reference overshot
+
+A power-up search at typical, with the supply and en rising from 0 V in 20 ns and rst_n released 340 ns after the ramp started, ended done on tail code 0 at 630 ns. Once settled, code 0 gave 0.628 Vpp, below the detector's trip, with flag low and done high (make power-up).
+
+- Cause: after a supply ramp the tail reference reaches 90% of its final current 371 to 498 ns after vdd reaches 1.08 V, peaks at 1.28 to 1.51 times it and stays within 2% only from 961 to 1083 ns. The first decision fell on the overshoot, where code 0 swung 0.836 Vpp. Every other bench starts from a settled operating point, and no document gave a wait after power-up.
+- Fix: the datasheet asks for at least 1 us from vdd reaching 1.08 V to the release of rst_n and to the en edge. With that wait the search ends on the trim's codes at typical, slow_cold and fast_hot (0.709 to 0.766 Vpp). The circuit is unchanged.
