@@ -7,8 +7,8 @@ import numpy as np
 from kosvel.measure import MeasureError, amplitude_vpp, crossings, cycle_vpp, settled_amplitude_vpp
 from kosvel.noise import TRIMMED
 from kosvel.power import RewriteError, probed_deck, split_supply
-from kosvel.trim import (CLOCK_PERIOD, COSIM, ROOT, SimulationError, child_cpu, code_at, controller_lines,
-                         deck_head, differential, level_at, progress, run_trim_deck, seed_source)
+from kosvel.trim import (CLOCK_PERIOD, COSIM, ROOT, SimulationError, child_cpu, code_at, deck_head, differential,
+                         level_at, progress, run_trim_deck, searching_controller_lines, seed_source)
 
 # SUPPLY RAMP
 # vdd, the bench supply and the iref source rise together from 0 V, and en with them.
@@ -64,13 +64,7 @@ Vck clkx 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERI
 
 * LOGIC
 Vrstn rst_n 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} {{vdd}})
-Vtest test_en 0 0
-Vtt2 test_tail2 0 0
-Vtt1 test_tail1 0 0
-Vtt0 test_tail0 0 0
-{controller_lines(COSIM, "tail2x tail1x tail0x")}
-Cdone done 0 2f
-Cfail fail 0 2f
+{searching_controller_lines()}
 
 .control
 * The search run's reltol of 1e-3 stops on a too small time step as the tail

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 from kosvel.measure import MeasureError
 from kosvel.noise import TRIMMED
 from kosvel.power import RewriteError, split_supply
-from kosvel.trim import deck_head, direct_code_lines, operating_point_failed
+from kosvel.trim import SimulationError, deck_head, direct_code_lines, operating_point_failed, run_ngspice
 
 # The tail reference's amplifier (XPA, XPB) holds f at ns through XM2, XPAD and XPF.
 # The loop is opened at XPB's gate. A large inductor keeps it closed at DC, and the test
@@ -128,19 +127,11 @@ def main():
         bank, tail = TRIMMED[corner]
         copy = folder / "kosvel_bias_opened.spice"
         copy.write_text(opened_bias(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
-        deck = folder / "reference_loop.sp"
-        deck.write_text(loop_deck(bank, tail, copy, "loop.txt"))
-        log = folder / "reference_loop.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0 or "Error" in text:
-            raise MeasureError(f"ngspice failed, see {log}")
-        if operating_point_failed(text, deck.read_text()):
-            raise MeasureError(f"the operating point failed, see {log}")
+        deck = loop_deck(bank, tail, copy, "loop.txt")
+        if operating_point_failed(run_ngspice("reference_loop", deck, folder), deck):
+            raise MeasureError("the operating point failed, see reference_loop.log")
         figures = stability(*read_loop(folder / "loop.txt"))
-    except (MeasureError, RewriteError) as error:
+    except (MeasureError, RewriteError, SimulationError) as error:
         print(f"reference_loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -194,6 +194,17 @@ actrl [tt2_d tt1_d tt0_d test_d flag_d en_d rst_d clk_d] [fail_d done_d t2_d t1_
 aout [fail_d done_d t2_d t1_d t0_d] [fail done {tail_nets}] bridge_out"""
 
 
+def searching_controller_lines():
+    """kosvel_ctrl with test_en low, driving the tail pins. The deck drives clk, rst_n and en."""
+    return f"""Vtest test_en 0 0
+Vtt2 test_tail2 0 0
+Vtt1 test_tail1 0 0
+Vtt0 test_tail0 0 0
+{controller_lines(COSIM, "tail2x tail1x tail0x")}
+Cdone done 0 2f
+Cfail fail 0 2f"""
+
+
 # d_cosim goes on without the controller when its file does not load.
 COSIM_UNLOADED = "Unable to open input file"
 
@@ -222,13 +233,7 @@ Vck clkx 0 pulse(0 {{vdd}} 5n 100p 100p {CLOCK_PERIOD / 2 - 100e-12} {CLOCK_PERI
 * LOGIC
 * The search reset is held low through the operating point and released at t = 0.
 Vrstn rst_n 0 pwl(0 0 100p {{vdd}})
-Vtest test_en 0 0
-Vtt2 test_tail2 0 0
-Vtt1 test_tail1 0 0
-Vtt0 test_tail0 0 0
-{controller_lines(COSIM, "tail2x tail1x tail0x")}
-Cdone done 0 2f
-Cfail fail 0 2f
+{searching_controller_lines()}
 
 .control
 * The search needs amplitude only, so it runs with a looser tolerance, and the
