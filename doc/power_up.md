@@ -15,7 +15,7 @@ The tail reference in kosvel_bias is an amplifier loop: XPA and XPB, with XLA, X
 
 ## Results
 
-Run of commit 94e52d0 on a clean clone (make -j2 power-up). Figures are from transistors, with the core extracted and the other blocks as schematics.
+Run of commit 94e52d0 on a clean clone (make -j2 power-up, 74 minutes of wall time beside a CI run). Figures are from transistors, with the core extracted and the other blocks as schematics.
 
 | | typical, early | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -31,13 +31,13 @@ Run of commit 94e52d0 on a clean clone (make -j2 power-up). Figures are from tra
 | Reference peak over final | 1.43 | 1.42 | 1.51 | 1.28 |
 | Reference final current, uA | 83.2 | 83.6 | 73.3 | 103.0 |
 | Code 0 within 10% of its settled amplitude from, ns | | 683 | 749 | 631 |
-| CPU-minutes | 34 | 57 | 56 | 59 |
+| CPU-minutes | 35 | 56 | 55 | 59 |
 
 Reference and code-0 times are counted from vdd reaching 1.08 V (18, 20 and 16.4 ns after the ramp starts).
 
-Released 322 ns after vdd reaches 1.08 V, the search decides on code 0 while the reference is about 1.4 times its final current and the tank swings 0.836 Vpp, so it ends done on code 0. Once the reference has settled, code 0 gives 0.628 Vpp, below the detector's trip, and flag is low while done stays high. This part stays 4.7% above 0.6 Vpp. A part whose code-0 amplitude lies 5% lower, by mismatch or a low iref, ends below 0.6 Vpp.
+Released 322 ns after vdd reaches 1.08 V, the search decides on code 0 while the reference is about 1.4 times its final current and the tank swings 0.836 Vpp, so it ends done on code 0. Once the reference has settled, code 0 gives 0.628 Vpp, below the detector's trip, and flag is low while done stays high. This part stays 4.7% above 0.6 Vpp. Mismatch sample 4 at typical gives 0.595 Vpp at code 0 in the trim's search run (CI run of efeca43), so the same early release on that part would end below 0.6 Vpp. That case was not run.
 
-Released 1 us after vdd reaches 1.08 V, the first decision comes 298 to 301 ns later, and from the flag's sample before it on the reference stays within 1.3% of its final current at every corner. The search then ends on the codes that the trim's search finds from a settled operating point (tail 1, 1 and 2 at banks 11, 7 and 15, CI run of 930888f) at the same amplitudes, 0.709 to 0.766 Vpp.
+Released 1 us after vdd reaches 1.08 V, the first decision comes 298 to 301 ns later, and from the flag's sample before it on the reference stays within 1.3% of its final current at every corner. The search then ends on the codes that the trim's search finds from a settled operating point (tail 1, 1 and 2 at banks 11, 7 and 15, CI run of efeca43) at the same amplitudes within 1 mVpp, 0.709 to 0.766 Vpp.
 
 The 1 us for en is derived from the same runs and was not run as a case of its own. The reference does not depend on en, and with en high from the ramp the code-0 amplitude stays within 10% of its settled value from 631 to 749 ns after vdd reaches 1.08 V. An en edge 1 us after vdd reaches 1.08 V therefore starts the oscillator on a settled tail, as in the startup_time row (16 ns at worst). An earlier en edge starts it while the reference still rises and overshoots, and the amplitude follows the reference.
 
