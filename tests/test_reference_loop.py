@@ -102,3 +102,15 @@ def test_read_loop_round_trip(tmp_path):
 def test_read_loop_refuses(name, message):
     with pytest.raises(MeasureError, match=message):
         reference_loop.read_loop(CASES / name)
+
+
+def test_loop_deck_puts_the_opened_bias_ahead_of_the_cells(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_TANK_K", raising=False)
+    lines = reference_loop.loop_deck(11, 1, tmp_path / "opened.spice", "loop.txt").splitlines()
+    copy = lines.index(f'.include "{tmp_path / "opened.spice"}"')
+    assert lines[copy + 1] == f'.include "{tmp_path / "cells.spice"}"'
+    assert "let loop = -v(xdut.xin.xbias.f)/v(xdut.xin.xbias.f_loop)" in lines
+    assert "Ven enx 0 {vdd}" in lines
+    assert "Vt0 tail0x 0 {vdd*1}" in lines

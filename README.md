@@ -39,7 +39,7 @@ Magic extracts every finger as its own device (479 transistor fingers), which ma
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit 930888f on a clean clone, 2026-12-23, with an empty HOME:
+Both configurations pass in the `.ci/run` of commit be6a716 on a clean clone, 2026-12-24, with an empty HOME, and every figure below repeats the run of 930888f:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -132,16 +132,17 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy, pytest and the klayout package (its resistance extractor, klayout.pex, serves the wiring check). Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run of 930888f took 18.5 minutes of wall time on 8 cores and 115.4 CPU-minutes (6,923 CPU-seconds, user and system time of the whole `.ci/run`), inside the 140 CPU-minutes that the architecture's CI budget allows. The run of 9962910 took 163. The split below is from the trims' own counts in the runs of `signoff sim ... trim --samples 0` on c0ed9c8 and from signoff's check times in the CI run.
+The CI run of be6a716 took 42.4 minutes of wall time on 8 cores and 265 CPU-minutes (user and system time of the whole `.ci/run`), with nothing else running. The CI run of 930888f took 115.4 CPU-minutes on the machine of that day. The decks are the same, and each takes about twice the CPU time on today's machine: the typical trim's search run took 628 CPU-seconds against 280, and its verify run 321 against 150 to 170. At today's speed CI is over the 140 CPU-minutes that the architecture's CI budget allows, and a machine with 2 cores would need about 133 minutes of wall time, over CI's 120-minute limit. The row reference_phase_margin adds about 1 CPU-minute. The split below is from the trims' own counts and signoff's check times in the run of be6a716.
 
 | Configuration or part | CPU-minutes | How it was measured |
 |---|---|---|
-| kosvel, eight trim runs (three corners, five samples) | about 85 | 700 to 780 CPU-seconds a trim on a shared machine: search 280, verify 150 to 170, bank runs 150 to 220, held reads 112 |
-| kosvel, every other bench and the three planted faults | about 28 | the total less the other lines |
-| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 1 | wall time of its checks, 32 s on one thread each |
-| build and tests | about 2 | wall time of make all and make test |
+| kosvel, eight trim runs (three corners, five samples) | 195 | 1,368 to 1,603 CPU-seconds a trim, the trims' own cpu_s |
+| kosvel, reference_phase_margin (12 .ac runs) | about 1 | 52 CPU-seconds in a `signoff sim` of the row alone |
+| kosvel, every other bench and the three planted faults | about 63 | the total less the other lines |
+| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 2 | wall time of its checks on one thread each |
+| build and tests | about 4 | CPU time of make all and make test |
 
-The search run is the largest part of a trim. A looser time step saves nothing there, because the step is set by the truncation error, and raising xtrtol made d_cosim reverse its time at slow_cold. kosvel is therefore over the 95 CPU-minutes that the plan aims at, while the whole of CI is inside 120. On a machine with 2 cores the run needs about 60 minutes of wall time.
+The search run is the largest part of a trim. A looser time step saves nothing there, because the step is set by the truncation error, and raising xtrtol made d_cosim reverse its time at slow_cold. kosvel is therefore over the 95 CPU-minutes that the plan aims at.
 
 ## Files
 

@@ -273,6 +273,6 @@ In the trim bench the frequency runs of steps 1 and 3 and the verify run set the
 ## Stability and start-up
 
 - The oscillator's start-up is shown by the trim's verify run at every corner and sample (startup_time, restart_time), and its single mode by the spectra of the same run (single_mode).
-- The tail reference in kosvel_bias is the other loop: the amplifier XPA and XPB, with XLA, XLB and XM2, holds f at ns through XPAD and XPF, and XCC compensates it. Opened at XPB's gate (bench reference_loop, .ac, row reference_phase_margin), it crosses unity at 1.0 to 1.4 MHz with 55.5 to 70.9 degrees of phase margin at the three corners with 0 and 85 C and 1.08 and 1.32 V, and 59.7 degrees at typical, 27 C and 1.2 V. After a 20 ns supply ramp it leaves zero by itself, reaches 90% of its final current 371 to 498 ns after vdd reaches 1.08 V, peaks at 1.28 to 1.51 times it, and stays within 2% from 961 to 1083 ns (make power-up, doc/power_up.md).
+- The tail reference in kosvel_bias is the other loop: the amplifier XPA and XPB, with XLA, XLB and XM2, holds f at ns through XPAD and XPF, and XCC compensates it. Opened at XPB's gate (bench reference_loop, .ac, row reference_phase_margin in the CI run of be6a716), it crosses unity at 1.0 to 1.4 MHz with 55.5 to 70.9 degrees of phase margin at the three corners with 0 and 85 C and 1.08 and 1.32 V, and 59.7 degrees at typical, 27 C and 1.2 V. After a 20 ns supply ramp it leaves zero by itself, reaches 90% of its final current 371 to 498 ns after vdd reaches 1.08 V, peaks at 1.28 to 1.51 times it, and stays within 2% from 961 to 1083 ns (make power-up, doc/power_up.md).
 - The buffer is a pair of open-loop source followers with a diode-connected level replica, the detector's followers are open loop, and the comparator is an open-loop preamplifier and gain stage.
 - The bias block mirrors iref, which the integrator supplies. The comparator has a bias-off default that holds flag low while its sink is off, and the trim's search run shows flag low while en is low and through the wait after enable (flag_while_disabled and flag_in_wait are 0 at every corner).

@@ -41,4 +41,4 @@ Released 1 us after vdd reaches 1.08 V, the first decision comes 298 to 301 ns l
 
 The 1 us for en is derived from the same runs and was not run as a case of its own. The reference does not depend on en, and with en high from the ramp the code-0 amplitude stays within 10% of its settled value from 631 to 749 ns after vdd reaches 1.08 V. An en edge 1 us after vdd reaches 1.08 V therefore starts the oscillator on a settled tail, as in the startup_time row (16 ns at worst). An earlier en edge starts it while the reference still rises and overshoots, and the amplitude follows the reference.
 
-The runs take 56 to 59 CPU-minutes each at the stated wait, and three of them do not fit in CI's 140 CPU-minutes beside the 115 that CI already takes, so they are a recorded make target and not a row.
+The runs take 55 to 59 CPU-minutes each at the stated wait. CI already takes more than its 140 CPU-minutes on this machine (README, Sign-off), so they are a recorded make target and not a row.
