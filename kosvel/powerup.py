@@ -7,8 +7,8 @@ import numpy as np
 from kosvel.measure import MeasureError, amplitude_vpp, crossings, cycle_vpp, settled_amplitude_vpp
 from kosvel.noise import TRIMMED
 from kosvel.power import RewriteError, probed_deck, split_supply
-from kosvel.trim import (CLOCK_PERIOD, COSIM, ROOT, SimulationError, child_cpu, code_at, deck_head, differential,
-                         level_at, progress, run_trim_deck, searching_controller_lines, seed_source)
+from kosvel.trim import (CLOCK_PERIOD, COSIM, ROOT, SimulationError, check_code0, child_cpu, code_at, deck_head,
+                         differential, level_at, progress, run_trim_deck, searching_controller_lines, seed_source)
 
 # SUPPLY RAMP
 # vdd, the bench supply and the iref source rise together from 0 V, and en with them.
@@ -104,12 +104,17 @@ def settling(t, current, origin, final):
         raise MeasureError("the reference never reaches 90% of its final current")
     figures["reference_90_ns"] = (t[reached[0]] - origin) * 1e9
     for tolerance in (0.10, 0.02):
-        outside = np.flatnonzero(np.abs(current - final) > tolerance * final)
-        if outside.size and outside[-1] == len(t) - 1:
-            raise MeasureError(f"the reference is not within {tolerance:.0%} of its final current at the end")
-        settled = t[outside[-1] + 1] if outside.size else t[0]
+        settled = within_from(t, current, final, tolerance)
         figures[f"reference_within_{round(tolerance * 100)}pct_ns"] = (settled - origin) * 1e9
     return figures
+
+
+def within_from(t, values, target, tolerance):
+    """First time from which values stay within tolerance of target to the end."""
+    outside = np.flatnonzero(np.abs(values - target) > tolerance * target)
+    if outside.size and outside[-1] == len(t) - 1:
+        raise MeasureError(f"not within {tolerance:.0%} of {target:.4g} at the end")
+    return t[outside[-1] + 1] if outside.size else t[0]
 
 
 def power_up_figures(wave, release, vdd, settled=True):
@@ -130,10 +135,7 @@ def power_up_figures(wave, release, vdd, settled=True):
 
     # amplitude at code 0, held from the ramp until the first decision
     start, stop0 = release + CODE0_WINDOW[0], release + CODE0_WINDOW[1]
-    inside = (t >= start) & (t <= stop0)
-    codes = {code_at(wave, index, vdd) for index in np.flatnonzero(inside)}
-    if codes != {0}:
-        raise MeasureError(f"tail codes {sorted(codes)} in the code-0 window [{start}, {stop0}]")
+    check_code0(wave, start, stop0, vdd)
     # After the stated wait the tail has settled before the first decision, and the time from
     # which code 0 stays within 10% of that amplitude bounds the en edge. An earlier release
     # decides on a moving amplitude, which is read as it is.
@@ -141,8 +143,7 @@ def power_up_figures(wave, release, vdd, settled=True):
     if settled:
         code0 = settled_amplitude_vpp(t, signal, start, stop0)
         mid, vpp = cycle_vpp(t, signal, RAMP, stop0)
-        outside = np.flatnonzero(np.abs(vpp - code0) > 0.1 * code0)
-        figures["code0_within_10pct_ns"] = ((mid[outside[-1] + 1] if outside.size else mid[0]) - origin) * 1e9
+        figures["code0_within_10pct_ns"] = (within_from(mid, vpp, code0, 0.10) - origin) * 1e9
     else:
         code0 = amplitude_vpp(t, signal, start, stop0)
     figures["amp_code0_vpp"] = code0

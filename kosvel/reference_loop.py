@@ -22,22 +22,9 @@ BIAS = "xdut.xin.xbias"
 
 # DECK
 
-def subckt_text(netlist, name):
-    """The .subckt name ... .ends lines of a netlist."""
-    lines = netlist.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
-    if len(starts) != 1:
-        raise RewriteError(f"{len(starts)} definitions of .subckt {name}, need 1")
-    for index in range(starts[0] + 1, len(lines)):
-        if lines[index].lower().split()[:1] == [".ends"]:
-            return "\n".join(lines[starts[0]:index + 1]) + "\n"
-    raise RewriteError(f".subckt {name} has no .ends")
-
-
 def opened_bias(netlist):
     """kosvel_bias with the loop opened at XPB's gate for AC and closed for DC."""
-    text = split_supply(subckt_text(netlist, "kosvel_bias"), "kosvel_bias", {OPENED_INSTANCE: "loop"},
-                        supply=OPENED_NODE, port=False)
+    text = split_supply(netlist, "kosvel_bias", {OPENED_INSTANCE: "loop"}, supply=OPENED_NODE, port=False)
     probe = f"* SUPPLY PROBES\n{PROBE}\n"
     if text.count(probe) != 1:
         raise RewriteError(f"no line '{PROBE}' in the opened bias")

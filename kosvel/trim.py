@@ -356,6 +356,15 @@ def level_at(wave, name, time, vdd):
     return float(np.interp(time, wave["time"], wave[name])) > vdd / 2
 
 
+def check_code0(wave, start, stop, vdd):
+    """Fail unless the tail code is 0 throughout [start, stop]."""
+    t = wave["time"]
+    inside = (t >= start) & (t <= stop)
+    codes = {code_at(wave, index, vdd) for index in np.flatnonzero(inside)}
+    if codes != {0}:
+        raise MeasureError(f"tail codes {sorted(codes)} in the code-0 window [{start}, {stop}]")
+
+
 def search_ended(wave, end, vdd):
     """True when done rose early enough for the LO window to close before the enable drops."""
     if not level_at(wave, "v(done)", end, vdd):
@@ -398,10 +407,7 @@ def search_figures(wave, schedule, vdd):
 
     # amplitude at code 0, in the wait before the first decision
     start, stop = CODE0_WINDOW
-    inside = (t >= start) & (t <= stop)
-    codes = {code_at(wave, index, vdd) for index in np.flatnonzero(inside)}
-    if codes != {0}:
-        raise MeasureError(f"tail codes {sorted(codes)} in the code-0 window [{start}, {stop}]")
+    check_code0(wave, start, stop, vdd)
     results["amp_code0_vpp"] = settled_amplitude_vpp(t, differential(wave), start, stop)
 
     # LO at the divider's gates and the divider pair's own output, after done

@@ -93,7 +93,7 @@ def test_settling_from_below_and_above():
     assert figures["reference_within_2pct_ns"] == pytest.approx(390)
 
 
-@pytest.mark.parametrize("scale, message", [(0.5, "never reaches 90%"), (1.5, "not within 10%")])
+@pytest.mark.parametrize("scale, message", [(0.5, "never reaches 90%"), (1.5, "not within 10% of")])
 def test_settling_refuses(scale, message):
     t, current = step_response()
     with pytest.raises(MeasureError, match=message):

@@ -38,9 +38,9 @@ def test_opened_bias_known_answer():
 @pytest.mark.parametrize("text, message", [
     (BIAS.replace("XPB ob f ot", "XPQ ob f ot"), "no instance XPB"),
     (BIAS.replace("XPB ob f ot", "XPB ob g ot"), "has no f pin"),
-    (BIAS.replace(".subckt kosvel_bias", ".subckt kosvel_other"), "0 definitions"),
-    (BIAS + BIAS, "2 definitions"),
-    (BIAS.replace(".ends kosvel_bias\n", ""), "inside kosvel_bias|no .ends"),
+    (BIAS.replace(".subckt kosvel_bias", ".subckt kosvel_other"), "no .subckt kosvel_bias"),
+    (BIAS + BIAS, "defined 2 times"),
+    (BIAS.replace(".ends kosvel_bias\n", ""), "inside kosvel_bias"),
 ])
 def test_opened_bias_refuses(text, message):
     with pytest.raises(RewriteError, match=message):
