@@ -620,3 +620,16 @@ Review of the complete design
      - Datasheet wait of 1 us from vdd at 1.08 V to rst_n and en.
      - make power-up
      - run
+   * - 59
+     - The pair's TopMetal2 drain bars, 7.55 and 7 um wide, 2 um apart
+       over 80.8 um, where TM2.bR asks 5 um beside a line over 5 um wide
+       on a run over 50 um.
+     - minor
+     - Pair row 3 um higher; the bars keep their widths and stand 5 um
+       apart (TM2_WIDE_SPACE in layout/core.py).
+     - None in CI: signoff's DRC and the kit's deck through run_drc.py,
+       recommended rules on, mark neither drawing. A KLayout space check
+       of the merged TopMetal2 (under 5 um on a projection over 50 um),
+       not kept in the project, marks this pair on the earlier drawing
+       and nothing on this one.
+     - run once

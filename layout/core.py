@@ -31,6 +31,7 @@ GATE_TRACK = 0.8
 RISER_PLATE = 25.0                   # inner edge of the riser plates over the tail
 TAIL_TRACK = 1.0                     # room for a 2 by 2 Via1 array under every strip of a tail unit
 GATE_PORT_X = 52.5
+TM2_WIDE_SPACE = 5.0                 # TopMetal2 beside a line over 5 um wide on a run over 50 um (TM2.bR)
 VSS_BUS = 3.0                        # 6 mA on Metal2, lifted to TopMetal1
 
 OUTPUT = "build/layout/kosvel_core.gds"
@@ -509,7 +510,9 @@ def build():
         if index % 7 == 6 and index < 2 * PAIR_UNITS - 1:
             pair.append(("tie",))
     pair += [("nmos", 2, "vss", "vss", "vss", "top"), ("tie",)]
-    pair_y = 5.0
+    # high enough that the outn TopMetal2 bar under the row is as wide as the outp bar over it
+    # and still TM2_WIDE_SPACE below it
+    pair_y = 8.0
     core.wide = {"outp", "outn"}
     core.double_gate = True
     # gn has a vss track beside it as gp has, so both gate lines see the same neighbours
@@ -699,7 +702,7 @@ def feeds(core, plan):
     outp_bottom = outp["y"] - 1.05
     core.rect("TM2", left - 5.0, outp_bottom, right - 1.0, outp_bottom + bar)
     core.rect("TM2", left - 6.0, edge, left, outp_bottom + bar)
-    core.rect("TM2", left + 2.5, edge, right + 5.0, outp_bottom - 2.0)
+    core.rect("TM2", left + 2.5, edge, right + 5.0, outp_bottom - TM2_WIDE_SPACE)
 
     # common source: towers into TopMetal1 on both straps, one TopMetal1 run between them
     for track, reach in ((src, right), (mirror, plan["tail_half"])):

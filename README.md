@@ -29,7 +29,7 @@ The tank coil (2.5 nH, Q 10) and the gate coils (10.8 nH, Q 8) are lumped models
 
 ## Drawn core
 
-The core (pair, tail trim and bank, 24,803 um2, 109.0 um by 227.55 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching, the wiring check and the start-up margin on the resistance extraction.
+The core (pair, tail trim and bank, 25,130 um2, 109.0 um by 230.55 um) is drawn by layout/core.py from the kit's PCells and checked in its own configuration, signoff/kosvel_core.toml (kind analog), with zero DRC errors and an LVS match. doc/layout.md has the floorplan, the matching, the wiring check and the start-up margin on the resistance extraction.
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 

@@ -242,7 +242,7 @@ The estimate leaves out tail noise near 2f0, the pair's switching noise and flic
 
 | Block | Size | Area |
 |---|---|---|
-| kosvel_core (pair, tail trim, bank), drawn | 109.0 um x 227.55 um | 24,803 um2 |
+| kosvel_core (pair, tail trim, bank), drawn | 109.0 um x 230.55 um | 25,130 um2 |
 | kosvel_ctrl, routed by the stock flow | die 141.12 um x 147.42 um, 40 cells | cells 983 um2 |
 
 The coils, bias, buffer, detector and comparator are not drawn yet, so the macro's outline is not known.

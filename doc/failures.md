@@ -280,3 +280,10 @@ A power-up search at typical, with the supply and en rising from 0 V in 20 ns an
 
 - Cause: after a supply ramp the tail reference reaches 90% of its final current 371 to 498 ns after vdd reaches 1.08 V, peaks at 1.28 to 1.51 times it and stays within 2% only from 961 to 1083 ns. The first decision fell on the overshoot, where code 0 swung 0.836 Vpp. Every other bench starts from a settled operating point, and no document gave a wait after power-up.
 - Fix: the datasheet asks for at least 1 us from vdd reaching 1.08 V to the release of rst_n and to the en edge. With that wait the search ends on the trim's codes at typical, slow_cold and fast_hot (0.709 to 0.766 Vpp). The circuit is unchanged.
+
+## Drain bars 2 um apart over an 80 um run
+
+The outn TopMetal2 bar under the pair row (7.55 um wide) ran 80.8 um beside the outp bar over it (7 um wide) with 2 um between them, where the kit's TM2.bR asks 5 um beside a TopMetal2 line over 5 um wide on a run over 50 um.
+
+- Cause: the bars were spaced by TM2.b's 2 um. The kit's KLayout deck marks nothing there, as signoff runs it and through run_drc.py with its recommended rules on.
+- Fix: the pair row stands 3 um higher, so the outn bar keeps its 7.55 um under the row and ends 5 um below the outp bar (TM2_WIDE_SPACE in layout/core.py). The cell grew from 24,803 to 25,130 um2.

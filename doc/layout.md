@@ -1,6 +1,6 @@
 # Drawn core
 
-The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.py with klayout.db and the kit's SG13_dev PCells, placed one at a time, plus five sg13g2_inv_1 cells copied from the kit's standard-cell GDS. `make layout` writes build/layout/kosvel_core.gds and `make layout-png` renders doc/kosvel_core_layout.png. The cell is 109.0 um by 227.55 um (24,803 um2).
+The core (subcircuit kosvel_core: pair, tail and bank) is drawn by layout/core.py with klayout.db and the kit's SG13_dev PCells, placed one at a time, plus five sg13g2_inv_1 cells copied from the kit's standard-cell GDS. `make layout` writes build/layout/kosvel_core.gds and `make layout-png` renders doc/kosvel_core_layout.png. The cell is 109.0 um by 230.55 um (25,130 um2).
 
 ![kosvel_core](kosvel_core_layout.png)
 
@@ -14,7 +14,7 @@ From the bottom edge up:
 - The bank: four rows of eight units, each unit a bank switch between its two capacitors, one above and one below, with a dummy unit at both ends of every row.
 - The bit drivers, the bias resistors and the fixed capacitor.
 
-The tank nodes leave the pair's drains on TopMetal2 bars and climb two risers at the sides of the cell. Over the tail each riser widens into a TopMetal2 plate 27 um wide, because the whole tank current runs up it from the coil port to the bank. Every capacitor row has a TopMetal2 bar over its top plates, and neighbouring rows on the same net share one bar.
+The tank nodes leave the pair's drains on TopMetal2 bars and climb two risers at the sides of the cell. The outn bar under the pair row is 7.55 um wide and the outp bar over it 7 um. They run side by side for 80.8 um with 5 um between them, the space that the kit's TM2.bR asks beside a TopMetal2 line over 5 um wide on a run over 50 um (TM2_WIDE_SPACE in layout/core.py), and the row stands 3 um higher than its tracks need so that the outn bar keeps its width. Over the tail each riser widens into a TopMetal2 plate 27 um wide, because the whole tank current runs up it from the coil port to the bank. Every capacitor row has a TopMetal2 bar over its top plates, and neighbouring rows on the same net share one bar.
 
 ## Matching
 
