@@ -33,7 +33,7 @@ The core (pair, tail trim and bank, 25,130 um2, 109.0 um by 230.55 um) is drawn 
 
 ![kosvel_core](doc/kosvel_core_layout.png)
 
-The sign-off netlists are capacitance-only, so `make test` also runs the project's wiring check, kosvel/wiring.py. It computes every critical path's resistance and every segment's current density on the drawn geometry at 85 C, with the tail at 5 mA, against the kit's sheet, via and current-density values (process specification sections 2.13 to 2.15), and fails on a broken bound. `make rc-gneg` runs gneg at slow_cold on signoff's extraction with resistance. On this core it gives a margin of 3.53, 3.09 and 2.35 at 0, 27 and 85 C (commit f58f6c2), where the core before the redraw gave 1.59, 1.46 and 1.20.
+The sign-off netlists are capacitance-only, so `make test` also runs the project's wiring check, kosvel/wiring.py. It computes every critical path's resistance and every segment's current density on the drawn geometry at 85 C, with the tail at 5 mA, against the kit's sheet, via and current-density values (process specification sections 2.13 to 2.15), and fails on a broken bound. `make rc-gneg` runs gneg at slow_cold on signoff's extraction with resistance. On this core it gives a margin of 3.24, 3.03 and 2.64 at 0, 27 and 85 C (commit a9d3c89), where the core of commit 04808d2 gave 1.59, 1.46 and 1.20.
 
 Magic extracts every finger as its own device (479 transistor fingers), which makes the span bench about 4.3 times slower than on a merged netlist. layout/merge.py therefore merges each device's fingers into one finger of the same width with m = N and keeps every capacitor that Magic extracted, and signoff/kosvel.toml names that netlist as the core's `extracted`. signoff checks that it matches the schematic and keeps Magic's capacitance. The kit's MOS model divides its fringe capacitance by ng, so an earlier merge that wrote ng fingers gave the pair a third less gate capacitance. The m form gives one side of the pair the same 133.34 fF as Magic's netlist (tests/test_merge_capacitance.py), and the span bench at slow_cold the same frequencies and largest step on both netlists (doc/layout.md). The core's own row, core_startup_margin, is judged on Magic's netlist as signoff extracts it.
 
@@ -45,6 +45,8 @@ Both configurations pass in the `.ci/run` of commit be6a716 on a clean clone, 20
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS kosvel_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
+
+The core was redrawn after that run (commit a9d3c89: the pair row 3 um higher, so that its TopMetal2 drain bars stand 5 um apart). On the redrawn core core_startup_margin is 2.49 (`signoff run signoff/kosvel_core.toml`), startup_margin 2.79 at slow_cold and 85 C (`signoff sim signoff/kosvel.toml gneg --corner slow_cold`), and the span at typical 2.2665 to 2.5513 GHz where it was 2.2661 to 2.5512 (`signoff sim signoff/kosvel.toml span --corner typical`). The other figures below are those of the run of be6a716 and were not taken again on the redrawn core.
 
 signoff/pending lists only the 400 MHz band, which is not built yet. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the held codes, the LO level, the device voltages, the phase-noise estimate and the curves.
 

@@ -30,7 +30,7 @@ The constants FIXED_UNITS (4 fixed tail units), BANK_CAP (bank unit, 5.75 um) an
 
 The sign-off netlists are capacitance-only, so the resistance of the wiring is checked by the project's own script. `make wiring`, and `make test` through tests/test_wiring.py, run kosvel/wiring.py on the drawn GDS. It flattens the layout, joins Metal1 to TopMetal2 through the vias only (the transistors' Metal1 strips are the ports), takes the terminals of every device from the list that layout/core.py writes beside the GDS, and solves KLayout's resistor network (klayout.pex) of each net. Sheet and cut values are the kit's typical ones from sg13g2_typ.itf (process specification sections 2.13 and 2.14), raised to 85 C with the specification's temperature coefficients, and the current-density limits are those of section 2.15 (11 years at 105 C). The script fails when a bound is broken or when a net can't be read or solved.
 
-The figures below come from `make wiring` on commit 93d64c3 (drawn layout, 85 C, tail at 5 mA, the highest current the tail is sized for; bank and drain rows unchanged from commit bcdbc83).
+The figures below come from `make wiring` on commit a9d3c89 (drawn layout, 85 C, tail at 5 mA, the highest current the tail is sized for).
 
 | Path | Figure | Bound |
 |---|---|---|
@@ -39,9 +39,9 @@ The figures below come from `make wiring` on commit 93d64c3 (drawn layout, 85 C,
 | Bank bottom plates, bit 4 per side | 0.092 ohm | 0.383 ohm |
 | Bank bottom plates, bit 0 per side | 1.33 / 1.63 ohm | 6.1 ohm |
 | Bank unit, worst to best plate within a bit | 1.31 to 1.62 ohm | none |
-| Pair drains to the coil port | 0.258 / 0.250 ohm (outp / outn) | 0.3 ohm |
-| Tank capacitors to the coil port, loss-equivalent | 0.131 / 0.156 ohm | 0.3 ohm |
-| Common source, pair to mirror | 0.415 ohm | none |
+| Pair drains to the coil port | 0.265 / 0.250 ohm (outp / outn) | 0.3 ohm |
+| Tank capacitors to the coil port, loss-equivalent | 0.140 / 0.167 ohm | 0.3 ohm |
+| Common source, pair to mirror | 0.339 ohm | none |
 | Highest current density against its limit | 0.99, pair drain strips on Metal1 with all 5 mA on one side | 1 |
 
 The diode's straps take one Via2 cut a side where a unit's take eight, so the diode's source path has about four times a unit's resistance at a quarter of its current, and the source drops match within 0.7 mV. The vss current leaves the enable row on a 3 um Metal2 bus lifted to TopMetal1 along its length.
@@ -55,19 +55,21 @@ signoff's own Magic extraction with resistance was run on a copy of signoff/kosv
 | Earlier core (commit 04808d2), resistance extraction | 1.59 / 1.46 / 1.20 | 1.61 mA | 7.20 mS |
 | Core before the tail was redrawn (commit f58f6c2), resistance extraction | 3.53 / 3.09 / 2.35 | 2.25 mA | 5.41 mS |
 | Same core, capacitance-only merged netlist (CI run of 0b64c50) | 3.78 / 3.30 / 2.49 | 2.27 mA | 5.21 mS |
-| This core, tail of seven fixed units with a temperature slope (commit 93d64c3), resistance extraction | 3.25 / 3.05 / 2.65 | 2.70 mA | 5.44 mS |
-| This core, capacitance-only merged netlist (gneg on commit 93d64c3) | 3.47 / 3.24 / 2.80 | 2.71 mA | 5.24 mS |
+| Tail of seven fixed units with a temperature slope (commit 93d64c3), resistance extraction | 3.25 / 3.05 / 2.65 | 2.70 mA | 5.44 mS |
+| Same core, capacitance-only merged netlist (gneg on commit 93d64c3) | 3.47 / 3.24 / 2.80 | 2.71 mA | 5.24 mS |
+| This core, pair row 3 um higher with its drain bars 5 um apart (commit a9d3c89), resistance extraction | 3.24 / 3.03 / 2.64 | 2.70 mA | 5.45 mS |
+| This core, capacitance-only merged netlist (gneg on commit a9d3c89) | 3.46 / 3.23 / 2.79 | 2.71 mA | 5.25 mS |
 
-The tail now carries less current at 0 C and more at 85 C than before, so the margin is lower cold and higher hot. On the resistance extraction the legs keep 78 mV at code 4 and 58 mV at code 7 above the saturation voltage that the model gives, at 85 C and 1.08 V. The run took 37 CPU-minutes on f58f6c2 and 61 on 93d64c3, beside other runs. The steps that brought the margin there are in doc/failures.md. The resistance extraction is not part of CI, because signoff's sign-off netlists stay capacitance-only and the run is long.
+The tail now carries less current at 0 C and more at 85 C than before, so the margin is lower cold and higher hot. On the resistance extraction the legs keep 78 mV at code 4 and 58 mV at code 7 above the saturation voltage that the model gives, at 85 C and 1.08 V. The run took 37 CPU-minutes on f58f6c2, 61 on 93d64c3 and 56 on a9d3c89, beside other runs. The steps that brought the margin there are in doc/failures.md. The resistance extraction is not part of CI, because signoff's sign-off netlists stay capacitance-only and the run is long.
 
 ## Checks
 
-The results below come from the clean-clone `.ci/run` of commit 0b64c50, whose core is the one of this document, in which `make` ran the extraction and `signoff run signoff/kosvel_core.toml` ran every check of the core, its row and the planted fault (SIGNOFF PASS kosvel_core). Its core bench gave a worst margin of 2.68 at slow_cold and 85 C.
+The results below come from `make all` and `signoff run signoff/kosvel_core.toml` on commit a9d3c89, which ran every check of the core, its row and the planted fault (SIGNOFF PASS kosvel_core). Its core bench gave a worst margin of 2.49 at slow_cold and 85 C.
 
 | Command | Result |
 |---|---|
 | `signoff run signoff/kosvel_core.toml --only drc` | PASS, zero errors in the kit's KLayout deck |
-| `signoff run signoff/kosvel_core.toml --only lvs` | PASS; kosvel_core.area_um2 = 23931 |
+| `signoff run signoff/kosvel_core.toml --only lvs` | PASS, 105 devices and 16 ports match; kosvel_core.area_um2 = 25130 |
 | `signoff run signoff/kosvel_core.toml --only faults` | PASS, tests/faults/bias_resistors_one_side.patch fails LVS |
 | `make wiring` | PASS, every bound met |
 
@@ -105,4 +107,4 @@ In the design review's runs on the earlier core (commit a98eafe), the first merg
 
 The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. On this core it lies between codes 7 and 8 at every corner and comes to 18.7, 20.2 and 17.2 MHz at typical, slow_cold and fast_hot (`signoff sim signoff/kosvel.toml span` on commit f58f6c2, extracted layout). Every bank unit now has the same bottom-plate wiring, yet the steps are still not binary: the code 8 step is about twice the mean step of 10 MHz. Its cause is not found yet, and the earlier core's 17.7 MHz largest step was not bettered.
 
-Not checked here: antenna rules and the density rules, which signoff runs only for cells with density = true.
+Not checked here: antenna rules and the density rules, which signoff runs only for cells with density = true. The 5 um between the pair's TopMetal2 drain bars (TM2.bR) is set by the drawing and read by no check here: the kit's deck, as signoff runs it and through run_drc.py with its recommended rules on, marked nothing when the bars were 2 um apart.
