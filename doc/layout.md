@@ -101,6 +101,13 @@ With the redrawn tail and the enlarged detector (commit 930888f), at slow_cold:
 | Magic's, finger by finger (`signoff sim` on a copy of signoff/kosvel.toml with the `extracted` key removed), 457 CPU-s | 2.5269 | 2.2104 | 20.493 |
 | merged by layout/merge.py (the CI run of 930888f) | 2.5269 | 2.2104 | 20.493 |
 
+With the pair row 3 um higher and its drain bars 5 um apart (commit a9d3c89), at typical:
+
+| Core netlist | All off, GHz | All on, GHz | Largest step, MHz |
+|---|---|---|---|
+| Magic's, finger by finger (`signoff sim` on a copy of signoff/kosvel.toml with the `extracted` key removed), 464 CPU-s | 2.5513 | 2.2665 | 18.77 |
+| merged by layout/merge.py (`signoff sim signoff/kosvel.toml span --corner typical`), 111 CPU-s | 2.5513 | 2.2665 | 18.77 |
+
 In the design review's runs on the earlier core (commit a98eafe), the first merge with ng fingers gave 2.152 and 2.562 GHz at slow_cold, where Magic's netlist gave 2.083 and 2.382 GHz. The core was then re-centred on the m form: gate coils of 10.8 nH for a gate resonance near 1.4 times the carrier, a fixed capacitor of 21.9 um instead of 23.2 um, bank units of 5.75 um instead of 6 um, and four fixed tail units of 0.33 mA instead of five of 0.257 mA.
 
 ## Bank steps
