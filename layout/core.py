@@ -510,8 +510,8 @@ def build():
         if index % 7 == 6 and index < 2 * PAIR_UNITS - 1:
             pair.append(("tie",))
     pair += [("nmos", 2, "vss", "vss", "vss", "top"), ("tie",)]
-    # high enough that the outn TopMetal2 bar under the row is as wide as the outp bar over it
-    # and still TM2_WIDE_SPACE below it
+    # high enough that the outn TopMetal2 bar under the row keeps 7.55 um of width and still
+    # ends TM2_WIDE_SPACE below the outp bar over it
     pair_y = 8.0
     core.wide = {"outp", "outn"}
     core.double_gate = True
