@@ -39,14 +39,12 @@ Magic extracts every finger as its own device (479 transistor fingers), which ma
 
 ## Results
 
-Both configurations pass in the `.ci/run` of commit be6a716 on a clean clone, 2026-12-24, with an empty HOME, and every figure below repeats the run of 930888f:
+Both configurations pass in the `.ci/run` of commit 363917a on a clean clone, 2026-12-25, with an empty HOME, and every figure below comes from that run:
 
 ```
 SIGNOFF PASS kosvel: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS kosvel_core: 6 passed; not applicable: lef, rebuilt, goals
 ```
-
-The core was redrawn after that run (commit a9d3c89: the pair row 3 um higher, so that its TopMetal2 drain bars stand 5 um apart). On the redrawn core core_startup_margin is 2.49 (`signoff run signoff/kosvel_core.toml`), startup_margin 2.79 at slow_cold and 85 C (`signoff sim signoff/kosvel.toml gneg --corner slow_cold`), and the span at typical 2.2665 to 2.5513 GHz where it was 2.2661 to 2.5512 (`signoff sim signoff/kosvel.toml span --corner typical`). The other figures below are those of the run of be6a716 and were not taken again on the redrawn core.
 
 signoff/pending lists only the 400 MHz band, which is not built yet. Every row of both configurations was measured at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), with five mismatch samples at typical. In gneg, span, trim, model and noise the core is the merged extraction of the drawn layout (m form), while the bias, buffer, detector and comparator are schematics with estimated wire loads and the coils are the lumped models of models/coils.spice. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn. [The datasheet](doc/datasheet.md) has the full table, the held codes, the LO level, the device voltages, the phase-noise estimate and the curves.
 
@@ -55,15 +53,15 @@ signoff/pending lists only the 400 MHz band, which is not built yet. Every row o
 | startup_margin | at least 2 | 2.79 | slow_cold, 85 C | extracted core, .ac |
 | core_startup_margin | at least 2 | 2.49 | slow_cold, 85 C | extracted layout (Magic) |
 | span_low, span_high | at most 2.38 / at least 2.50 GHz | 2.314 / 2.527 GHz | fast_hot / slow_cold | extracted core |
-| trimmed_frequency (and mismatch) | within 15 MHz | +8.7 (-3.8) MHz | slow_cold (typical) | extracted core |
-| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.709 (0.716 to 0.774) Vpp | typical | extracted core |
-| held_amplitude_low, held_amplitude_high (and mismatch) | 0.6 to 0.9 Vpp | 0.699 / 0.783 (0.701 / 0.786) Vpp | typical / fast_hot | extracted core, codes held at 0 and 85 C with 1.08 and 1.32 V |
-| held_frequency (stretch) | within 15 MHz | -10.6 MHz | typical, 85 C, 1.08 V | extracted core |
+| trimmed_frequency (and mismatch) | within 15 MHz | +9.0 (+3.4) MHz | slow_cold (typical) | extracted core |
+| amplitude (and mismatch) | 0.6 to 0.9 Vpp | 0.707 (0.713 to 0.766) Vpp | typical | extracted core |
+| held_amplitude_low, held_amplitude_high (and mismatch) | 0.6 to 0.9 Vpp | 0.698 / 0.782 (0.700 / 0.776) Vpp | typical / fast_hot | extracted core, codes held at 0 and 85 C with 1.08 and 1.32 V |
+| held_frequency (stretch) | within 15 MHz | +10.3 MHz | slow_cold, 0 C, 1.32 V | extracted core |
 | startup_time, restart_time | at most 150 ns | 16.2, 15.8 ns | slow_cold, fast_hot | extracted core, 1 mV of charge |
 | power | at most 12 mW | 3.40 mW | typical | extracted core |
-| function_typical, function | at least 0.3 Vpp | 0.491 Vpp | typical | extracted core, logic in the loop |
-| divider_swing (and mismatch) | at least 0.30 Vpp | 0.319 (0.335) Vpp | slow_cold (typical) | extracted core, logic in the loop |
-| single_mode | at most -30 dBc | -75.9 dBc | slow_cold | extracted core |
+| function_typical, function | at least 0.3 Vpp | 0.490 Vpp | typical | extracted core, logic in the loop |
+| divider_swing (and mismatch) | at least 0.30 Vpp | 0.318 (0.332) Vpp | slow_cold (typical) | extracted core, logic in the loop |
+| single_mode | at most -30 dBc | -75.8 dBc | slow_cold | extracted core |
 | disabled_current | at most 1000 uA | 233 uA | fast_hot | extracted core |
 | detector_trip (and mismatch) | 0.65 to 0.72 Vpp | 0.678 (0.678 to 0.694) Vpp | slow_cold (typical) | schematic |
 | detector_offset | at most 1.3 mV sigma | 1.18 mV | typical, 30 samples | schematic, .dc |
@@ -75,7 +73,7 @@ signoff/pending lists only the 400 MHz band, which is not built yet. Every row o
 | flow_setup, flow_hold | at least 0 ns | 13.50, 0.10 ns | slow, fast | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 
-The trim picked bank 11 and tail code 1 at typical, bank 7 and tail 1 at slow_cold, and bank 15 and tail 2 at fast_hot. divider_swing is a project row on the divider-input pair's own output, read in the search run beside lo_vpp. With the trip re-centred at 0.686 Vpp the searches land lower than before (0.709 to 0.766 Vpp against 0.785 to 0.798), so divider_swing at slow_cold fell from 0.350 to 0.319 Vpp, 6% above its limit.
+The trim picked bank 11 and tail code 1 at typical, bank 7 and tail 1 at slow_cold, and bank 15 and tail 2 at fast_hot. divider_swing is a project row on the divider-input pair's own output, read in the search run beside lo_vpp. With the trip re-centred at 0.686 Vpp the searches land lower than before (0.707 to 0.764 Vpp against 0.785 to 0.798), so divider_swing at slow_cold fell from 0.350 to 0.318 Vpp, 6% above its limit.
 
 Four planted faults are caught in the same run: gate_coil_own_drain (startup_margin), wire_estimates_swapped (model_agreement), decision_every_two_clocks (logic_bench, the late-flag case ends one code high) and bias_resistors_one_side (lvs of kosvel_core).
 
@@ -134,15 +132,15 @@ The whole sign-off, as CI runs it, is `.ci/run`.
 
 The project needs the `signoff` command (installed on the project's machines), ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, OpenVAF, KLayout, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, and Python 3 with numpy, scipy, pytest and the klayout package (its resistance extractor, klayout.pex, serves the wiring check). Only a `SIGNOFF PASS` verdict is signed off. Items that are not met or not built yet stand in signoff/pending, which CI prints.
 
-The CI run of be6a716 took 42.4 minutes of wall time on 8 cores and 265 CPU-minutes (user and system time of the whole `.ci/run`), with nothing else running. The CI run of 930888f took 115.4 CPU-minutes on the machine of that day. The decks are the same, and each takes about twice the CPU time on today's machine: the typical trim's search run took 628 CPU-seconds against 280, and its verify run 321 against 150 to 170. At today's speed CI is over the 140 CPU-minutes that the architecture's CI budget allows, and a machine with 2 cores would need about 133 minutes of wall time, over CI's 120-minute limit. The row reference_phase_margin adds about 1 CPU-minute. The split below is from the trims' own counts and signoff's check times in the run of be6a716.
+The CI run of 363917a took 21.8 minutes of wall time on 8 cores and 134 CPU-minutes (user and system time of the whole `.ci/run`), with nothing else running, so a machine with 2 cores would need about 67 minutes. That is within the 140 CPU-minutes of the architecture's CI budget and CI's 120-minute limit, with 6 CPU-minutes to spare. The same decks ran about twice as slow on the machine of 2026-12-24: the CI runs of be6a716 and a524563 took 265 and 242 CPU-minutes, and the typical trim's search run 628 CPU-seconds against 277 in the run of 363917a. At that speed CI is over its budget. The split below is from the trims' own counts and the parts' own runs.
 
 | Configuration or part | CPU-minutes | How it was measured |
 |---|---|---|
-| kosvel, eight trim runs (three corners, five samples) | 195 | 1,368 to 1,603 CPU-seconds a trim, the trims' own cpu_s |
-| kosvel, reference_phase_margin (12 .ac runs) | about 1 | 52 CPU-seconds in a `signoff sim` of the row alone |
-| kosvel, every other bench and the three planted faults | about 63 | the total less the other lines |
-| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | under 2 | wall time of its checks on one thread each |
-| build and tests | about 4 | CPU time of make all and make test |
+| kosvel, eight trim runs (three corners, five samples) | 96 | 686 to 795 CPU-seconds a trim, the trims' own cpu_s in the CI run of 363917a |
+| kosvel, reference_phase_margin (12 .ac runs) | under 1 | 28 CPU-seconds in a `signoff sim` of the row alone on 363917a's tree |
+| kosvel, every other bench and the three planted faults | about 34 | the total less the other lines |
+| kosvel_core (DRC, LVS, extraction, core bench, layout fault) | about 2 | 1.9 CPU-minutes of `signoff run signoff/kosvel_core.toml` on a9d3c89's tree |
+| build and tests | about 2 | CPU time of make all and make test (79 CPU-seconds) on a9d3c89's tree |
 
 The search run is the largest part of a trim. A looser time step saves nothing there, because the step is set by the truncation error, and raising xtrtol made d_cosim reverse its time at slow_cold. kosvel is therefore over the 95 CPU-minutes that the plan aims at.
 

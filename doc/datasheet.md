@@ -57,8 +57,8 @@ lo_p and lo_n are AC-coupled from the followers through 0.25 pF a side and biase
 |---|---|---|---|---|
 | DC level, V | 0.555 | 0.605 | 0.480 | benches/buffer.sp, schematic |
 | Level, five mismatch samples at typical, V | 0.556 to 0.561 | | | benches/buffer.sp |
-| Differential swing after the trim, Vpp | 0.491 | 0.496 | 0.526 | trim, CI run of 930888f |
-| Divider-input pair's own output swing, Vpp | 0.336 | 0.319 | 0.368 | trim, CI run of 930888f |
+| Differential swing after the trim, Vpp | 0.490 | 0.495 | 0.525 | trim, CI run of 363917a |
+| Divider-input pair's own output swing, Vpp | 0.336 | 0.318 | 0.367 | trim, CI run of 363917a |
 | Divider-input pair's tail current, uA | 141 | 114 | 167 | benches/buffer.sp |
 | High-pass corner, MHz | 57 | 47 | 69 | benches/buffer.sp |
 | Level within 10 mV after en rises, ns | 16.8 | 20.9 | 12.9 | benches/buffer.sp |
@@ -107,34 +107,34 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 930888f on a clean clone, 2026-12-23 (signoff's spec/table.md of both configurations), which gave SIGNOFF PASS for kosvel and kosvel_core. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
+Every figure below is from the `.ci/run` of commit 363917a on a clean clone, 2026-12-25 (signoff's spec/table.md of both configurations), except the line on the resistance extraction, whose run it names, which gave SIGNOFF PASS for kosvel and kosvel_core. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
 | Start-up margin at tail code 4, all bank capacitors on | at least 2 | 2.79 | slow_cold, 85 C | 2.79 to 3.99 | extracted core, .ac |
-| Same on signoff's resistance extraction of the core | | 2.65 | slow_cold, 85 C | 2.65 to 3.25 at slow_cold | `make rc-gneg` on 93d64c3 |
+| Same on signoff's resistance extraction of the core | | 2.64 | slow_cold, 85 C | 2.64 to 3.24 at slow_cold | `make rc-gneg` on a9d3c89 |
 | Start-up margin of the drawn core alone | at least 2 | 2.49 | slow_cold, 85 C | 2.49 to 4.16 | extracted layout (Magic) |
 | Frequency with every bank capacitor on, GHz | at most 2.38 | 2.314 | fast_hot | 2.210 to 2.314 | extracted core |
 | Frequency with every bank capacitor off, GHz | at least 2.50 | 2.527 | slow_cold | 2.527 to 2.566 | extracted core |
-| Frequency error after trim, MHz | within 15 | +8.7 | slow_cold | -3.5 to +8.7 | extracted core |
-| Frequency error after trim, five mismatch samples, MHz | within 15 | -3.8 | typical | -3.8 to +3.6 | extracted core |
-| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.709 | typical | 0.709 to 0.766 | extracted core |
-| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.716 | typical | 0.716 to 0.774 | extracted core |
-| Held amplitude at 0 and 85 C with 1.08 and 1.32 V, Vpp | 0.6 to 0.9 | 0.699 / 0.783 | typical / fast_hot | 0.699 to 0.783 | extracted core |
-| Same, five mismatch samples, Vpp | 0.6 to 0.9 | 0.701 / 0.786 | typical | 0.701 to 0.786 | extracted core |
-| Held frequency error, MHz (stretch) | within 15 | -10.6 | typical, 85 C, 1.08 V | -10.6 to +10.1 | extracted core |
+| Frequency error after trim, MHz | within 15 | +9.0 | slow_cold | -3.2 to +9.0 | extracted core |
+| Frequency error after trim, five mismatch samples, MHz | within 15 | +3.4 | typical | -3.4 to +3.4 | extracted core |
+| Tank amplitude at the searched code, Vpp | 0.6 to 0.9 | 0.707 | typical | 0.707 to 0.764 | extracted core |
+| Tank amplitude, five mismatch samples, Vpp | 0.6 to 0.9 | 0.713 | typical | 0.713 to 0.766 | extracted core |
+| Held amplitude at 0 and 85 C with 1.08 and 1.32 V, Vpp | 0.6 to 0.9 | 0.698 / 0.782 | typical / fast_hot | 0.698 to 0.782 | extracted core |
+| Same, five mismatch samples, Vpp | 0.6 to 0.9 | 0.700 / 0.776 | typical | 0.700 to 0.776 | extracted core |
+| Held frequency error, MHz (stretch) | within 15 | +10.3 | slow_cold, 0 C, 1.32 V | -10.3 to +10.3 | extracted core |
 | Start-up time to within 10%, from 1 mV of charge, ns | at most 150 | 16.2 | slow_cold | 15.1 to 16.2 | extracted core |
 | Start-up time after a later enable, code held, ns | at most 150 | 15.8 | fast_hot | 14.2 to 15.8 | extracted core |
 | Supply power at typical, mW | at most 12 | 3.40 | typical | | extracted core |
-| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.491 | typical | 0.491 to 0.526 | extracted core, logic in the loop |
-| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.319 | slow_cold | 0.319 to 0.368 | extracted core, logic in the loop |
-| Same, five mismatch samples, Vpp | at least 0.30 | 0.335 | typical | 0.335 to 0.359 | extracted core, logic in the loop |
-| Largest tone that is no harmonic, dBc | at most -30 | -75.9 | slow_cold | -84.6 to -75.9 | extracted core |
+| LO swing at the divider input after the whole trim, Vpp | at least 0.3 | 0.490 | typical | 0.490 to 0.525 | extracted core, logic in the loop |
+| Divider-input pair's output swing after the whole trim, Vpp | at least 0.30 | 0.318 | slow_cold | 0.318 to 0.367 | extracted core, logic in the loop |
+| Same, five mismatch samples, Vpp | at least 0.30 | 0.332 | typical | 0.332 to 0.357 | extracted core, logic in the loop |
+| Largest tone that is no harmonic, dBc | at most -30 | -75.8 | slow_cold | -84.4 to -75.8 | extracted core |
 | Bench current with en low (macro, bias and divider model), uA | at most 1000 | 233 | fast_hot | 186 to 233 | extracted core |
 | Detector trip amplitude, Vpp | 0.65 to 0.72 | 0.678 | slow_cold | 0.678 to 0.690 | schematic |
 | Detector trip amplitude, five mismatch samples, Vpp | 0.65 to 0.72 | 0.678 / 0.694 | typical | 0.678 to 0.694 | schematic |
 | Hold-node offset, one sigma of 30 samples, mV | at most 1.3 | 1.18 | typical | | schematic, .dc |
-| Model against transistors, largest frequency error, % | at most 0.5 | 0.243 | slow_cold | 0.145 to 0.243 | model beside extracted core |
+| Model against transistors, largest frequency error, % | at most 0.5 | 0.243 | slow_cold | 0.146 to 0.243 | model beside extracted core |
 | Phase noise at 1 MHz, dBc/Hz (stretch) | at most -110 | -113.5 | fast_hot | -116.0 to -113.5 | model (Leeson estimate) |
 | Logic bench, failed checks (10 cases) | 0 | 0 | | | RTL through d_cosim around the model |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
@@ -142,7 +142,7 @@ Every figure below is from the `.ci/run` of commit 930888f on a clean clone, 202
 | Hold slack, slow and fast, 5% derate, ns | at least 0 | 0.10 | fast | | routed logic |
 | Routing violations | 0 | 0 | | | routed logic |
 
-The trim picked bank 11 and tail code 1 at typical, bank 7 and tail 1 at slow_cold, and bank 15 and tail 2 at fast_hot. The search now ends one tail code lower than on the earlier tail and at a lower trip, so the supply power fell from 3.81 to 3.40 mW. The bench current with en low rose from 171 to 233 uA, because the tail reference's amplifier and the steered detector and comparator sinks stay on. The largest bank step (span) is 18.8 MHz at typical, 20.5 MHz at slow_cold and 17.0 MHz at fast_hot, each between codes 7 and 8. The CI run took 115 CPU-minutes and 18.5 minutes of wall time on 8 cores.
+The trim picked bank 11 and tail code 1 at typical, bank 7 and tail 1 at slow_cold, and bank 15 and tail 2 at fast_hot. The search now ends one tail code lower than on the earlier tail and at a lower trip, so the supply power fell from 3.81 to 3.40 mW. The bench current with en low rose from 171 to 233 uA, because the tail reference's amplifier and the steered detector and comparator sinks stay on. The largest bank step (span) is 18.8 MHz at typical, 20.5 MHz at slow_cold and 17.0 MHz at fast_hot, each between codes 7 and 8. The CI run took 134 CPU-minutes and 21.8 minutes of wall time on 8 cores.
 
 ## Held codes
 
