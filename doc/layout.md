@@ -112,6 +112,6 @@ In the design review's runs on the earlier core (commit a98eafe), the first merg
 
 ## Bank steps
 
-The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. On this core it lies between codes 7 and 8 at every corner and comes to 18.7, 20.2 and 17.2 MHz at typical, slow_cold and fast_hot (`signoff sim signoff/kosvel.toml span` on commit f58f6c2, extracted layout). Every bank unit now has the same bottom-plate wiring, yet the steps are still not binary: the code 8 step is about twice the mean step of 10 MHz. Its cause is not found yet, and the earlier core's 17.7 MHz largest step was not bettered.
+The span bench prints the largest step between neighbouring bank codes at every corner, from the small-signal resonance of all 32 codes mapped onto the two transient ends. On this core it lies between codes 7 and 8 at every corner and comes to 18.8, 20.5 and 17.0 MHz at typical, slow_cold and fast_hot (span in the CI run of 363917a, extracted layout). Every bank unit now has the same bottom-plate wiring, yet the steps are still not binary: the code 8 step is about twice the mean step of 10 MHz. Its cause is not found yet, and the earlier core's 17.7 MHz largest step was not bettered.
 
 Not checked here: antenna rules and the density rules, which signoff runs only for cells with density = true. The 5 um between the pair's TopMetal2 drain bars (TM2.bR) is set by the drawing and read by no check here: the kit's deck, as signoff runs it and through run_drc.py with its recommended rules on, marked nothing when the bars were 2 um apart.
