@@ -107,7 +107,7 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, 
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 363917a on a clean clone, 2026-12-25 (signoff's spec/table.md of both configurations), except the line on the resistance extraction, whose run it names, which gave SIGNOFF PASS for kosvel and kosvel_core. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
+Every figure below is from the `.ci/run` of commit 363917a on a clean clone, 2026-12-25 (signoff's spec/table.md of both configurations), which gave SIGNOFF PASS for kosvel and kosvel_core. The line on the resistance extraction is the exception and names its own run. Transistor rows simulate the core as the merged extraction of the drawn layout (Magic's capacitance, fingers merged by layout/merge.py into m devices), with the bias, buffer, detector and comparator as schematics and the lumped coils. signoff marks such rows "met on the schematic" because the blocks around the core are not drawn.
 
 | Figure | Limit | Worst | Where | Range over the corners | Source |
 |---|---|---|---|---|---|
